@@ -1,0 +1,50 @@
+# ---------------------------------------------------------------------------
+# Makefile: netlists, typical run and sign-off of Tumrin
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+CONFIG   := signoff/tumrin.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists typical test check plots clean
+
+# Build, then the whole circuit at tt
+all: typical
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+typical: netlists
+	signoff sim $(CONFIG) tx ant circ --corner tt --samples 0 --out build/typical
+	@cat build/typical/spec/table.md
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Everything from source, the tests, then every configuration whole
+check:
+	rm -rf build
+	$(MAKE) netlists
+	$(MAKE) test
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# Datasheet plots from the last sign-off run, with matplotlib
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+tx: port 1 tone, loss to port 3, isolation to port 2, wake-up and power
+* ---------------------------------------------------------------------------
+* tx.sp: transmit testbench, tone into P1
+* ---------------------------------------------------------------------------
+
+* Tone turned by 90 degrees at t_sw for the image split
+b1 e1 0 v = {tone_emf}*sin(2*pi*{ratio*flo}*time + pi/2*v(sw))
+v3 e3 0 0
+
+.include tone.spice
+.end

@@ -1,0 +1,76 @@
+..  -------------------------------------------------------------------------
+..  attempts.rst: recorded attempts at missed limits
+..  -------------------------------------------------------------------------
+
+========
+Attempts
+========
+
+1. Port 1 to 2 Isolation at f_RF = f_LO
+=======================================
+
+The specification asks for at least 15 dB of port 1 to 2 isolation with the
+tone at f_LO (row ``iso12``), and 12 dB at the worst of 12 mismatch samples
+(row ``iso12_mm``). At f_RF = f_LO the baseband sits at DC, where the path
+capacitors give no phase, and the plan's ideal-switch calculation keeps the
+isolation below 9.5 dB wherever both losses are 4.5 dB or less. Each attempt
+is listed below with what changed, the figure and the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 20 30
+
+   * - No.
+     - What changed
+     - Figure
+     - Run
+   * - 1
+     - The first cut as built: 18.4 pF a path, nominal code 000, switches of
+       270 um.
+     - 7.99 dB at tt, 7.84 dB at ff_cold (worst corner), 7.93 dB at the
+       worst mismatch sample. Loss 1 to 3 is 3.77 dB at tt.
+     - Schematic. Sign-off run of ``signoff/tumrin.toml``, rows ``iso12``
+       and ``iso12_mm``.
+   * - 2
+     - Largest tuning capacitance at P3: code 111 (7 pF) in place of 000.
+     - 8.68 dB at tt, with loss 1 to 3 at 4.43 dB.
+     - Schematic. ``signoff sim signoff/tumrin.toml tx --corner tt
+       --samples 0 --at flo=2e8 --at ratio=1 --at code=7``.
+   * - 3
+     - Path capacitors quartered to 4.6 pF (4 MIM units a path) in a copy of
+       the core that was not kept.
+     - 10.0 dB at tt, with loss 1 to 3 at 6.02 dB, past its 4.5 dB limit.
+     - Schematic. ``signoff sim signoff/tumrin.toml tx --corner tt
+       --samples 0 --at flo=2e8 --at ratio=1`` on that copy.
+
+The three attempts agree with the plan's analysis. Isolation at f_RF = f_LO
+rises only where the loss rises with it, and it stays near 8 dB while both
+losses are within their limit. Row ``iso12_mm`` rests on the same
+measurement with mismatch added, and its samples spread by 0.1 dB, so these
+attempts stand for it too. Both rows stay unmet and pending. At
+f_RF = 0.8 f_LO the same design isolates by 33.9 dB at tt and 33.1 dB at the
+worst mismatch sample (rows ``circ_tt`` and ``iso12_op_mm``).
+
+2. Gap Between Adjacent Switch Gates
+====================================
+
+The project row ``drv_gap`` holds the widest gap at 50 % between adjacent
+switch gates to 60 ps at every corner. The attempt is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 20 30
+
+   * - No.
+     - What changed
+     - Figure
+     - Run
+   * - 1
+     - The first cut: the phase generator's interlock sets about 30 ps at tt,
+       and the drivers add to it.
+     - 44.8 ps at tt, 68.7 ps at ss_hot, 61.3 ps at ss_cold, 28.4 ps at
+       ff_cold.
+     - Schematic. Sign-off run of ``signoff/tumrin.toml``, bench ``drv``.
+
+Loss at f_RF = f_LO stays at 4.00 dB at ss_hot with the wider gap. The row
+stays pending until the corners are tuned in release 0.2.

@@ -1,0 +1,129 @@
+# ---------------------------------------------------------------------------
+# tones.py: figures of the tone testbenches tx, ant and circ
+# ---------------------------------------------------------------------------
+"""Every tone bench holds two steady windows. Window A ends just before the stimulus node sw rises,
+and window B ends with the record. tx and ant turn the tone by 90 degrees at sw, so that the
+image can be split where it falls on the tone. circ moves the tone from P1 to P3 at sw.
+"""
+
+import numpy as np
+
+from . import ports
+from .phasor import common_period, phasor, window
+from .records import RecordError, first_edge
+
+STEADY_S = 50e-9        # steady window before each window's end
+SETTLE_S = 50e-9        # least settling between the stimulus change and window B
+GUARD_S = 1e-9          # window A ends this long before the stimulus change
+WAKE_TOL_DB = 0.5       # wake-up ends inside this band around the steady gain
+WAKE_FLOOR_DB = 10.0    # gain before EN must be this far below the steady gain
+WAKE_SLIDES = 16        # window positions a common period
+
+LOSS_MAX_DB = 4.5       # limits that make up the circulation margin
+ISOLATION_MIN_DB = 15.0
+MATCH_MAX_DB = -10.0
+
+
+def image_on_tone(ratio):
+    """The image -f_RF + k f_LO falls on f_RF wherever 2 f_RF / f_LO is whole."""
+    return abs(2 * ratio - round(2 * ratio)) < 1e-9
+
+
+class Timeline:
+    def __init__(self, record, flo, ratio):
+        self.record, self.freq, self.period = record, ratio * flo, common_period(flo, ratio)
+        self.image = image_on_tone(ratio)
+        half = 0.5 * record["v(en)"].max()
+        self.enable = first_edge(record, "v(en)", half)
+        self.switch = first_edge(record, "v(sw)", 0.5, after=self.enable)
+        self.end = record.time[-1]
+        if self.end - self.switch < SETTLE_S + STEADY_S:
+            raise RecordError(f"{record.path}: the record ends {(self.end - self.switch) * 1e9:.1f} ns after the stimulus change, short of settling and a window")
+        self.a = window(self.switch - GUARD_S, STEADY_S, self.period)
+        self.b = window(self.end, STEADY_S, self.period)
+        if self.a[0] < self.enable:
+            raise RecordError(f"{record.path}: window A starts before EN rises")
+
+    def phasors(self, name):
+        return [phasor(self.record, name, self.freq, *span) for span in (self.a, self.b)]
+
+    def terms(self, source, port):
+        """Direct and image terms of V/E over both windows; the image is zero off the image ratios."""
+        return ports.terms(self.phasors(source), self.phasors(port), self.image)
+
+
+def window_gain(record, timeline, source, port, start, stop):
+    """|V/E| of one port against one source over one window."""
+    return abs(phasor(record, port, timeline.freq, start, stop)) / abs(phasor(record, source, timeline.freq, start, stop))
+
+
+def wakeup_ns(record, timeline, source="v(e1)", port="v(p3)"):
+    """Time from EN rising until the gain of one-period windows stays within 0.5 dB of steady."""
+    period = timeline.period
+    steady = window_gain(record, timeline, source, port, *timeline.a)
+    if timeline.enable - period < record.time[0]:
+        raise RecordError(f"{record.path}: the record holds no whole period before EN rises")
+
+    before = window_gain(record, timeline, source, port, timeline.enable - period, timeline.enable)
+    if before >= steady * 10 ** (-WAKE_FLOOR_DB / 20):
+        raise RecordError(f"{record.path}: the gain is already within {WAKE_FLOOR_DB:g} dB of steady before EN rises")
+
+    ends = np.arange(timeline.enable + period / WAKE_SLIDES, timeline.a[1] + 1e-15, period / WAKE_SLIDES)
+    deviation = np.array([abs(20 * np.log10(window_gain(record, timeline, source, port, end - period, end) / steady)) for end in ends])
+    outside = np.nonzero(deviation > WAKE_TOL_DB)[0]
+    if len(outside) and outside[-1] == len(ends) - 1:
+        raise RecordError(f"{record.path}: the gain never settles within {WAKE_TOL_DB:g} dB")
+    settled = ends[outside[-1] + 1] if len(outside) else ends[0]
+    return (settled - timeline.enable) * 1e9
+
+
+def power_mw(record, start, stop):
+    inside = (record.time >= start) & (record.time < stop)
+    return float(np.mean(record["v(vdd)"][inside] * -record["i(vdd)"][inside]) * 1e3)
+
+
+def tx(record, flo, ratio):
+    timeline = Timeline(record, flo, ratio)
+    return {
+        "loss13_db": ports.loss_db(*timeline.terms("v(e1)", "v(p3)")),
+        "iso12_db": ports.isolation_db(*timeline.terms("v(e1)", "v(p2)")),
+        "s11_db": ports.reflection_db(*timeline.terms("v(e1)", "v(p1)")),
+        "wakeup_ns": wakeup_ns(record, timeline),
+        "power_mw": power_mw(record, *timeline.a),
+    }
+
+
+def ant(record, flo, ratio):
+    timeline = Timeline(record, flo, ratio)
+    return {
+        "loss32_db": ports.loss_db(*timeline.terms("v(e3)", "v(p2)")),
+        "match3_db": ports.reflection_db(*timeline.terms("v(e3)", "v(p3)")),
+        "s13_db": -ports.isolation_db(*timeline.terms("v(e3)", "v(p1)")),
+    }
+
+
+def margin_db(figures):
+    """The least margin of circulation to the loss, isolation and match limits."""
+    return min(LOSS_MAX_DB - figures["loss13_db"], LOSS_MAX_DB - figures["loss32_db"],
+               figures["iso12_db"] - ISOLATION_MIN_DB, MATCH_MAX_DB - figures["match3_db"])
+
+
+def circ(record, flo, ratio):
+    timeline = Timeline(record, flo, ratio)
+    if timeline.image:
+        raise RecordError(f"circ reads one window a port, and at ratio {ratio:g} the image falls on the tone")
+    freq, a, b = timeline.freq, timeline.a, timeline.b
+
+    def ratio_of(port, source, span):
+        return phasor(record, port, freq, *span) / phasor(record, source, freq, *span)
+
+    figures = {
+        "loss13_db": ports.loss_db(ratio_of("v(p3)", "v(e1)", a), 0),
+        "iso12_db": ports.isolation_db(ratio_of("v(p2)", "v(e1)", a), 0),
+        "loss32_db": ports.loss_db(ratio_of("v(p2)", "v(e3)", b), 0),
+        "match3_db": ports.reflection_db(ratio_of("v(p3)", "v(e3)", b), 0),
+    }
+    figures["margin_db"] = margin_db(figures)
+    # Forward rotation 1 to 3 to 2 passes P3 to P2 and holds P3 off P1
+    figures["rotation"] = 1 if abs(ratio_of("v(p2)", "v(e3)", b)) > abs(ratio_of("v(p1)", "v(e3)", b)) else -1
+    return figures

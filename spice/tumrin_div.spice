@@ -1,0 +1,51 @@
+* ------------------------------------------------------------
+* tumrin_div.spice: enable synchroniser and quadrature divider
+* ------------------------------------------------------------
+
+.subckt tumrin_div VDD VSS CK CKB EN ENS I IB Q QB
+
+* ------------------------------------------------------------
+* Enable synchroniser
+* ------------------------------------------------------------
+* EN low clears both flops at once. Release is on the CK rise.
+xsync1  VDD VSS EN   CK CKB EN s1   tumrin_div_dffr
+xsync2  VDD VSS s1   CK CKB EN ENS  tumrin_div_dffr
+
+* clear lines for the latches
+xclr    VDD VSS ENS  clr   tumrin_div_invs
+xclrb   VDD VSS clr  clrb  tumrin_div_invs
+
+* ------------------------------------------------------------
+* Divide-by-two loop
+* ------------------------------------------------------------
+* The I latch is transparent while CK is low, so the first edge after
+* ENS rises (on a CK rise) comes on the next CK fall, half a period later.
+xlati   VDD VSS xqb xq  CKB CK  clr clrb  xi xib  tumrin_div_latch
+xlatq   VDD VSS xi  xib CK  CKB clr clrb  xq xqb  tumrin_div_latch
+
+* output buffers
+xbufi   VDD VSS xib  I   tumrin_div_inv
+xbufib  VDD VSS xi   IB  tumrin_div_inv
+xbufq   VDD VSS xqb  Q   tumrin_div_inv
+xbufqb  VDD VSS xq   QB  tumrin_div_inv
+
+* ------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------
+cwck    CK   VSS  10f   $ est. wire, clock spine 150 um
+cwckb   CKB  VSS  10f   $ est. wire, clock spine 150 um
+cwen    EN   VSS  3f    $ est. wire, 40 um
+cws1    s1   VSS  1f    $ est. wire, 15 um
+cwens   ENS  VSS  10f   $ est. wire, 150 um to the phases
+cwclr   clr  VSS  4f    $ est. wire, 60 um
+cwclrb  clrb VSS  4f    $ est. wire, 60 um
+cwxi    xi   VSS  2f    $ est. wire, 30 um
+cwxib   xib  VSS  2f    $ est. wire, 30 um
+cwxq    xq   VSS  2f    $ est. wire, 30 um
+cwxqb   xqb  VSS  2f    $ est. wire, 30 um
+cwi     I    VSS  10f   $ est. wire, 150 um to the phases
+cwib    IB   VSS  10f   $ est. wire, 150 um to the phases
+cwq     Q    VSS  10f   $ est. wire, 150 um to the phases
+cwqb    QB   VSS  10f   $ est. wire, 150 um to the phases
+
+.ends tumrin_div
