@@ -52,7 +52,7 @@ The pins of the top cell `tumrin` are listed below, in subcircuit order.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply |
 | CKP, CKN | input | differential clock at 2 f_LO (170 to 600 MHz), 0.2 to 0.6 V peak a side, AC-coupled inside |
-| EN | input | CMOS enable, asynchronous to the clock; low opens every switch at once, with or without a clock |
+| EN | input | CMOS enable, asynchronous to the clock. Low opens every switch at once, with or without a clock |
 | T2, T1, T0 | input | CMOS tuning code, static while EN is high; nominal code 000 |
 | P1, P2, P3 | RF | TX, RX and antenna ports at 0 V DC, 50 ohm |
 
@@ -98,8 +98,8 @@ path capacitors give no phase. The circulator isolates below its clock, and
 the rows `circ_tt` and `circ` judge it at f_RF = 0.8 f_LO, where the margin
 to every loss, isolation and match limit is at least 2.49 dB (ss_hot). At tt
 the losses there are 1.86 and 1.87 dB, the isolation 33.9 dB and the port 3
-match -15.5 dB. Every row not
-met is listed with its reason in `signoff/pending`.
+match -15.5 dB. Every row not met is listed with its reason in
+`signoff/pending`.
 
 The switch gates and the wake-up at tt are shown below, from the records of
 the same run (schematic). `make plots` draws them again after a sign-off run.
@@ -132,6 +132,7 @@ machine that runs CI, with the schematic netlists.
 |---|---|
 | One `tx` run at tt, f_LO 200 MHz (350 ns of the whole circuit), one thread | 1 min 40 s |
 | `signoff run signoff/tumrin.toml`, 8 cores | 15 min 30 s (118 CPU-minutes) |
-| `.ci/run` on a fresh clone, 8 cores | CI_WALL |
+| `.ci/run` on a fresh clone, 8 cores | 16 min 1 s (120 CPU-minutes) |
 
-A machine with 2 cores needs about four times the sign-off run's wall time.
+On a machine with 2 cores the sign-off run is expected to take about four
+times as long. That was not measured.
