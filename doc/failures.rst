@@ -10,7 +10,8 @@ Design Failures
 ===========
 
 Each failure met while the blocks were sized is listed below with its cause
-and fix. The figures are from schematic runs at the corner named.
+and fix. The figures are from the schematic, in block testbenches run while
+sizing at the corner named. Those testbenches are not kept in the project.
 
 .. list-table::
    :header-rows: 1
