@@ -13,8 +13,10 @@ The plan was reviewed before circuit design by reviewers who had no part in
 it. A second reading of the plan and the specification added two cases
 (DR8 and DR9), which were worked through by hand and not simulated. Each
 finding is listed below with its failing case, its severity, the fix, and the
-test or run that covers it in this release. Row names are those of the
-sign-off configuration, and tests are in the measurement test suite.
+test or run that covers it in this release. Figures in the failing cases
+come from the reviewers' hand and ideal-switch calculations, not from
+simulations of this design. Row names are those of the sign-off
+configuration, and tests are in the measurement test suite.
 
 .. list-table::
    :header-rows: 1

@@ -58,10 +58,11 @@ sizing at the corner named. Those testbenches are not kept in the project.
        slow for the CI budget.
      - Without a maximum step, ngspice holds every step to the print step of
        20 ps. A maximum step of 100 ps moved the figures by less than
-       0.03 dB and cut the run to about 2 minutes.
+       0.03 dB and cut the run to about 2 minutes, in two ``tx`` runs at tt
+       on one copy of the design (schematic).
    * - ``meas``
-     - Window A read 50 ps of the changed stimulus, which put a 1 dB error on
-       a 34 dB isolation in the synthetic record.
+     - Window A read 50 ps of the changed stimulus, which put a 1.2 dB error
+       on a 34 dB isolation in the synthetic ``circ`` record of the tests.
      - Window A ended at the stimulus change's midpoint. It now ends 1 ns
        before the change.
    * - ``meas``
@@ -72,3 +73,9 @@ sizing at the corner named. Those testbenches are not kept in the project.
    * - ``rxstart``
      - Duty read to only 1 ps of each edge time, about 0.04 % of duty.
      - The duty is now computed from time differences.
+   * - Whole-circuit decks
+     - ngspice warns that ``tumrin_tune`` is defined twice, and ignores the
+       second definition.
+     - The sign-off tool supplies the listed core with the tuning bank in it,
+       and the deck's include of the core file brings the bank again. Both
+       copies are the same file, so the warning is left in place.
