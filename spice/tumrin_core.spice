@@ -53,7 +53,7 @@ xtune VSS P3 T2 T1 T0 tumrin_tune
 * ---- Wire loads (estimates) ----
 cwp1  P1  VSS 50f  $ est. wire, P1 bus to four quadrants
 cwp2  P2  VSS 50f  $ est. wire, P2 bus to four quadrants
-cwp3  P3  VSS 40f  $ est. wire, bottom-plate straps
+cwp3  P3  VSS 600f $ est. 64 MIM bottom plates on met3 (12.4 aF/um2, 41 aF/um) and straps
 cwx1  X1  VSS 15f  $ est. wire, path node
 cwx2  X2  VSS 15f  $ est. wire, path node
 cwx3  X3  VSS 15f  $ est. wire, path node
