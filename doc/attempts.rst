@@ -43,11 +43,16 @@ is listed below with what changed, the figure and the run.
      - Schematic. ``signoff sim signoff/tumrin.toml tx --corner tt
        --samples 0 --at flo=2e8 --at ratio=1`` on that copy.
 
-The three attempts agree with the plan's analysis. Isolation at f_RF = f_LO
+Each attempt also has a record of its own under ``doc/attempts/`` (with
+what changed, the command and the figures it printed), which the locked
+rows name as their ``out_of_reach`` records. The three attempts agree with
+the plan's analysis. Isolation at f_RF = f_LO
 rises only where the loss rises with it, and it stays near 8 dB while both
 losses are within their limit. Row ``iso12_mm`` rests on the same
 measurement with mismatch added, and its samples spread by 0.1 dB, so these
-attempts stand for it too. Both rows stay unmet and pending. At
+attempts stand for it too. Both rows are marked out of reach in the locked
+limits, and stay printed as unmet with their best figure and listed as
+pending. At
 f_RF = 0.8 f_LO the same design isolates by 33.9 dB at tt and 33.1 dB at the
 worst mismatch sample (rows ``circ_tt`` and ``iso12_op_mm``).
 
