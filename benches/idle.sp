@@ -6,22 +6,25 @@ idle: switches open with EN low, and no clock edges from a static input
 * Power-up with EN low and no clock, a run from 100 ns, the clock stopped
 * at 250 ns before EN falls at 270 ns, then 1 us of static clock
 .param t_en=100n t_dis=270n t_ckon=100n t_ckoff=250n
+.param t_stop=1300n
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 10n {vdd})
 v1 e1 0 0
 v3 e3 0 0
+vtstop tstop 0 {t_stop}
 
-.tran 50p 1300n 0 200p uic
+.tran 50p {t_stop} 0 200p uic
 
 .control
 set num_threads=1
-save v(en) v(vdd) v(ckon) v(xdut.ck) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sa4)
+save v(en) v(vdd) v(ckon) v(tstop) v(xdut.ck) v(xdut.ens) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sa4)
 + v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) v(xdut.xcore.sb4)
 run
-linearize v(en) v(vdd) v(ckon) v(xdut.ck) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sa4)
+linearize v(en) v(vdd) v(ckon) v(tstop) v(xdut.ck) v(xdut.ens) v(xdut.xcore.sa1) v(xdut.xcore.sa2) v(xdut.xcore.sa3) v(xdut.xcore.sa4)
 + v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) v(xdut.xcore.sb4)
 let ck = v(xdut.ck)
+let ens = v(xdut.ens)
 let gate_a1 = v(xdut.xcore.sa1)
 let gate_a2 = v(xdut.xcore.sa2)
 let gate_a3 = v(xdut.xcore.sa3)
@@ -33,7 +36,7 @@ let gate_b4 = v(xdut.xcore.sb4)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata idle.dat v(en) v(vdd) v(ckon) ck gate_a1 gate_a2 gate_a3 gate_a4 gate_b1 gate_b2 gate_b3 gate_b4
+wrdata idle.dat v(en) v(vdd) v(ckon) v(tstop) ck ens gate_a1 gate_a2 gate_a3 gate_a4 gate_b1 gate_b2 gate_b3 gate_b4
 .endc
 
 .end

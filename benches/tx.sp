@@ -7,5 +7,7 @@ tx: port 1 tone, loss to port 3, isolation to port 2, wake-up and power
 b1 e1 0 v = {tone_emf}*sin(2*pi*{ratio*flo}*time + pi/2*v(sw))
 v3 e3 0 0
 
+* EN rises after one common period of up to 50 ns, for the gain before EN
+.param t_en=50n
 .include tone.spice
 .end

@@ -12,17 +12,17 @@ import os
 import sys
 
 from . import compression, gates, tones
-from .records import RecordError, read
+from .records import STOP, RecordError, read
 
-TONE = ["v(en)", "v(sw)", "v(vdd)", "i(vdd)", "v(e1)", "v(e3)", "v(p1)", "v(p2)", "v(p3)"]
+TONE = ["v(en)", "v(sw)", "v(vdd)", "i(vdd)", "v(e1)", "v(e3)", "v(p1)", "v(p2)", "v(p3)", STOP]
 RECORDS = {"tx": "tone", "ant": "tone", "circ": "tone"}
 VECTORS = {
     "tx": TONE,
     "ant": TONE,
     "circ": TONE,
-    "p1db": ["v(en)", "v(step)", "v(e1)", "v(p3)"],
+    "p1db": ["v(en)", "v(step)", "v(e1)", "v(p3)", STOP],
     "drv": ["v(en)", "v(vdd)", *gates.GATES],
-    "idle": ["v(en)", "v(vdd)", "v(ckon)", "ck", *gates.GATES],
+    "idle": ["v(en)", "v(vdd)", "v(ckon)", "ck", "ens", *gates.GATES, STOP],
 }
 
 

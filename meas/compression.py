@@ -10,6 +10,7 @@ from .records import RecordError, first_edge
 
 SOURCE_OHM = 50.0
 COMPRESSION_DB = 1.0
+LINEAR_TOL_DB = 0.1     # first two steps must agree this closely
 
 
 def steps(record):
@@ -39,12 +40,19 @@ def p1db_dbm(record, flo, ratio):
     if np.any(np.diff(levels) <= 0):
         raise RecordError(f"{record.path}: the steps do not rise in power")
 
-    compression = np.array(gains) - gains[0]
+    # Linear reference
+    # Third-order compression in dB grows with input power, so the small-signal gain is taken from
+    # the first two steps extrapolated to zero power. Their agreement shows that both are nearly linear.
+    step_db = gains[1] - gains[0]
+    if abs(step_db) > LINEAR_TOL_DB:
+        raise RecordError(f"{record.path}: the gain moves {step_db:+.3f} dB between the first two steps, so the sweep does not start linear")
+    first_mw, second_mw = 10 ** (levels[0] / 10), 10 ** (levels[1] / 10)
+    linear = gains[0] - step_db * first_mw / (second_mw - first_mw)
+
+    compression = np.array(gains) - linear
     below = np.nonzero(compression <= -COMPRESSION_DB)[0]
     if not len(below):
         raise RecordError(f"{record.path}: the sweep ends at {levels[-1]:.1f} dBm without 1 dB of compression")
-    if below[0] == 1:
-        raise RecordError(f"{record.path}: the gain has fallen 1 dB at the sweep's first step")
     last, first = below[0], below[0] - 1
     fraction = (-COMPRESSION_DB - compression[first]) / (compression[last] - compression[first])
-    return {"p1db_dbm": levels[first] + fraction * (levels[last] - levels[first]), "gain13_db": gains[0]}
+    return {"p1db_dbm": levels[first] + fraction * (levels[last] - levels[first]), "gain13_db": linear}

@@ -1,7 +1,11 @@
 # ---------------------------------------------------------------------------
 # gates.py: switch-gate timing and idle figures
 # ---------------------------------------------------------------------------
-"""The drv and idle decks write the eight switch gates as gate_a1 to gate_b4."""
+"""The drv and idle decks write the eight switch gates as gate_a1 to gate_b4.
+
+PHk is high in quarter k of the f_LO period. Bank A switch k takes PHk and bank B switch k takes
+PH(k-1), so bank B runs one quarter ahead of bank A. Within a bank, gate k hands over to gate k+1.
+"""
 
 import numpy as np
 
@@ -10,10 +14,12 @@ from .records import RecordError, crossings, first_edge
 
 BANKS = {bank: [f"gate_{bank}{k}" for k in range(1, 5)] for bank in "ab"}
 GATES = BANKS["a"] + BANKS["b"]
+QUARTERS = {"a": 0, "b": -1}    # quarter of gate 1 in each bank
 OVERLAP_V = 0.55        # adjacent gates never both above this
 IDLE_MAX_V = 0.1
 STEADY_S = 20e-9        # steady window of the drv bench
 SETTLE_S = 20e-9        # after EN falls or the clock stops, before idle windows open
+ENS_DELAY_S = 5e-9      # ENS is read from this long after EN falls
 
 
 def _edges(record, name, level, start, stop, rising):
@@ -33,53 +39,93 @@ def _transitions(record, name, low, high, start, stop):
     return widths
 
 
-def _pairs(record, bank, level, start, stop, period):
-    """Time from each gate's fall to the nearest rise of another gate of its bank.
+def _pulses(record, name, level):
+    """(rise, fall) of every pulse above level; a pulse still high at the end has no fall."""
+    rises = crossings(record.time, record[name], level, True)
+    falls = crossings(record.time, record[name], level, False)
+    falls = falls[falls > rises[0]] if len(rises) else falls
+    ends = np.full(len(rises), np.inf)
+    ends[: len(falls)] = falls[: len(rises)]
+    return list(zip(rises, ends))
 
-    The nearest rise comes before the fall where the two overlap. A fall whose partner lies
-    outside the window is passed over.
+
+def _handovers(record, bank, level, start, stop, period):
+    """Time from each gate's fall to the rise of the next gate of its bank, for rises in the window.
+
+    Negative times are overlaps. Every gate must pulse once a period, in the bank's order.
     """
-    rises = {name: _edges(record, name, level, start - period / 8, stop + period / 8, True) for name in BANKS[bank]}
+    names = BANKS[bank]
+    pulses = sorted((rise, fall, names.index(name)) for name in names for rise, fall in _pulses(record, name, level))
+    count = round((stop - start) / period)
+    for gate, name in enumerate(names):
+        found = sum(1 for rise, _, which in pulses if which == gate and start <= rise < stop)
+        if found != count:
+            raise RecordError(f"{record.path}: {name} has {found} pulses above {level:g} V in {count} periods")
+
     spans = []
-    for name in BANKS[bank]:
-        others = np.concatenate([times for other, times in rises.items() if other != name])
-        for fall in _edges(record, name, level, start, stop, False):
-            near = others[np.abs(others - fall) < period / 8]
-            if len(near):
-                spans.append(near[np.argmin(np.abs(near - fall))] - fall)
+    for index, (rise, _, gate) in enumerate(pulses):
+        if not start <= rise < stop:
+            continue
+        if index == 0:
+            raise RecordError(f"{record.path}: bank {bank.upper()} has no pulse before the window")
+        _, fall, previous = pulses[index - 1]
+        if previous != (gate - 1) % 4:
+            raise RecordError(f"{record.path}: {names[gate]} follows {names[previous]} at {rise * 1e9:.3f} ns, out of the bank's order")
+        if not np.isfinite(fall):
+            raise RecordError(f"{record.path}: {names[previous]} is still high at the end of the record")
+        spans.append(rise - fall)
     return spans
 
 
+def _quarters(record, level, start, stop, period):
+    """Each gate's rises against its own quarter, as offsets from the mean of all eight gates.
+
+    A gate more than an eighth of a period from the mean sits in another quarter, and fails. So does
+    bank B when it is not one quarter ahead of bank A.
+    """
+    offsets = {}
+    for bank, shift in QUARTERS.items():
+        for k, name in enumerate(BANKS[bank]):
+            rises = _edges(record, name, level, start, stop, True)
+            offsets[name] = np.mod(rises - start - ((k + shift) % 4) * period / 4, period)
+    angles = 2 * np.pi * np.concatenate(list(offsets.values())) / period
+    mean_offset = np.angle(np.mean(np.exp(1j * angles))) * period / (2 * np.pi)
+    offsets = {name: np.mod(times - mean_offset + period / 2, period) - period / 2 for name, times in offsets.items()}
+
+    lead = np.mean(np.concatenate([offsets[name] for name in BANKS["b"]])) - np.mean(np.concatenate([offsets[name] for name in BANKS["a"]]))
+    if abs(lead) > period / 8:
+        raise RecordError(f"{record.path}: bank B is {lead * 1e12:.0f} ps away from one quarter ahead of bank A")
+    for name, times in offsets.items():
+        if np.any(np.abs(times) > period / 8):
+            raise RecordError(f"{record.path}: {name} rises {np.max(np.abs(times)) * 1e12:.0f} ps from its own quarter")
+    return np.concatenate(list(offsets.values()))
+
+
 def drv(record, flo):
+    period = 1 / flo
     vdd = float(np.mean(record["v(vdd)"][-100:]))
     end = record.time[-1]
-    start, stop = window(end, STEADY_S, 1 / flo)
+
+    # Rises are taken half a period before the end, so the gate before each still falls in the record
+    start, stop = window(end - period / 2, STEADY_S, period)
     if start < first_edge(record, "v(en)", 0.5 * vdd):
         raise RecordError(f"{record.path}: the steady window starts before EN rises")
 
     gaps, clearances, widths = [], [], []
     for bank in BANKS:
-        gaps += _pairs(record, bank, 0.5 * vdd, start, stop, 1 / flo)
-        clearances += _pairs(record, bank, OVERLAP_V, start, stop, 1 / flo)
+        gaps += _handovers(record, bank, 0.5 * vdd, start, stop, period)
+        clearances += _handovers(record, bank, OVERLAP_V, start, stop, period)
     for name in GATES:
         widths += _transitions(record, name, 0.1 * vdd, 0.9 * vdd, start, stop)
     periods = round((stop - start) * flo)
-    if len(gaps) < 8 * (periods - 1) or len(widths) < 16 * (periods - 1):
-        raise RecordError(f"{record.path}: {len(gaps)} gaps and {len(widths)} edges in {periods} periods: a gate does not switch")
-
-    # Skew: each gate's rise against its own quarter of the period
-    rises = []
-    for bank, shift in (("a", 0), ("b", -1)):
-        for k, name in enumerate(BANKS[bank]):
-            times = _edges(record, name, 0.5 * vdd, start, stop, True)
-            rises += list(np.mod(times - ((k + shift) % 4) / (4 * flo) - start, 1 / flo))
-    rises = np.array(rises)
-    rises = np.mod(rises - rises.min() + 0.5 / flo, 1 / flo)
+    if len(widths) < 16 * (periods - 1):
+        raise RecordError(f"{record.path}: {len(widths)} whole edges in {periods} periods: a gate does not switch fully")
+    offsets = _quarters(record, 0.5 * vdd, start, stop, period)
     return {
         "gap_ps": max(gaps) * 1e12,
         "clear_ps": min(clearances) * 1e12,
         "edge_ps": max(widths) * 1e12,
-        "skew_ps": float(np.ptp(rises)) * 1e12,
+        "skew_ps": float(np.ptp(offsets)) * 1e12,
     }
 
 
@@ -107,6 +153,7 @@ def idle(record):
     static = record.time > stopped + SETTLE_S
     edges = len(crossings(record.time[static], record["ck"][static], 0.5 * vdd, True))
     edges += len(crossings(record.time[static], record["ck"][static], 0.5 * vdd, False))
+    cleared = record.time >= disable + ENS_DELAY_S
     return {
         "gates_max_v": float(max(gates[power_up].max(), gates[after_run].max())),
         "gates_up_v": float(gates[power_up].max()),
@@ -114,4 +161,5 @@ def idle(record):
         "gates_off_ns": float(settle) * 1e9,
         "rx_edges": edges,
         "static_ns": float(end - stopped) * 1e9,
+        "ens_max_v": float(record["ens"][cleared].max()),
     }

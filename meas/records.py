@@ -1,12 +1,18 @@
 # ---------------------------------------------------------------------------
 # records.py: reading and checking the decks' data records
 # ---------------------------------------------------------------------------
-"""Records written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+"""Records written by ngspice's wrdata with wr_singlescale and wr_vecnames.
+
+A deck that writes v(tstop), a source held at its own stop time, lets the reader tell a whole
+record from one cut at a line boundary.
+"""
 
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+STOP = "v(tstop)"
 
 
 class RecordError(Exception):
@@ -35,7 +41,10 @@ def read(path, names):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
-    lines = path.read_text(errors="replace").splitlines()
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise RecordError(f"{path}: the last line has no newline, so the record was cut short")
+    lines = text.splitlines()
     if len(lines) < 3:
         raise RecordError(f"{path}: too short to be a record")
 
@@ -66,6 +75,14 @@ def read(path, names):
         raise RecordError(f"{path}: time does not rise")
     if np.ptp(steps) > 1e-3 * steps.mean():
         raise RecordError(f"{path}: the time step is not even (linearize the vectors)")
+
+    # Stop time from the deck
+    if STOP in wanted:
+        stop = data[:, header.index(STOP)]
+        if stop[0] <= 0 or np.ptp(stop) > 1e-6 * stop[0]:
+            raise RecordError(f"{path}: {STOP} does not hold one positive stop time")
+        if time[-1] < stop[0] - 0.5 * steps.mean():
+            raise RecordError(f"{path}: the record ends at {time[-1] * 1e9:g} ns, short of the deck's stop time of {stop[0] * 1e9:g} ns")
     return Record(path, time, {name: data[:, header.index(name)] for name in wanted})
 
 

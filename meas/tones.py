@@ -4,6 +4,10 @@
 """Every tone bench holds two steady windows. Window A ends just before the stimulus node sw rises,
 and window B ends with the record. tx and ant turn the tone by 90 degrees at sw, so that the
 image can be split where it falls on the tone. circ moves the tone from P1 to P3 at sw.
+
+Each window holds as many whole common periods as fit between its settling time and its end. Where
+wake-up is read, window A leaves one common period free before it, against which its gain is
+checked for settling.
 """
 
 import numpy as np
@@ -12,11 +16,11 @@ from . import ports
 from .phasor import common_period, phasor, window
 from .records import RecordError, first_edge
 
-STEADY_S = 50e-9        # steady window before each window's end
-SETTLE_S = 50e-9        # least settling between the stimulus change and window B
+SETTLE_S = 40e-9        # after EN rises and after the stimulus change, before a window opens
 GUARD_S = 1e-9          # window A ends this long before the stimulus change
+STEADY_TOL_DB = 0.05    # window A against the common period before it
 WAKE_TOL_DB = 0.5       # wake-up ends inside this band around the steady gain
-WAKE_FLOOR_DB = 10.0    # gain before EN must be this far below the steady gain
+WAKE_FLOOR_DB = 3.0     # gain before EN must be this far below the steady gain
 WAKE_SLIDES = 16        # window positions a common period
 
 LOSS_MAX_DB = 4.5       # limits that make up the circulation margin
@@ -30,19 +34,22 @@ def image_on_tone(ratio):
 
 
 class Timeline:
-    def __init__(self, record, flo, ratio):
+    def __init__(self, record, flo, ratio, wakeup=False):
         self.record, self.freq, self.period = record, ratio * flo, common_period(flo, ratio)
         self.image = image_on_tone(ratio)
         half = 0.5 * record["v(en)"].max()
         self.enable = first_edge(record, "v(en)", half)
         self.switch = first_edge(record, "v(sw)", 0.5, after=self.enable)
         self.end = record.time[-1]
-        if self.end - self.switch < SETTLE_S + STEADY_S:
-            raise RecordError(f"{record.path}: the record ends {(self.end - self.switch) * 1e9:.1f} ns after the stimulus change, short of settling and a window")
-        self.a = window(self.switch - GUARD_S, STEADY_S, self.period)
-        self.b = window(self.end, STEADY_S, self.period)
-        if self.a[0] < self.enable:
-            raise RecordError(f"{record.path}: window A starts before EN rises")
+
+        # Settled spans
+        span_a = self.switch - GUARD_S - self.enable - SETTLE_S - (self.period if wakeup else 0.0)
+        span_b = self.end - self.switch - SETTLE_S
+        try:
+            self.a = window(self.switch - GUARD_S, span_a, self.period)
+            self.b = window(self.end, span_b, self.period)
+        except RecordError as error:
+            raise RecordError(f"{record.path}: {error}") from None
 
     def phasors(self, name):
         return [phasor(self.record, name, self.freq, *span) for span in (self.a, self.b)]
@@ -60,13 +67,22 @@ def window_gain(record, timeline, source, port, start, stop):
 def wakeup_ns(record, timeline, source="v(e1)", port="v(p3)"):
     """Time from EN rising until the gain of one-period windows stays within 0.5 dB of steady."""
     period = timeline.period
-    steady = window_gain(record, timeline, source, port, *timeline.a)
     if timeline.enable - period < record.time[0]:
-        raise RecordError(f"{record.path}: the record holds no whole period before EN rises")
+        raise RecordError(f"{record.path}: the record holds no whole common period before EN rises")
+    if timeline.a[0] - period < timeline.enable:
+        raise RecordError(f"{record.path}: no whole common period lies between EN and window A")
 
+    # Steady gain, once window A has settled
+    steady = window_gain(record, timeline, source, port, *timeline.a)
+    earlier = window_gain(record, timeline, source, port, timeline.a[0] - period, timeline.a[0])
+    drift = 20 * np.log10(steady / earlier)
+    if abs(drift) > STEADY_TOL_DB:
+        raise RecordError(f"{record.path}: the gain in window A is {drift:+.3f} dB from the common period before it, so it has not settled")
+
+    # A gain near steady before EN would leave nothing to time
     before = window_gain(record, timeline, source, port, timeline.enable - period, timeline.enable)
     if before >= steady * 10 ** (-WAKE_FLOOR_DB / 20):
-        raise RecordError(f"{record.path}: the gain is already within {WAKE_FLOOR_DB:g} dB of steady before EN rises")
+        raise RecordError(f"{record.path}: the gain before EN rises is less than {WAKE_FLOOR_DB:g} dB below steady")
 
     ends = np.arange(timeline.enable + period / WAKE_SLIDES, timeline.a[1] + 1e-15, period / WAKE_SLIDES)
     deviation = np.array([abs(20 * np.log10(window_gain(record, timeline, source, port, end - period, end) / steady)) for end in ends])
@@ -79,11 +95,14 @@ def wakeup_ns(record, timeline, source="v(e1)", port="v(p3)"):
 
 def power_mw(record, start, stop):
     inside = (record.time >= start) & (record.time < stop)
-    return float(np.mean(record["v(vdd)"][inside] * -record["i(vdd)"][inside]) * 1e3)
+    power = float(np.mean(record["v(vdd)"][inside] * -record["i(vdd)"][inside]) * 1e3)
+    if power <= 0:
+        raise RecordError(f"{record.path}: the mean supply power is {power:.3g} mW, so i(vdd) has the wrong sign")
+    return power
 
 
 def tx(record, flo, ratio):
-    timeline = Timeline(record, flo, ratio)
+    timeline = Timeline(record, flo, ratio, wakeup=True)
     return {
         "loss13_db": ports.loss_db(*timeline.terms("v(e1)", "v(p3)")),
         "iso12_db": ports.isolation_db(*timeline.terms("v(e1)", "v(p2)")),

@@ -2,6 +2,7 @@
 # test_meas.py: known answers and bad records for meas
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import shutil
 from pathlib import Path
 
@@ -15,6 +16,10 @@ from meas.records import RecordError, read
 CASES = Path(__file__).parent / "cases"
 FLO = 2e8
 
+_spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cases)
+
 
 def record(name, bench):
     return read(CASES / name, VECTORS[bench])
@@ -27,7 +32,19 @@ def edited(tmp_path, name, edit):
     return path
 
 
-# Known answers
+def mean_envelope_settling_ns(enable, tau, early_db, period, crossing):
+    """Wake-up of a settling envelope read through one-period windows, from the envelope's mean."""
+    step = 1e-12
+    time = np.arange(0, enable + 20 * tau + 2 * period, step)
+    envelope = cases.envelope(time, enable, tau, 10 ** (early_db / 20))
+    total = np.cumsum(envelope) * step
+    count = int(round(period / step))
+    mean = (total[count:] - total[:-count]) / period
+    outside = np.nonzero(np.abs(20 * np.log10(mean)) > tones.WAKE_TOL_DB)[0]
+    return (time[count:][outside[-1] + 1] - crossing) * 1e9
+
+
+# Tone benches
 
 def test_tx_known_terms():
     figures = tones.tx(record("tx_ratio1.dat", "tx"), FLO, 1.0)
@@ -37,19 +54,66 @@ def test_tx_known_terms():
     assert figures["power_mw"] == pytest.approx(5.4, abs=0.01)
 
 
-def test_wakeup_known_settling():
-    # Envelope 1 - 0.99 exp(-t / 2 ns) read through 5 ns windows reaches -0.5 dB 8.74 ns after EN
-    wakeup = tones.tx(record("tx_ratio1.dat", "tx"), FLO, 1.0)["wakeup_ns"]
-    assert 8.74 <= wakeup <= 8.74 + 5 / tones.WAKE_SLIDES + 0.05
-
-
-def test_wakeup_fails_with_gain_before_enable(tmp_path):
+def test_wakeup_known_settling_from_5db_low():
     data = record("tx_ratio1.dat", "tx")
-    before = data.time < 10e-9
-    data.columns["v(p3)"][before] = data.columns["v(e1)"][before] * 0.7
-    timeline = tones.Timeline(data, FLO, 1.0)
+    timeline = tones.Timeline(data, FLO, 1.0, wakeup=True)
+    expected = mean_envelope_settling_ns(cases.SHORT["enable"], cases.TAU, cases.EARLY_DB, timeline.period, timeline.enable)
+    wakeup = tones.wakeup_ns(data, timeline)
+    assert expected <= wakeup <= expected + timeline.period * 1e9 / tones.WAKE_SLIDES + 0.05
+
+
+@pytest.mark.parametrize("early", [1.0, 2.0, 10 ** (-1 / 20)])
+def test_wakeup_fails_with_gain_before_enable(early):
+    data = record("tx_ratio1.dat", "tx")
+    timeline = tones.Timeline(data, FLO, 1.0, wakeup=True)
+    steady = tones.window_gain(data, timeline, "v(e1)", "v(p3)", *timeline.a)
+    before = data.time < timeline.enable
+    now = tones.window_gain(data, timeline, "v(e1)", "v(p3)", timeline.enable - timeline.period, timeline.enable)
+    data.columns["v(p3)"][before] *= early * steady / now
     with pytest.raises(RecordError, match="before EN"):
         tones.wakeup_ns(data, timeline)
+
+
+def test_wakeup_fails_when_window_a_has_not_settled():
+    # Settling with 60 ns from -40 dB truly reaches 0.5 dB 172.5 ns after EN, past the 150 ns limit
+    with pytest.raises(RecordError, match="not settled"):
+        tones.tx(record("tx_slow.dat", "tx"), FLO, 1.0)
+
+
+def test_wakeup_check_sees_a_gain_falling_into_window_a():
+    data = record("tx_ratio1.dat", "tx")
+    timeline = tones.Timeline(data, FLO, 1.0, wakeup=True)
+    earlier = (data.time >= timeline.a[0] - timeline.period) & (data.time < timeline.a[0])
+    data.columns["v(p3)"][earlier] *= 10 ** (0.2 / 20)
+    with pytest.raises(RecordError, match="not settled"):
+        tones.wakeup_ns(data, timeline)
+
+
+def test_tx_at_ratio_08_on_the_deck_timeline():
+    data = record("tx_ratio08.dat", "tx")
+    timeline = tones.Timeline(data, FLO, 0.8, wakeup=True)
+    assert (timeline.a[1] - timeline.a[0]) == pytest.approx(3 * timeline.period)
+    assert (timeline.b[1] - timeline.b[0]) == pytest.approx(4 * timeline.period)
+    figures = tones.tx(data, FLO, 0.8)
+    assert figures["loss13_db"] == pytest.approx(-20 * np.log10(0.70), abs=0.01)
+    assert figures["iso12_db"] == pytest.approx(-20 * np.log10(0.20), abs=0.01)
+    assert figures["s11_db"] == pytest.approx(20 * np.log10(0.10), abs=0.01)
+    expected = mean_envelope_settling_ns(cases.TX_DECK["enable"], cases.TAU, cases.EARLY_DB, timeline.period, timeline.enable)
+    assert expected <= figures["wakeup_ns"] <= expected + timeline.period * 1e9 / tones.WAKE_SLIDES + 0.05
+    assert figures["power_mw"] == pytest.approx(5.4, abs=0.01)
+
+
+def test_tx_needs_a_common_period_before_enable():
+    # EN at 20 ns lies inside the 25 ns common period of ratio 0.8
+    data = record("tx_ratio08.dat", "tx")
+    data.columns["v(en)"] = cases.ramp(data.time, 20e-9)
+    with pytest.raises(RecordError, match="before EN"):
+        tones.tx(data, FLO, 0.8)
+
+
+def test_tx_refuses_a_common_period_beyond_its_span():
+    with pytest.raises(RecordError, match="no whole period of 100 ns"):
+        tones.tx(record("tx_ratio08.dat", "tx"), FLO, 0.85)
 
 
 def test_ant_known_terms():
@@ -59,14 +123,23 @@ def test_ant_known_terms():
     assert figures["s13_db"] == pytest.approx(20 * np.log10(0.12), abs=0.01)
 
 
-def test_circ_known_ports_and_margin():
-    figures = tones.circ(record("circ_ratio08.dat", "circ"), FLO, 0.8)
+@pytest.mark.parametrize("name, flo, ratio", [("circ_ratio08.dat", 2e8, 0.8), ("circ_ratio085.dat", 2e8, 0.85),
+                                              ("circ_ratio07_125.dat", 1.25e8, 0.7)])
+def test_circ_known_ports_and_margin(name, flo, ratio):
+    figures = tones.circ(record(name, "circ"), flo, ratio)
     assert figures["loss13_db"] == pytest.approx(-20 * np.log10(0.80), abs=0.01)
     assert figures["iso12_db"] == pytest.approx(-20 * np.log10(0.02), abs=0.05)
     assert figures["loss32_db"] == pytest.approx(-20 * np.log10(0.76), abs=0.01)
     assert figures["match3_db"] == pytest.approx(-20.0, abs=0.01)
     assert figures["margin_db"] == pytest.approx(4.5 + 20 * np.log10(0.76), abs=0.01)
     assert figures["rotation"] == 1
+
+
+def test_circ_windows_hold_whole_long_periods():
+    timeline = tones.Timeline(record("circ_ratio085.dat", "circ"), FLO, 0.85)
+    assert timeline.period == pytest.approx(100e-9)
+    assert timeline.a == pytest.approx((timeline.switch - tones.GUARD_S - 100e-9, timeline.switch - tones.GUARD_S))
+    assert timeline.b == pytest.approx((250e-9, 350e-9))
 
 
 def test_split_known_direct_and_image():
@@ -99,18 +172,37 @@ def test_swapped_ports_swap_figures(tmp_path):
     assert figures["iso12_db"] == pytest.approx(-20 * np.log10(0.70 + 0.05), abs=0.01)
 
 
-def test_flipped_supply_current_sign():
+def test_flipped_supply_current_fails(tmp_path, capsys):
     data = record("tx_ratio1.dat", "tx")
     data.columns["i(vdd)"] = -data.columns["i(vdd)"]
-    assert tones.power_mw(data, 30e-9, 80e-9) == pytest.approx(-5.4, abs=0.01)
+    with pytest.raises(RecordError, match="wrong sign"):
+        tones.tx(data, FLO, 1.0)
+
+    lines = (CASES / "tx_ratio1.dat").read_text().splitlines()
+    column = lines[0].split().index("i(vdd)")
+    for number in range(1, len(lines)):
+        words = lines[number].split()
+        words[column] = f"{-float(words[column]):.7e}"
+        lines[number] = " ".join(words)
+    (tmp_path / "tone.dat").write_text("\n".join(lines) + "\n")
+    assert main(["tx", "--dir", str(tmp_path), "--flo", "2e8", "--ratio", "1"]) == 1
+    assert "power_mw" not in capsys.readouterr().out
 
 
-def test_flipped_tone_sign_keeps_magnitudes():
+def test_flipped_port_1_moves_the_match():
+    # Negating P1 alone turns V/E = 0.55 into -0.55, so |2 a - 1| goes from 0.1 to 2.1
     data = record("tx_ratio1.dat", "tx")
-    for name in ("v(e1)", "v(p1)", "v(p2)", "v(p3)"):
-        data.columns[name] = -data.columns[name]
+    data.columns["v(p1)"] = -data.columns["v(p1)"]
     figures = tones.tx(data, FLO, 1.0)
+    assert figures["s11_db"] == pytest.approx(20 * np.log10(2.10 + 0.02), abs=0.01)
     assert figures["loss13_db"] == pytest.approx(-20 * np.log10(0.65), abs=0.01)
+
+
+def test_flipped_port_3_moves_the_antenna_match():
+    data = record("ant_ratio1.dat", "ant")
+    data.columns["v(p3)"] = -data.columns["v(p3)"]
+    figures = tones.ant(data, FLO, 1.0)
+    assert figures["match3_db"] == pytest.approx(20 * np.log10(abs(-1.2 * np.exp(0.1j) - 1) + 0.04), abs=0.01)
 
 
 def test_reversed_rotation_is_seen():
@@ -153,12 +245,58 @@ def test_drv_worst_in_either_bank():
     assert figures["gap_ps"] == pytest.approx(50, abs=1)
 
 
+@pytest.mark.parametrize("gap", [600, 700])
+def test_drv_wide_gaps(gap):
+    figures = gates.drv(record(f"drv_gap{gap}.dat", "drv"), FLO)
+    assert figures["gap_ps"] == pytest.approx(gap, abs=1)
+    assert figures["clear_ps"] == pytest.approx(gap - 2 * (0.5 - 0.55 / 1.8) * 75, abs=1)
+
+
+def test_drv_late_gate_prints_gap_and_overlap():
+    # gate_b3 400 ps late: 440 ps after B2 falls, and 360 ps into B4 at 50 %
+    figures = gates.drv(record("drv_late400.dat", "drv"), FLO)
+    assert figures["gap_ps"] == pytest.approx(440, abs=1)
+    assert figures["clear_ps"] == pytest.approx(-360 - 2 * (0.5 - 0.55 / 1.8) * 75, abs=1)
+    assert figures["skew_ps"] == pytest.approx(400, abs=1)
+
+
+@pytest.mark.parametrize("name", ["drv_a2_on_ph3.dat", "drv_b2_on_ph2.dat"])
+def test_drv_gate_on_wrong_phase_fails(name):
+    with pytest.raises(RecordError, match="quarter"):
+        gates.drv(record(name, "drv"), FLO)
+
+
+def test_drv_swapped_gates_fail():
+    data = record("drv_known.dat", "drv")
+    data.columns["gate_a2"], data.columns["gate_a3"] = data.columns["gate_a3"].copy(), data.columns["gate_a2"].copy()
+    with pytest.raises(RecordError, match="order"):
+        gates.drv(data, FLO)
+
+
+def test_drv_bank_b_on_bank_a_phases_fails():
+    data = record("drv_known.dat", "drv")
+    for k in range(1, 5):
+        data.columns[f"gate_b{k}"] = data.columns[f"gate_a{k}"].copy()
+    with pytest.raises(RecordError, match="bank B"):
+        gates.drv(data, FLO)
+
+
+def test_drv_extra_pulse_fails():
+    data = record("drv_known.dat", "drv")
+    glitch = (data.time > 17.6e-9) & (data.time < 17.8e-9)
+    data.columns["gate_a1"] = np.where(glitch, 1.8, data.columns["gate_a1"])
+    with pytest.raises(RecordError, match="pulses"):
+        gates.drv(data, FLO)
+
+
 def test_drv_fails_on_stuck_gate():
     data = record("drv_known.dat", "drv")
     data.columns["gate_a3"] = np.zeros_like(data.time)
-    with pytest.raises(RecordError, match="does not switch"):
+    with pytest.raises(RecordError, match="pulses"):
         gates.drv(data, FLO)
 
+
+# Idle
 
 def test_idle_known():
     figures = gates.idle(record("idle_known.dat", "idle"))
@@ -166,6 +304,7 @@ def test_idle_known():
     assert figures["gates_up_v"] == pytest.approx(0.02)
     assert figures["gates_off_ns"] == pytest.approx(2.25, abs=0.01)
     assert figures["rx_edges"] == 4
+    assert figures["ens_max_v"] == pytest.approx(0.03)
 
 
 def test_idle_worst_window_in_either_order():
@@ -174,7 +313,40 @@ def test_idle_worst_window_in_either_order():
     assert gates.idle(data)["gates_max_v"] == pytest.approx(0.07)
 
 
+def test_idle_ens_stuck_high_prints_its_level():
+    assert gates.idle(record("idle_ens_high.dat", "idle"))["ens_max_v"] == pytest.approx(1.8)
+
+
+def test_idle_ens_worst_in_either_order():
+    data = record("idle_known.dat", "idle")
+    data.columns["ens"] = np.where((data.time > 280e-9) & (data.time < 285e-9), 0.07, data.columns["ens"])
+    assert gates.idle(data)["ens_max_v"] == pytest.approx(0.07)
+
+
+@pytest.mark.parametrize("until, expected", [(274.5e-9, 0.03), (276e-9, 1.8)])
+def test_idle_ens_read_from_5ns_after_en_falls(until, expected):
+    data = record("idle_known.dat", "idle")
+    data.columns["ens"] = np.where((data.time > 270e-9) & (data.time <= until), 1.8, data.columns["ens"])
+    assert gates.idle(data)["ens_max_v"] == pytest.approx(expected)
+
+
 # Compression
+
+def tanh_p1db_dbm(limit, gain):
+    """Input power at which the fundamental of limit tanh(0.5 gain e / limit) falls 1 dB below 0.5 gain e."""
+    phase = 2 * np.pi * np.arange(4096) / 4096
+
+    def compression_db(dbm):
+        emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+        out = limit * np.tanh(0.5 * gain * emf * np.sin(phase) / limit)
+        return 20 * np.log10(2 * np.mean(out * np.sin(phase)) / (0.5 * gain * emf))
+
+    low, high = -30.0, 20.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if compression_db(middle) > -1 else (low, middle)
+    return 0.5 * (low + high)
+
 
 def test_p1db_known():
     figures = compression.p1db_dbm(record("p1db_known.dat", "p1db"), FLO, 1.0)
@@ -182,28 +354,69 @@ def test_p1db_known():
     assert figures["gain13_db"] == pytest.approx(20 * np.log10(0.6), abs=0.01)
 
 
+def test_p1db_tanh_limiter():
+    truth = tanh_p1db_dbm(cases.LIMIT_V, cases.GAIN)
+    assert -1.0 < truth < 0.5
+    figures = compression.p1db_dbm(record("p1db_tanh.dat", "p1db"), FLO, 1.0)
+    assert figures["p1db_dbm"] == pytest.approx(truth, abs=0.2)
+    assert figures["gain13_db"] == pytest.approx(20 * np.log10(cases.GAIN), abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["p1db_compressed.dat", "p1db_first.dat"])
+def test_p1db_fails_when_the_sweep_starts_compressed(name):
+    with pytest.raises(RecordError, match="first two steps"):
+        compression.p1db_dbm(record(name, "p1db"), FLO, 1.0)
+
+
 def test_p1db_fails_without_compression():
     with pytest.raises(RecordError, match="without 1 dB"):
         compression.p1db_dbm(record("p1db_flat.dat", "p1db"), FLO, 1.0)
 
 
-def test_p1db_fails_at_first_step():
-    with pytest.raises(RecordError, match="first step"):
-        compression.p1db_dbm(record("p1db_first.dat", "p1db"), FLO, 1.0)
-
-
 # Bad records
 
-def test_truncated_line_fails(tmp_path):
+def test_cut_inside_a_line_fails(tmp_path):
     path = edited(tmp_path, "tx_ratio1.dat", lambda text: text[: len(text) - 40])
-    with pytest.raises(RecordError, match="values where"):
+    with pytest.raises(RecordError, match="newline"):
         read(path, VECTORS["tx"])
 
 
-def test_truncated_run_fails(tmp_path):
-    path = edited(tmp_path, "tx_ratio1.dat", lambda text: "\n".join(text.splitlines()[:1200]) + "\n")
-    with pytest.raises(RecordError):
-        tones.tx(read(path, VECTORS["tx"]), FLO, 1.0)
+def test_cut_inside_the_last_number_fails(tmp_path):
+    text = (CASES / "tx_ratio1.dat").read_text()
+    cut = text[: len(text) - 5]
+    assert len(cut.splitlines()[-1].split()) == len(text.splitlines()[0].split())
+    float(cut.split()[-1])
+    path = tmp_path / "cut.dat"
+    path.write_text(cut)
+    with pytest.raises(RecordError, match="newline"):
+        read(path, VECTORS["tx"])
+
+
+def test_cut_at_a_line_inside_window_b_fails(tmp_path):
+    lines = (CASES / "tx_ratio1.dat").read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 170e-9]
+    path = tmp_path / "cut.dat"
+    path.write_text("\n".join([lines[0], *kept]) + "\n")
+    with pytest.raises(RecordError, match="stop time"):
+        read(path, VECTORS["tx"])
+
+
+def test_record_without_stop_time_fails(tmp_path):
+    path = edited(tmp_path, "tx_ratio1.dat", lambda text: text.replace("v(tstop)", "v(other)", 1))
+    with pytest.raises(RecordError, match="no vector"):
+        read(path, VECTORS["tx"])
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_nan_and_inf_fail(tmp_path, word):
+    lines = (CASES / "tx_ratio1.dat").read_text().splitlines()
+    words = lines[800].split()
+    words[7] = word
+    lines[800] = " ".join(words)
+    path = tmp_path / "bad.dat"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError, match="not finite"):
+        read(path, VECTORS["tx"])
 
 
 def test_garbled_value_fails(tmp_path):

@@ -12,14 +12,28 @@ HERE = Path(__file__).resolve().parent
 FLO = 2e8
 VDD = 1.8
 
-# Tone benches: EN at 10 ns, stimulus change at 80 ns, end at 190 ns
+# Short tone timeline: EN at 10 ns, stimulus change at 80 ns, end at 190 ns
 STEP = 100e-12
-T_EN, T_SW, T_END = 10e-9, 80e-9, 190e-9
+SHORT = {"enable": 10e-9, "switch": 80e-9, "end": 190e-9, "step": STEP}
+
+# Timeline of the tone decks, with EN at 50 ns in tx and 20 ns in ant and circ
+TX_DECK = {"enable": 50e-9, "switch": 200e-9, "end": 350e-9, "step": 200e-12}
+CIRC_DECK = {"enable": 20e-9, "switch": 200e-9, "end": 350e-9, "step": 200e-12}
+
 TAU = 2e-9
+EARLY_DB = -5.0         # gain before EN against steady
 AMPLITUDE = 0.1
 
+# P1dB limiter: p3 = LIMIT tanh(0.5 GAIN e1 / LIMIT)
+GAIN = 0.6
+LIMIT_V = 0.2554        # true P1dB near -0.36 dBm
+LIMIT_LOW_V = 0.05      # 2.4 dB compressed at the first step
 
-def write(name, time, columns):
+
+def write(name, time, columns, stop=None):
+    """One record in the decks' layout; stop adds the v(tstop) column that the decks write."""
+    if stop is not None:
+        columns = {**columns, "v(tstop)": np.full_like(time, stop)}
     names = ["time", *columns]
     rows = np.column_stack([time, *columns.values()])
     with open(HERE / name, "w") as out:
@@ -36,50 +50,74 @@ def tone(time, phasor, freq):
     return np.real(phasor * np.exp(2j * np.pi * freq * time))
 
 
-def port(time, source_a, source_b, direct, image, freq, envelope):
-    """V = direct E + image conj(E), with the tone's phasor changing at T_SW."""
-    source = np.where(time < T_SW, source_a, source_b)
-    return envelope * tone(time, direct * source + image * np.conj(source), freq)
+# ---------------------------------------------------------------------------
+# Tone benches
+# ---------------------------------------------------------------------------
+
+def envelope(time, enable, tau, early):
+    """Gain against steady: early before EN, then settling with tau."""
+    return np.where(time > enable, 1 - (1 - early) * np.exp(-(time - enable) / tau), early)
 
 
-def tone_case(name, driven, ports, ratio, moved=False):
-    """driven: the source that carries the tone. ports: {vector: (direct, image)} as V/E terms."""
-    time = np.arange(0, T_END + STEP / 2, STEP)
-    freq = ratio * FLO
+def tone_case(name, driven, ports, ratio, timeline=SHORT, flo=FLO, tau=TAU, early_db=EARLY_DB, moved=False):
+    """driven: the source that carries the tone. ports: {vector: (direct, image)} as V/E terms.
+
+    The tone's phasor turns by 90 degrees at the stimulus change. With moved, the tone moves from
+    e1 to e3 there instead, and each port's two terms are its V/E before and after.
+    """
+    enable, switch, end = timeline["enable"], timeline["switch"], timeline["end"]
+    time = np.arange(0, end + timeline["step"] / 2, timeline["step"])
+    freq = ratio * flo
     source_a, source_b = AMPLITUDE + 0j, AMPLITUDE * 1j
-    settle = np.where(time > T_EN, 1 - 0.99 * np.exp(-(time - T_EN) / TAU), 0.01)
-    if moved:
-        settle = np.ones_like(time)
-    columns = {"v(en)": ramp(time, T_EN), "v(sw)": ramp(time, T_SW, high=1.0),
-               "v(vdd)": np.full_like(time, VDD), "i(vdd)": -3e-3 + 1e-4 * np.sin(2 * np.pi * FLO * time)}
-    for source in ("v(e1)", "v(e3)"):
+    before = time < switch
+    settle = np.ones_like(time) if moved else envelope(time, enable, tau, 10 ** (early_db / 20))
+    columns = {"v(en)": ramp(time, enable), "v(sw)": ramp(time, switch, high=1.0),
+               "v(vdd)": np.full_like(time, VDD), "i(vdd)": -3e-3 + 1e-4 * np.sin(2 * np.pi * flo * time)}
+
+    source = np.where(before, source_a, source_a if moved else source_b)
+    for emf in ("v(e1)", "v(e3)"):
         if moved:
-            on = (time < T_SW) if source == "v(e1)" else (time >= T_SW)
-            columns[source] = np.where(on, tone(time, source_a, freq), 0.0)
+            on = before if emf == "v(e1)" else ~before
+            columns[emf] = np.where(on, tone(time, source_a, freq), 0.0)
         else:
-            columns[source] = tone(time, np.where(time < T_SW, source_a, source_b), freq) if source == driven else 0 * time
+            columns[emf] = tone(time, source, freq) if emf == driven else 0 * time
     for vector in ("v(p1)", "v(p2)", "v(p3)"):
-        terms = ports.get(vector, (0, 0))
+        first, second = ports.get(vector, (0, 0))
         if moved:
-            first, second = terms
-            columns[vector] = np.where(time < T_SW, settle * tone(time, first * source_a, freq), tone(time, second * source_a, freq))
+            columns[vector] = np.where(before, tone(time, first * source_a, freq), tone(time, second * source_a, freq))
         else:
-            columns[vector] = port(time, source_a, source_b, *terms, freq, settle)
-    write(name, time, columns)
+            columns[vector] = settle * tone(time, first * source + second * np.conj(source), freq)
+    write(name, time, columns, stop=end)
 
 
-def p1db_case(name, compression_db):
-    """Steps from -10 dBm by 2 dB, 20 ns each from 20 ns, with the given compression at each step."""
+# ---------------------------------------------------------------------------
+# Compression
+# ---------------------------------------------------------------------------
+
+def p1db_case(name, compression_db=None, limit=None):
+    """Steps from -10 dBm by 2 dB, 20 ns each from 20 ns.
+
+    The gain of each step is set by compression_db, or the output passes a tanh limiter of the given level.
+    """
     step = 50e-12
-    time = np.arange(0, 20e-9 + 20e-9 * len(compression_db) + step / 2, step)
-    index = np.clip(np.floor((time - 20e-9) / 20e-9), 0, len(compression_db) - 1).astype(int)
+    count = 9
+    time = np.arange(0, 20e-9 + 20e-9 * count + step / 2, step)
+    index = np.clip(np.floor((time - 20e-9) / 20e-9), 0, count - 1).astype(int)
     index[time < 20e-9] = 0
     level_dbm = -10 + 2 * index
     emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
-    gain = 0.6 * 10 ** (np.array(compression_db)[index] / 20)
-    write(name, time, {"v(en)": ramp(time, 5e-9), "v(step)": index.astype(float),
-                       "v(e1)": tone(time, emf, FLO), "v(p3)": tone(time, 0.5 * gain * emf * np.exp(0.3j), FLO)})
+    source = tone(time, emf, FLO)
+    if limit is None:
+        gain = GAIN * 10 ** (np.array(compression_db)[index] / 20)
+        port = tone(time, 0.5 * gain * emf * np.exp(0.3j), FLO)
+    else:
+        port = limit * np.tanh(tone(time, 0.5 * GAIN * emf * np.exp(0.3j), FLO) / limit)
+    write(name, time, {"v(en)": ramp(time, 5e-9), "v(step)": index.astype(float), "v(e1)": source, "v(p3)": port}, stop=time[-1])
 
+
+# ---------------------------------------------------------------------------
+# Switch gates
+# ---------------------------------------------------------------------------
 
 def trapezoid(time, rise, fall, period, edge):
     """A periodic pulse whose 50 % points are at rise and fall, with straight edges of 0 to 100 % in edge."""
@@ -89,24 +127,36 @@ def trapezoid(time, rise, fall, period, edge):
     return VDD * np.clip(np.sum(pulses, axis=0), 0, 1)
 
 
-def drv_case(name, gap, edge, late):
-    """Gates of 25 % less the gap at 50 %, bank B one quarter ahead; gate_b3 is late by late."""
+def drv_case(name, gap, edge, late=0.0, phases=None):
+    """Gates of 25 % less the gap at 50 %, bank A gate k on PHk and bank B gate k on PH(k-1).
+
+    gate_b3 is late by late. phases moves a gate to another phase, as {gate: k of PHk}.
+    """
     step = 10e-12
     period = 1 / FLO
     time = np.arange(0, 25e-9 + step / 2, step)
+    phases = phases or {}
     columns = {"v(en)": ramp(time, 2e-9), "v(vdd)": np.full_like(time, VDD)}
     for bank, shift in (("a", 0), ("b", -1)):
         for k in range(4):
-            quarter = ((k + shift) % 4) * period / 4
-            delay = late if (bank, k) == ("b", 2) else 0.0
+            gate = f"gate_{bank}{k + 1}"
+            quarter = (phases[gate] - 1 if gate in phases else (k + shift) % 4) * period / 4
+            delay = late if gate == "gate_b3" else 0.0
             rise = quarter + gap / 2 + delay
             fall = quarter + period / 4 - gap / 2 + delay
-            columns[f"gate_{bank}{k + 1}"] = trapezoid(time, rise, fall, period, edge / 0.8)
+            columns[gate] = trapezoid(time, rise, fall, period, edge / 0.8)
     write(name, time, columns)
 
 
-def idle_case(name):
-    """Power-up with EN low, a run, the clock stopped at 250 ns, EN low at 270 ns, then a static clock."""
+# ---------------------------------------------------------------------------
+# Idle
+# ---------------------------------------------------------------------------
+
+def idle_case(name, ens_cleared=True):
+    """Power-up with EN low, a run, the clock stopped at 250 ns, EN low at 270 ns, then a static clock.
+
+    ENS clears with a 1 ns time constant after EN falls and shows a 0.03 V bump at 400 ns, or stays high.
+    """
     step = 0.5e-9
     time = np.arange(0, 500e-9 + step / 2, step)
     vdd = VDD * np.clip(time / 10e-9, 0, 1)
@@ -119,22 +169,47 @@ def idle_case(name):
     clock = np.where(clocked, VDD * (np.mod(time * 2 * FLO, 1) < 0.5), 0.3 * VDD)
     clock[(time > 400e-9) & (time < 402e-9)] = VDD
     clock[(time > 450e-9) & (time < 452e-9)] = VDD
-    write(name, time, {"v(en)": enable, "v(vdd)": vdd, "v(ckon)": ramp(time, 100e-9, high=1.0) - ramp(time, 250e-9, high=1.0), "ck": clock, **gates})
+
+    ens = np.where(time > 102e-9, VDD, 0.0)
+    if ens_cleared:
+        ens = np.where(time >= 270e-9, VDD * np.exp(-(time - 270e-9) / 1e-9), ens)
+        ens[(time >= 400e-9) & (time < 410e-9)] = 0.03
+    write(name, time, {"v(en)": enable, "v(vdd)": vdd, "v(ckon)": ramp(time, 100e-9, high=1.0) - ramp(time, 250e-9, high=1.0),
+                       "ck": clock, "ens": ens, **gates}, stop=time[-1])
 
 
 if __name__ == "__main__":
     # Known terms as V/E: S = 2 V/E, so 0.35 is an S of 0.7
-    tone_case("tx_ratio1.dat", "v(e1)", {"v(p3)": (0.35 * np.exp(0.4j), 0.025 * np.exp(-1.1j)),
-                                          "v(p2)": (0.10 * np.exp(2.0j), 0.025 * np.exp(0.5j)),
-                                          "v(p1)": (0.55, 0.01 * np.exp(1.0j))}, 1.0)
+    TX_TERMS = {"v(p3)": (0.35 * np.exp(0.4j), 0.025 * np.exp(-1.1j)),
+                "v(p2)": (0.10 * np.exp(2.0j), 0.025 * np.exp(0.5j)),
+                "v(p1)": (0.55, 0.01 * np.exp(1.0j))}
+    CIRC_TERMS = {"v(p3)": (0.40 * np.exp(0.3j), 0.45),
+                  "v(p2)": (0.01 * np.exp(1.0j), 0.38 * np.exp(-2.0j)),
+                  "v(p1)": (0.5, 0.05)}
+    tone_case("tx_ratio1.dat", "v(e1)", TX_TERMS, 1.0)
     tone_case("ant_ratio1.dat", "v(e3)", {"v(p2)": (0.30 * np.exp(-0.7j), 0.05 * np.exp(0.2j)),
                                            "v(p3)": (0.60 * np.exp(0.1j), 0.02j),
                                            "v(p1)": (0.05, 0.01)}, 1.0)
-    tone_case("circ_ratio08.dat", "", {"v(p3)": (0.40 * np.exp(0.3j), 0.45),
-                                        "v(p2)": (0.01 * np.exp(1.0j), 0.38 * np.exp(-2.0j)),
-                                        "v(p1)": (0.5, 0.05)}, 0.8, moved=True)
+    tone_case("circ_ratio08.dat", "", CIRC_TERMS, 0.8, moved=True)
+
+    # Deck timelines at long common periods, and a slow wake-up
+    tone_case("tx_ratio08.dat", "v(e1)", {vector: (direct, 0) for vector, (direct, _) in TX_TERMS.items()}, 0.8, timeline=TX_DECK)
+    tone_case("tx_slow.dat", "v(e1)", TX_TERMS, 1.0, timeline=TX_DECK, tau=60e-9, early_db=-40.0)
+    tone_case("circ_ratio085.dat", "", CIRC_TERMS, 0.85, timeline=CIRC_DECK, moved=True)
+    tone_case("circ_ratio07_125.dat", "", CIRC_TERMS, 0.7, timeline=CIRC_DECK, flo=1.25e8, moved=True)
+
     p1db_case("p1db_known.dat", [0, 0, -0.1, -0.3, -0.6, -0.9, -1.3, -2.0, -3.0])
     p1db_case("p1db_flat.dat", [0, 0, 0, -0.1, -0.2, -0.3, -0.4, -0.5, -0.6])
     p1db_case("p1db_first.dat", [0, -1.2, -2.0, -3.0, -4.0, -5.0, -6.0, -7.0, -8.0])
+    p1db_case("p1db_tanh.dat", limit=LIMIT_V)
+    p1db_case("p1db_compressed.dat", limit=LIMIT_LOW_V)
+
     drv_case("drv_known.dat", gap=40e-12, edge=60e-12, late=10e-12)
+    drv_case("drv_gap600.dat", gap=600e-12, edge=60e-12)
+    drv_case("drv_gap700.dat", gap=700e-12, edge=60e-12)
+    drv_case("drv_late400.dat", gap=40e-12, edge=60e-12, late=400e-12)
+    drv_case("drv_a2_on_ph3.dat", gap=40e-12, edge=60e-12, phases={"gate_a2": 3})
+    drv_case("drv_b2_on_ph2.dat", gap=40e-12, edge=60e-12, phases={"gate_b2": 2})
+
     idle_case("idle_known.dat")
+    idle_case("idle_ens_high.dat", ens_cleared=False)

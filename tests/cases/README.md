@@ -6,3 +6,20 @@ wake-up, power, compression, gate timing and idle figures). The tests in
 `tests/test_meas.py` hold the measurement package to those answers, and derive
 their swapped, truncated and garbled cases from these records at run time.
 After a change to `make_cases.py`, run it to write the records again.
+
+The tone records use one of two timelines. The short one has EN at 10 ns,
+the stimulus change at 80 ns and the end at 190 ns. The deck timeline follows
+the tone testbenches, with the stimulus change at 200 ns and the end at 350 ns,
+and EN at 50 ns for `tx` or 20 ns for `circ`. Every record except the `drv`
+records carries the `v(tstop)` column that the decks write.
+
+The records that must fail are listed below.
+
+| Record | Fault it holds |
+|---|---|
+| `tx_slow.dat` | Gain settling with a 60 ns time constant from 40 dB below steady |
+| `p1db_first.dat` | Gain 1.2 dB lower at the second step |
+| `p1db_compressed.dat` | Limiter compressed by 2.4 dB at the first step |
+| `p1db_flat.dat` | Sweep ending short of 1 dB of compression |
+| `drv_a2_on_ph3.dat` | Bank A gate 2 driven from PH3 |
+| `drv_b2_on_ph2.dat` | Bank B gate 2 driven from PH2 |
