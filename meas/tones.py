@@ -6,8 +6,8 @@ and window B ends with the record. tx and ant turn the tone by 90 degrees at sw,
 image can be split where it falls on the tone. circ moves the tone from P1 to P3 at sw.
 
 Each window holds as many whole common periods as fit between its settling time and its end. Where
-wake-up is read, window A leaves one common period free before it, against which its gain is
-checked for settling.
+wake-up is read, window A leaves one common period free before it, so that its gain can be compared
+with that of the same window moved one common period earlier.
 """
 
 import numpy as np
@@ -18,7 +18,7 @@ from .records import RecordError, first_edge
 
 SETTLE_S = 40e-9        # after EN rises and after the stimulus change, before a window opens
 GUARD_S = 1e-9          # window A ends this long before the stimulus change
-STEADY_TOL_DB = 0.05    # window A against the common period before it
+STEADY_TOL_DB = 0.05    # window A against itself one common period earlier
 WAKE_TOL_DB = 0.5       # wake-up ends inside this band around the steady gain
 WAKE_FLOOR_DB = 3.0     # gain before EN must be this far below the steady gain
 WAKE_SLIDES = 16        # window positions a common period
@@ -74,10 +74,10 @@ def wakeup_ns(record, timeline, source="v(e1)", port="v(p3)"):
 
     # Steady gain, once window A has settled
     steady = window_gain(record, timeline, source, port, *timeline.a)
-    earlier = window_gain(record, timeline, source, port, timeline.a[0] - period, timeline.a[0])
+    earlier = window_gain(record, timeline, source, port, timeline.a[0] - period, timeline.a[1] - period)
     drift = 20 * np.log10(steady / earlier)
     if abs(drift) > STEADY_TOL_DB:
-        raise RecordError(f"{record.path}: the gain in window A is {drift:+.3f} dB from the common period before it, so it has not settled")
+        raise RecordError(f"{record.path}: the gain in window A moves {drift:+.3f} dB from one common period earlier, so it has not settled")
 
     # A gain near steady before EN would leave nothing to time
     before = window_gain(record, timeline, source, port, timeline.enable - period, timeline.enable)

@@ -83,8 +83,8 @@ def test_wakeup_fails_when_window_a_has_not_settled():
 def test_wakeup_check_sees_a_gain_falling_into_window_a():
     data = record("tx_ratio1.dat", "tx")
     timeline = tones.Timeline(data, FLO, 1.0, wakeup=True)
-    earlier = (data.time >= timeline.a[0] - timeline.period) & (data.time < timeline.a[0])
-    data.columns["v(p3)"][earlier] *= 10 ** (0.2 / 20)
+    after = data.time > timeline.enable
+    data.columns["v(p3)"][after] *= 1 + 0.5 * np.exp(-(data.time[after] - timeline.enable) / 60e-9)
     with pytest.raises(RecordError, match="not settled"):
         tones.wakeup_ns(data, timeline)
 
