@@ -4,7 +4,8 @@
 """The drv and idle decks write the eight switch gates as gate_a1 to gate_b4.
 
 PHk is high in quarter k of the f_LO period. Bank A switch k takes PHk and bank B switch k takes
-PH(k-1), so bank B runs one quarter ahead of bank A. Within a bank, gate k hands over to gate k+1.
+PH(k-1), so bank B runs one quarter ahead of bank A. Within a bank, gate k hands over to gate k+1
+(gate 4 to gate 1).
 """
 
 import numpy as np
@@ -39,49 +40,37 @@ def _transitions(record, name, low, high, start, stop):
     return widths
 
 
-def _pulses(record, name, level):
-    """(rise, fall) of every pulse above level; a pulse still high at the end has no fall."""
-    rises = crossings(record.time, record[name], level, True)
-    falls = crossings(record.time, record[name], level, False)
-    falls = falls[falls > rises[0]] if len(rises) else falls
-    ends = np.full(len(rises), np.inf)
-    ends[: len(falls)] = falls[: len(rises)]
-    return list(zip(rises, ends))
-
-
 def _handovers(record, bank, level, start, stop, period):
-    """Time from each gate's fall to the rise of the next gate of its bank, for rises in the window.
+    """Time from each gate's fall to the next gate's rise, for falls in the window.
 
-    Negative times are overlaps. Every gate must pulse once a period, in the bank's order.
+    The next gate's rise is the one nearest the fall, within half a period either side, so that a
+    gate on the wrong phase shows as a wide gap or an overlap. Negative times are overlaps.
     """
     names = BANKS[bank]
-    pulses = sorted((rise, fall, names.index(name)) for name in names for rise, fall in _pulses(record, name, level))
+    rises = {name: crossings(record.time, record[name], level, True) for name in names}
+    falls = {name: crossings(record.time, record[name], level, False) for name in names}
     count = round((stop - start) / period)
-    for gate, name in enumerate(names):
-        found = sum(1 for rise, _, which in pulses if which == gate and start <= rise < stop)
-        if found != count:
-            raise RecordError(f"{record.path}: {name} has {found} pulses above {level:g} V in {count} periods")
+    for name in names:
+        found = [np.count_nonzero((times >= start) & (times < stop)) for times in (rises[name], falls[name])]
+        if found != [count, count]:
+            raise RecordError(f"{record.path}: {name} has {found[0]} rises and {found[1]} falls through {level:g} V in {count} periods")
 
     spans = []
-    for index, (rise, _, gate) in enumerate(pulses):
-        if not start <= rise < stop:
-            continue
-        if index == 0:
-            raise RecordError(f"{record.path}: bank {bank.upper()} has no pulse before the window")
-        _, fall, previous = pulses[index - 1]
-        if previous != (gate - 1) % 4:
-            raise RecordError(f"{record.path}: {names[gate]} follows {names[previous]} at {rise * 1e9:.3f} ns, out of the bank's order")
-        if not np.isfinite(fall):
-            raise RecordError(f"{record.path}: {names[previous]} is still high at the end of the record")
-        spans.append(rise - fall)
+    for k, name in enumerate(names):
+        following = names[(k + 1) % 4]
+        for fall in falls[name][(falls[name] >= start) & (falls[name] < stop)]:
+            near = rises[following][(rises[following] > fall - period / 2) & (rises[following] <= fall + period / 2)]
+            if len(near) != 1:
+                raise RecordError(f"{record.path}: {following} rises {len(near)} times within half a period of {name} falling at {fall * 1e9:.3f} ns")
+            spans.append(near[0] - fall)
     return spans
 
 
-def _quarters(record, level, start, stop, period):
+def _offsets(record, level, start, stop, period):
     """Each gate's rises against its own quarter, as offsets from the mean of all eight gates.
 
-    A gate more than an eighth of a period from the mean sits in another quarter, and fails. So does
-    bank B when it is not one quarter ahead of bank A.
+    Bank B must lead bank A by one quarter, within an eighth of a period, because no handover
+    figure shows a whole bank on the wrong phases.
     """
     offsets = {}
     for bank, shift in QUARTERS.items():
@@ -95,9 +84,6 @@ def _quarters(record, level, start, stop, period):
     lead = np.mean(np.concatenate([offsets[name] for name in BANKS["b"]])) - np.mean(np.concatenate([offsets[name] for name in BANKS["a"]]))
     if abs(lead) > period / 8:
         raise RecordError(f"{record.path}: bank B is {lead * 1e12:.0f} ps away from one quarter ahead of bank A")
-    for name, times in offsets.items():
-        if np.any(np.abs(times) > period / 8):
-            raise RecordError(f"{record.path}: {name} rises {np.max(np.abs(times)) * 1e12:.0f} ps from its own quarter")
     return np.concatenate(list(offsets.values()))
 
 
@@ -106,7 +92,7 @@ def drv(record, flo):
     vdd = float(np.mean(record["v(vdd)"][-100:]))
     end = record.time[-1]
 
-    # Rises are taken half a period before the end, so the gate before each still falls in the record
+    # The window closes half a period before the end, so the next gate's rise is still in the record
     start, stop = window(end - period / 2, STEADY_S, period)
     if start < first_edge(record, "v(en)", 0.5 * vdd):
         raise RecordError(f"{record.path}: the steady window starts before EN rises")
@@ -120,7 +106,7 @@ def drv(record, flo):
     periods = round((stop - start) * flo)
     if len(widths) < 16 * (periods - 1):
         raise RecordError(f"{record.path}: {len(widths)} whole edges in {periods} periods: a gate does not switch fully")
-    offsets = _quarters(record, 0.5 * vdd, start, stop, period)
+    offsets = _offsets(record, 0.5 * vdd, start, stop, period)
     return {
         "gap_ps": max(gaps) * 1e12,
         "clear_ps": min(clearances) * 1e12,

@@ -253,24 +253,29 @@ def test_drv_wide_gaps(gap):
 
 
 def test_drv_late_gate_prints_gap_and_overlap():
-    # gate_b3 400 ps late: 440 ps after B2 falls, and 360 ps into B4 at 50 %
-    figures = gates.drv(record("drv_late400.dat", "drv"), FLO)
-    assert figures["gap_ps"] == pytest.approx(440, abs=1)
-    assert figures["clear_ps"] == pytest.approx(-360 - 2 * (0.5 - 0.55 / 1.8) * 75, abs=1)
-    assert figures["skew_ps"] == pytest.approx(400, abs=1)
+    # gate_b3 700 ps late: 740 ps after B2 falls, and 660 ps into B4 at 50 %
+    figures = gates.drv(record("drv_late700.dat", "drv"), FLO)
+    assert figures["gap_ps"] == pytest.approx(740, abs=1)
+    assert figures["clear_ps"] == pytest.approx(-660 - 2 * (0.5 - 0.55 / 1.8) * 75, abs=1)
+    assert figures["skew_ps"] == pytest.approx(700, abs=1)
 
 
 @pytest.mark.parametrize("name", ["drv_a2_on_ph3.dat", "drv_b2_on_ph2.dat"])
-def test_drv_gate_on_wrong_phase_fails(name):
-    with pytest.raises(RecordError, match="quarter"):
-        gates.drv(record(name, "drv"), FLO)
+def test_drv_gate_on_wrong_phase_prints_gap_and_overlap(name):
+    # The moved gate rises a quarter late, 1290 ps after the gate before it falls, and shares
+    # its quarter with the gate after it, which rises 1210 ps before the moved gate falls
+    figures = gates.drv(record(name, "drv"), FLO)
+    assert figures["gap_ps"] == pytest.approx(1290, abs=1)
+    assert figures["clear_ps"] == pytest.approx(-1210 - 2 * (0.5 - 0.55 / 1.8) * 75, abs=1)
+    assert figures["skew_ps"] == pytest.approx(1250, abs=1)
 
 
-def test_drv_swapped_gates_fail():
+def test_drv_swapped_gates_print_gap_and_overlap():
     data = record("drv_known.dat", "drv")
     data.columns["gate_a2"], data.columns["gate_a3"] = data.columns["gate_a3"].copy(), data.columns["gate_a2"].copy()
-    with pytest.raises(RecordError, match="order"):
-        gates.drv(data, FLO)
+    figures = gates.drv(data, FLO)
+    assert figures["gap_ps"] == pytest.approx(1290, abs=1)
+    assert figures["clear_ps"] == pytest.approx(-2460 - 2 * (0.5 - 0.55 / 1.8) * 75, abs=1)
 
 
 def test_drv_bank_b_on_bank_a_phases_fails():
@@ -285,14 +290,14 @@ def test_drv_extra_pulse_fails():
     data = record("drv_known.dat", "drv")
     glitch = (data.time > 17.6e-9) & (data.time < 17.8e-9)
     data.columns["gate_a1"] = np.where(glitch, 1.8, data.columns["gate_a1"])
-    with pytest.raises(RecordError, match="pulses"):
+    with pytest.raises(RecordError, match="rises and"):
         gates.drv(data, FLO)
 
 
 def test_drv_fails_on_stuck_gate():
     data = record("drv_known.dat", "drv")
     data.columns["gate_a3"] = np.zeros_like(data.time)
-    with pytest.raises(RecordError, match="pulses"):
+    with pytest.raises(RecordError, match="rises and"):
         gates.drv(data, FLO)
 
 

@@ -74,7 +74,7 @@ def tone_case(name, driven, ports, ratio, timeline=SHORT, flo=FLO, tau=TAU, earl
     columns = {"v(en)": ramp(time, enable), "v(sw)": ramp(time, switch, high=1.0),
                "v(vdd)": np.full_like(time, VDD), "i(vdd)": -3e-3 + 1e-4 * np.sin(2 * np.pi * flo * time)}
 
-    source = np.where(before, source_a, source_a if moved else source_b)
+    source = np.where(before, source_a, source_b)
     for emf in ("v(e1)", "v(e3)"):
         if moved:
             on = before if emf == "v(e1)" else ~before
@@ -207,7 +207,7 @@ if __name__ == "__main__":
     drv_case("drv_known.dat", gap=40e-12, edge=60e-12, late=10e-12)
     drv_case("drv_gap600.dat", gap=600e-12, edge=60e-12)
     drv_case("drv_gap700.dat", gap=700e-12, edge=60e-12)
-    drv_case("drv_late400.dat", gap=40e-12, edge=60e-12, late=400e-12)
+    drv_case("drv_late700.dat", gap=40e-12, edge=60e-12, late=700e-12)
     drv_case("drv_a2_on_ph3.dat", gap=40e-12, edge=60e-12, phases={"gate_a2": 3})
     drv_case("drv_b2_on_ph2.dat", gap=40e-12, edge=60e-12, phases={"gate_b2": 2})
 

@@ -13,13 +13,15 @@ the tone testbenches, with the stimulus change at 200 ns and the end at 350 ns,
 and EN at 50 ns for `tx` or 20 ns for `circ`. Every record except the `drv`
 records carries the `v(tstop)` column that the decks write.
 
-The records that must fail are listed below.
+The records below hold a fault, and the measure must either fail on them or
+print the true figure.
 
-| Record | Fault it holds |
-|---|---|
-| `tx_slow.dat` | Gain settling with a 60 ns time constant from 40 dB below steady |
-| `p1db_first.dat` | Gain 1.2 dB lower at the second step |
-| `p1db_compressed.dat` | Limiter compressed by 2.4 dB at the first step |
-| `p1db_flat.dat` | Sweep ending short of 1 dB of compression |
-| `drv_a2_on_ph3.dat` | Bank A gate 2 driven from PH3 |
-| `drv_b2_on_ph2.dat` | Bank B gate 2 driven from PH2 |
+| Record | Fault it holds | Expected result |
+|---|---|---|
+| `tx_slow.dat` | Gain settling with a 60 ns time constant from 40 dB below steady | Fails, window A has not settled |
+| `p1db_first.dat` | Gain 1.2 dB lower at the second step | Fails, the sweep does not start linear |
+| `p1db_compressed.dat` | Limiter compressed by 2.4 dB at the first step | Fails, the sweep does not start linear |
+| `p1db_flat.dat` | Sweep ending short of 1 dB of compression | Fails |
+| `drv_late700.dat` | Bank B gate 3 late by 700 ps | 740 ps gap and 660 ps overlap at 50 % |
+| `drv_a2_on_ph3.dat` | Bank A gate 2 driven from PH3 | 1290 ps gap and 1210 ps overlap at 50 % |
+| `drv_b2_on_ph2.dat` | Bank B gate 2 driven from PH2 | 1290 ps gap and 1210 ps overlap at 50 % |
