@@ -12,7 +12,7 @@
 vdd vdd 0 {vdd}
 vsw sw 0 pwl(0 0 {t_sw} 0 {t_sw+100p} 1)
 
-* The record carries its own stop time, so that a cut record can be told
+* Stop time written into the record, so that a record cut short is seen
 vtstop tstop 0 {t_stop}
 
 * Steps of up to 100 ps, since ngspice otherwise holds every step to 20 ps.
