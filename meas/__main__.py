@@ -21,7 +21,7 @@ VECTORS = {
     "ant": TONE,
     "circ": TONE,
     "p1db": ["v(en)", "v(step)", "v(e1)", "v(p3)", STOP],
-    "drv": ["v(en)", "v(vdd)", *gates.GATES],
+    "drv": ["v(en)", "v(vdd)", *gates.GATES, STOP],
     "idle": ["v(en)", "v(vdd)", "v(ckon)", "ck", "ens", *gates.GATES, STOP],
 }
 

@@ -20,7 +20,7 @@ SETTLE_S = 40e-9        # after EN rises and after the stimulus change, before a
 GUARD_S = 1e-9          # window A ends this long before the stimulus change
 STEADY_TOL_DB = 0.05    # window A against itself one common period earlier
 WAKE_TOL_DB = 0.5       # wake-up ends inside this band around the steady gain
-WAKE_FLOOR_DB = 3.0     # gain before EN must be this far below the steady gain
+WAKE_FLOOR_DB = 10.0    # gain before EN must be this far below the steady gain
 WAKE_SLIDES = 16        # window positions a common period
 
 LOSS_MAX_DB = 4.5       # limits that make up the circulation margin

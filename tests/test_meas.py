@@ -54,15 +54,18 @@ def test_tx_known_terms():
     assert figures["power_mw"] == pytest.approx(5.4, abs=0.01)
 
 
-def test_wakeup_known_settling_from_5db_low():
+def test_wakeup_known_settling_from_20db_low():
     data = record("tx_ratio1.dat", "tx")
     timeline = tones.Timeline(data, FLO, 1.0, wakeup=True)
     expected = mean_envelope_settling_ns(cases.SHORT["enable"], cases.TAU, cases.EARLY_DB, timeline.period, timeline.enable)
     wakeup = tones.wakeup_ns(data, timeline)
-    assert expected <= wakeup <= expected + timeline.period * 1e9 / tones.WAKE_SLIDES + 0.05
+
+    # The reference reads the envelope's mean, where the measure reads a phasor, so one slide either way
+    slide = timeline.period * 1e9 / tones.WAKE_SLIDES
+    assert expected - slide <= wakeup <= expected + slide + 0.05
 
 
-@pytest.mark.parametrize("early", [1.0, 2.0, 10 ** (-1 / 20)])
+@pytest.mark.parametrize("early", [1.0, 2.0, 10 ** (-1 / 20), 10 ** (-5 / 20)])
 def test_wakeup_fails_with_gain_before_enable(early):
     data = record("tx_ratio1.dat", "tx")
     timeline = tones.Timeline(data, FLO, 1.0, wakeup=True)

@@ -21,7 +21,7 @@ TX_DECK = {"enable": 50e-9, "switch": 200e-9, "end": 350e-9, "step": 200e-12}
 CIRC_DECK = {"enable": 20e-9, "switch": 200e-9, "end": 350e-9, "step": 200e-12}
 
 TAU = 2e-9
-EARLY_DB = -5.0         # gain before EN against steady
+EARLY_DB = -20.0        # gain before EN against steady
 AMPLITUDE = 0.1
 
 # P1dB limiter: p3 = LIMIT tanh(0.5 GAIN e1 / LIMIT)
@@ -145,7 +145,7 @@ def drv_case(name, gap, edge, late=0.0, phases=None):
             rise = quarter + gap / 2 + delay
             fall = quarter + period / 4 - gap / 2 + delay
             columns[gate] = trapezoid(time, rise, fall, period, edge / 0.8)
-    write(name, time, columns)
+    write(name, time, columns, stop=time[-1])
 
 
 # ---------------------------------------------------------------------------
