@@ -50,32 +50,4 @@ xc4 X4 P3 sky130_fd_pr__cap_mim_m3_1 W=23.8 L=23.8 MF=16 m=16
 * ---- Tuning bank ----
 xtune VSS P3 T2 T1 T0 tumrin_tune
 
-* ---- Wire loads (estimates) ----
-cwp1  P1  VSS 50f  $ est. wire, P1 bus to four quadrants
-cwp2  P2  VSS 50f  $ est. wire, P2 bus to four quadrants
-cwp3  P3  VSS 600f $ est. 64 MIM bottom plates on met3 (12.4 aF/um2, 41 aF/um) and straps
-cwx1  X1  VSS 15f  $ est. wire, path node
-cwx2  X2  VSS 15f  $ est. wire, path node
-cwx3  X3  VSS 15f  $ est. wire, path node
-cwx4  X4  VSS 15f  $ est. wire, path node
-cwsa1 SA1 VSS 10f  $ est. wire, switch gate
-cwsa2 SA2 VSS 10f  $ est. wire, switch gate
-cwsa3 SA3 VSS 10f  $ est. wire, switch gate
-cwsa4 SA4 VSS 10f  $ est. wire, switch gate
-cwsb1 SB1 VSS 10f  $ est. wire, switch gate
-cwsb2 SB2 VSS 10f  $ est. wire, switch gate
-cwsb3 SB3 VSS 10f  $ est. wire, switch gate
-cwsb4 SB4 VSS 10f  $ est. wire, switch gate
-cwga1 GA1 VSS 25f  $ est. wire, core edge to quadrant
-cwga2 GA2 VSS 25f  $ est. wire, core edge to quadrant
-cwga3 GA3 VSS 25f  $ est. wire, core edge to quadrant
-cwga4 GA4 VSS 25f  $ est. wire, core edge to quadrant
-cwgb1 GB1 VSS 25f  $ est. wire, core edge to quadrant
-cwgb2 GB2 VSS 25f  $ est. wire, core edge to quadrant
-cwgb3 GB3 VSS 25f  $ est. wire, core edge to quadrant
-cwgb4 GB4 VSS 25f  $ est. wire, core edge to quadrant
-cwt2  T2  VSS 10f  $ est. wire, code bit to centre
-cwt1  T1  VSS 10f  $ est. wire, code bit to centre
-cwt0  T0  VSS 10f  $ est. wire, code bit to centre
-
 .ends tumrin_core
