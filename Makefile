@@ -9,10 +9,13 @@ PYTHON   ?= python3
 CONFIG   := signoff/tumrin.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT     := build/layout/tumrin_core.gds
+
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists typical test check plots clean
+.PHONY: all netlists layout typical test check plots clean
 
 # Build, then the whole circuit at tt
 all: typical
@@ -25,6 +28,13 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# Magic reads the script and then stdin, so stdin is closed to end it
+layout:
+	@mkdir -p $(dir $(LAYOUT))
+	rm -f $(LAYOUT)
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tumrin_core.tcl < /dev/null
+	@test -s $(LAYOUT)
+
 typical: netlists
 	signoff sim $(CONFIG) tx ant circ --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
@@ -36,6 +46,7 @@ test:
 check:
 	rm -rf build
 	$(MAKE) netlists
+	$(MAKE) layout
 	$(MAKE) test
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \

@@ -98,10 +98,8 @@ proc ringtap {x y vertical} {
 # Via stack over a rectangle, from metal2 up to the given metal
 proc stack {x1 y1 x2 y2 top} {
     R metal2 $x1 $y1 $x2 $y2
-    set cuts {via2 metal3 via3 metal4 via4 metal5}
-    set inset {0.10 0 0.10 0 0.25 0}
-    foreach {cut metal} $cuts {dcut dmetal} $inset {
-        R $cut [expr {$x1 + $dcut}] [expr {$y1 + $dcut}] [expr {$x2 - $dcut}] [expr {$y2 - $dcut}]
+    foreach {cut metal inset} {via2 metal3 0.10 via3 metal4 0.10 via4 metal5 0.25} {
+        R $cut [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
         R $metal $x1 $y1 $x2 $y2
         if {$metal eq $top} break
     }
@@ -123,6 +121,9 @@ proc mos {kind cx cy w nf bars odd gate spine top} {
     set last  [expr {$cx + ($nf - 1) * $PITCH / 2.0}]
 
     # gate bars at both ends, poly and met1
+    # At L = 0.15 the kit contacts each finger at one end only, alternating.
+    # Poly bars tie every finger at both ends, because neither the models nor
+    # the extraction see the 8.7 kohm along a 27 um finger.
     foreach s {1 -1} {
         set y1 [expr {$cy + $s * ($half + 0.11)}]
         set y2 [expr {$cy + $s * ($half + 0.44)}]
@@ -248,15 +249,13 @@ set P3_HALF   24.0
 
 proc switch_cell {k bank xs} {
     global SW_W SW_NF SW_BARS SW_Y SPINE DRV_Y DRVP_DX DRVN_DX VSS_RAIL VDD_RAIL
-    # bank B: port spine left, path spine right; bank A mirrored
+    # port spine faces away from the other switch
     set odd [expr {$bank eq "B" ? -1 : 1}]
     set xside [expr {-$odd}]
-    set port [expr {$bank eq "B" ? 2 : 1}]
 
     set sw [mos nfet_01v8 $xs $SW_Y $SW_W $SW_NF $SW_BARS $odd $xside $SPINE metal5]
 
     # switch body to VSS over the ring's top side
-    set ring [dict get $sw ring]
     set yr [expr {$SW_Y + $SW_W / 2.0 + 0.785}]
     foreach dx {-2.0 -1.2 1.2 2.0} {
         ringtap [expr {$xs + $dx}] $yr 0
@@ -319,7 +318,7 @@ proc path_quadrant {k} {
     # path node on met4 and met5, from both switches to the MIM top plates
     lassign [dict get $swb source] bx1 by1 bx2 by2
     lassign [dict get $swa source] ax1 ay1 ax2 ay2
-    set ywide [expr {[lindex $VSS_RAIL 1] + 0.0}]
+    set ywide [lindex $VSS_RAIL 1]
     foreach metal {metal4 metal5} {
         R $metal $bx1 $by1 $ax2 $ywide
     }
@@ -340,6 +339,9 @@ proc path_quadrant {k} {
     foreach {xc yc} [mim_centres $cx $cy $MIM_UNIT 4 4] {
         R via4 [expr {$xc - 9.0}] [expr {$yc - 9.0}] [expr {$xc + 9.0}] [expr {$yc + 9.0}]
     }
+
+    # P3 sheet from the bottom plates to the hub bar
+    R metal3 0 $MIM_Y0 $MIM_X0 [expr {$MIM_Y0 + $MIM_H}]
 
     # supply rails, joined to the mirrored half at the outer end
     R metal2 0 [lindex $VSS_RAIL 0] $RAIL_END [lindex $VSS_RAIL 1]
@@ -368,9 +370,7 @@ R metal4 -$P2_TRUNK -$P2_BRIDGE $P2_TRUNK $P2_BRIDGE
 R via4 [expr {-$P2_TRUNK + 1.0}] [expr {$P1_HALF + 4.5}] [expr {$P2_TRUNK - 1.0}] [expr {$P2_BRIDGE - 0.5}]
 R via4 [expr {-$P2_TRUNK + 1.0}] [expr {-$P2_BRIDGE + 0.5}] [expr {$P2_TRUNK - 1.0}] [expr {-$P1_HALF - 4.5}]
 
-# P3: bottom-plate sheets between the arrays and the hub bar along y
-R metal3 -$MIM_X0 $MIM_Y0 $MIM_X0 [expr {$MIM_Y0 + $MIM_H}]
-R metal3 -$MIM_X0 [expr {-$MIM_Y0 - $MIM_H}] $MIM_X0 -$MIM_Y0
+# P3 hub bar along y
 R metal3 -$P3_HALF -$MIM_Y0 $P3_HALF $MIM_Y0
 
 L P1 metal5 0 0 1
@@ -442,22 +442,24 @@ set m5 [sheet metal5]
 set m45 [expr {1.0 / (1.0 / $m4 + 1.0 / $m5)}]
 
 # squares along each leg, from the drawn sizes
-set mid [expr {($SW_A_X + $SW_B_X) / 2.0}]
+set gap    [expr {$SW_A_X - $SW_B_X - 2.0 * 2.755}]
+set wide   [expr {$SW_A_X - $SW_B_X + 11.0}]
+set ywide  [lindex $VSS_RAIL 1]
 set legs_a [list \
-    "P1 trunk, centre to branch" $m5 [expr {($SW_A_X + 5.155) / (2.0 * $P1_HALF)}] \
-    "P1 branch to switch centre" $m5 [expr {($SW_Y - $P1_HALF) / 9.8}] \
+    "P1 trunk, centre to branch"  $m5  [expr {($SW_A_X + 5.155) / (2.0 * $P1_HALF)}] \
+    "P1 branch to switch centre"  $m5  [expr {($SW_Y - $P1_HALF) / ($SPINE + 7.0)}] \
 ]
 set legs_b [list \
-    "P2 bridge and trunk"        $m4 [expr {$P2_BRIDGE / (2.0 * $P2_TRUNK)}] \
-    "P2 branch to switch"        $m5 [expr {$SW_B_X / ([lindex $P2_BRANCH 1] - [lindex $P2_BRANCH 0])}] \
+    "P2 bridge, centre to via"    $m4  [expr {$P2_BRIDGE / (2.0 * $P2_TRUNK)}] \
+    "P2 branch to switch"         $m5  [expr {$SW_B_X / ([lindex $P2_BRANCH 1] - [lindex $P2_BRANCH 0])}] \
 ]
-set node [expr {([lindex $VSS_RAIL 1] - $SW_Y) / 12.49 + ($MIM_Y0 - [lindex $VSS_RAIL 1]) / ($SW_A_X - $SW_B_X + 11.0)}]
 set legs_x [list \
-    "X node, switch to MIM edge"  $m45 $node \
-    "MIM top plate to centre"     $m4 [expr {0.5 * $MIM_H / $MIM_W}] \
-    "MIM bottom plate to edge"    $m3 [expr {0.5 * $MIM_H / $MIM_W}] \
-    "P3 sheet to hub bar"         $m3 [expr {($MIM_X0 - $P3_HALF) / $MIM_H}] \
-    "P3 hub bar to centre"        $m3 [expr {$MIM_Y0 / (2.0 * $P3_HALF)}] \
+    "X node between the switches" $m45 [expr {($ywide - $SW_Y) / $gap}] \
+    "X node up to the MIM edge"   $m45 [expr {($MIM_Y0 - $ywide) / $wide}] \
+    "MIM top plates (met5)"       $m5  [expr {0.5 * $MIM_H / $MIM_W}] \
+    "MIM bottom plates (met3)"    $m3  [expr {0.5 * $MIM_H / $MIM_W}] \
+    "P3 sheet to hub bar"         $m3  [expr {($MIM_X0 - $P3_HALF) / $MIM_H}] \
+    "P3 hub bar to centre"        $m3  [expr {$MIM_Y0 / (2.0 * $P3_HALF)}] \
 ]
 
 puts "Wiring resistance a path, estimated from drawn squares (not an extraction)"

@@ -28,8 +28,9 @@ xnb4 SB4 GB4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=44 nf=4 ad=6.38 as=9.57 pd
 * ---- Switches ----
 * W 270 in ten 27 um fingers: Ron 4.4 ohm at ss_hot, and wide fingers keep
 * the extracted device count low. The five shared drains face the port to
-* keep its capacitance down. Path wiring resistance is not modelled, so the
-* layout must hold it to 0.5 ohm or less a path.
+* keep its capacitance down. The extraction carries no wiring resistance.
+* Its estimate from the drawn squares, printed by make layout, is 0.39 ohm
+* a path against 0.5.
 xsa1 P1 SA1 X1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=270 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.48 nrd=0.0011 nrs=0.0011 sa=0 sb=0 sd=0
 xsa2 P1 SA2 X2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=270 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.48 nrd=0.0011 nrs=0.0011 sa=0 sb=0 sd=0
 xsa3 P1 SA3 X3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=270 nf=10 ad=39.15 as=46.98 pd=272.9 ps=327.48 nrd=0.0011 nrs=0.0011 sa=0 sb=0 sd=0
@@ -49,5 +50,8 @@ xc4 X4 P3 sky130_fd_pr__cap_mim_m3_1 W=23.8 L=23.8 MF=16 m=16
 
 * ---- Tuning bank ----
 xtune VSS P3 T2 T1 T0 tumrin_tune
+
+* Wire loads come from the extracted layout, which the testbenches simulate
+* in place of this netlist.
 
 .ends tumrin_core
