@@ -11,11 +11,12 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT     := build/layout/tumrin_core.gds
+MERGED     := build/layout/tumrin_core_merged.spice
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout typical test check plots clean
+.PHONY: all netlists layout merged typical test check plots clean
 
 # Build, then the whole circuit at tt
 all: typical
@@ -35,7 +36,12 @@ layout:
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tumrin_core.tcl < /dev/null
 	@test -s $(LAYOUT)
 
-typical: netlists
+# Magic's extraction of the core with each transistor's fingers merged
+merged:
+	signoff extract signoff/core.toml tumrin_core
+	$(PYTHON) layout/merge.py build/extracted/tumrin_core.spice $(MERGED)
+
+typical: netlists layout merged
 	signoff sim $(CONFIG) tx ant circ --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
@@ -47,6 +53,7 @@ check:
 	rm -rf build
 	$(MAKE) netlists
 	$(MAKE) layout
+	$(MAKE) merged
 	$(MAKE) test
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
