@@ -2,7 +2,7 @@ core: extracted switch core alone, port 1 tone, loss to port 3
 * ---------------------------------------------------------------------------
 * core.sp: switch core driven by the testbench, tone into P1
 * ---------------------------------------------------------------------------
-* Timeline and record as in the tone testbenches (tone.spice).
+* Timeline and record as in the tone testbenches.
 
 .param t_en=20n t_sw=200n t_stop=350n
 .param tone_emf=0.1          $ -16 dBm available, well below compression
@@ -15,8 +15,8 @@ core: extracted switch core alone, port 1 tone, loss to port 3
 .param r_drv=75
 .param t_edge=60p            $ source ramp, about 70 ps at the gates through r_drv
 .param t_gap=45p             $ non-overlap at 50 %, as in the circuit
-.param t_q={0.25/flo}
-.param t_on={t_q - t_gap - t_edge}
+.param t_q={0.25/flo}        $ quarter period
+.param t_on={t_q-t_gap-t_edge}
 
 * Device
 xcore vdd 0 p1 p2 p3 ga1 ga2 ga3 ga4 gb1 gb2 gb3 gb4 t2 t1 t0 tumrin_core

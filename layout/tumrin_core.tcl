@@ -379,46 +379,63 @@ L P3 metal3 0 0 1
 L VSS metal2 0 [expr {([lindex $VSS_RAIL 0] + [lindex $VSS_RAIL 1]) / 2.0}] 1
 L VDD metal2 0 [expr {([lindex $VDD_RAIL 0] + [lindex $VDD_RAIL 1]) / 2.0}] 1
 
-# Tuning bit: units in columns, its nfet above, bottom plate to the drain.
-# Each column's top plate is reached from above, clear of the bottom-plate
-# met4 that the generator runs up every column's right edge.
-set TUNE_BAR {25.3 28.3}
+# Tuning bank, one row of units in each quadrant between the supply rails.
+# The row stays clear of the P1 and P2 buses on met5 to keep them off P3.
+set TUNE_Y     57.0
+set TUNE_UNIT  22.2
+set TUNE_X     54.0
+set TUNE_FET_X 84.0
 
-proc tune_bit {bit cx nx ny nf reach} {
-    global P3_HALF VSS_RAIL TUNE_BAR
-    set unit 22.2
-    set width  [expr {$nx * 25.26 - 1.2}]
-    set height [expr {$ny * 25.0 - 2.4}]
-    generate cap_mim_m3_1 $cx 0 [list w $unit l $unit nx $nx ny $ny]
-    set x1 [expr {$cx - $width / 2.0}]
-    set x2 [expr {$cx + $width / 2.0}]
-    set y2 [expr {$height / 2.0}]
-    R metal3 $x1 -$y2 $x2 [expr {$y2 + 3.0}]
+# Units in one row, top plates to the P3 hub bar. Each unit is reached from
+# above, clear of the bottom-plate met4 that the generator runs up every
+# column's right edge.
+proc tune_array {nx} {
+    global P3_HALF TUNE_Y TUNE_UNIT TUNE_X
+    generate cap_mim_m3_1 $TUNE_X $TUNE_Y [list w $TUNE_UNIT l $TUNE_UNIT nx $nx ny 1]
+    set half [expr {($nx * 25.26 - 1.2) / 2.0}]
+    set top [expr {$TUNE_Y + 11.3}]
+    R metal3 [expr {$TUNE_X - $half}] [expr {$TUNE_Y - 11.3}] [expr {$TUNE_X + $half}] $top
 
-    # top plates up to the bar, bar to the P3 hub
-    set side [expr {$cx > 0 ? 1 : -1}]
-    set hub [expr {$side * ($P3_HALF - 8.0)}]
-    foreach {xc yc} [mim_centres $cx 0 $unit $nx $ny] {
-        R metal4 [expr {$xc - 6.0}] [expr {$y2 - 3.0}] [expr {$xc + 4.0}] [lindex $TUNE_BAR 1]
+    set bar [expr {$top + 1.5}]
+    foreach {xc yc} [mim_centres $TUNE_X $TUNE_Y $TUNE_UNIT $nx 1] {
+        R metal4 [expr {$xc - 6.0}] [expr {$top - 3.2}] [expr {$xc + 4.0}] [expr {$bar + 3.0}]
     }
-    R metal4 $hub [lindex $TUNE_BAR 0] $reach [lindex $TUNE_BAR 1]
-    R metal4 $hub [lindex $TUNE_BAR 0] [expr {$hub + $side * 6.5}] -8.0
-    R via3 [expr {$hub + $side * 0.5}] -7.5 [expr {$hub + $side * 6.0}] [expr {[lindex $TUNE_BAR 1] - 0.5}]
-
-    set yn [expr {$y2 + 3.0 + 6.5}]
-    set d [mos nfet_01v8 $cx $yn 8 $nf 4 1 -1 0.8 metal2]
-    bodytie $cx $yn 8 [dict get $d ring] -1 2
-    lassign [dict get $d drain] dx1 dy1 dx2 dy2
-    R metal2 $dx1 [expr {$y2 + 0.4}] $dx2 $dy2
-    R via2 [expr {$dx1 + 0.1}] [expr {$y2 + 0.6}] [expr {$dx2 - 0.1}] [expr {$y2 + 2.6}]
-    lassign [dict get $d source] sx1 sy1 sx2 sy2
-    R metal2 $sx1 $sy1 $sx2 [lindex $VSS_RAIL 0]
-    L T$bit metal1 [expr {$cx - [dict get $d ring] - 0.45}] $yn 1
+    set hub [expr {$P3_HALF - 8.0}]
+    R metal4 $hub $bar [expr {$TUNE_X + $half}] [expr {$bar + 3.0}]
+    R via3 [expr {$hub + 0.5}] [expr {$bar + 0.5}] [expr {$hub + 6.0}] [expr {$bar + 2.5}]
 }
 
-tune_bit 2 -55.0 2 2 8 -70.0
-tune_bit 1 45.0 1 2 4 72.0
-tune_bit 0 72.0 1 1 2 72.0
+# Bit switch beside its row, drain toward the units, source to VSS
+proc tune_switch {bit nf} {
+    global TUNE_Y TUNE_X TUNE_FET_X VSS_RAIL
+    set d [mos nfet_01v8 $TUNE_FET_X $TUNE_Y 8 $nf 4 -1 1 0.8 metal2]
+    set ring [dict get $d ring]
+    bodytie $TUNE_FET_X $TUNE_Y 8 $ring 1 2
+    lassign [dict get $d drain] dx1 dy1 dx2 dy2
+    R metal3 $TUNE_X [expr {$TUNE_Y - 4.0}] $dx2 [expr {$TUNE_Y + 4.0}]
+    R via2 [expr {$dx1 + 0.1}] [expr {$TUNE_Y - 3.0}] [expr {$dx2 - 0.1}] [expr {$TUNE_Y + 3.0}]
+    lassign [dict get $d source] sx1 sy1 sx2 sy2
+    R metal2 $sx1 [lindex $VSS_RAIL 1] $sx2 $sy2
+    L T$bit metal1 [expr {$TUNE_FET_X + $ring + 0.45}] $TUNE_Y 1
+}
+
+# bit 1 and bit 0 on the right, bit 2 in two rows on the left
+quadrant 1
+tune_array 2
+tune_switch 1 4
+quadrant 4
+tune_array 1
+tune_switch 0 2
+quadrant 2
+tune_array 2
+tune_switch 2 8
+quadrant 3
+tune_array 2
+
+# bit 2 bottom plates joined across the P1 trunk
+centre
+set edge [expr {$TUNE_X + (2 * 25.26 - 1.2) / 2.0}]
+R metal3 -$edge [expr {-$TUNE_Y}] [expr {-$edge + 4.0}] $TUNE_Y
 
 # ===========================================================================
 # Wiring estimate
