@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile: netlists, typical run and sign-off of Tumrin
+# Makefile: netlists, layout, typical run and sign-off of Tumrin
 # ---------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk

@@ -12,7 +12,7 @@ snap internal
 load tumrin_core -silent
 box values 0 0 0 0
 
-# Quadrant transform: path k is drawn once in the first quadrant and mirrored
+# Path k is drawn in the first quadrant's frame and mirrored into its own
 set SX 1
 set SY 1
 
@@ -62,7 +62,7 @@ proc L {name layer x y {port 0}} {
 
 set PITCH 0.48
 
-# Kit generator: one cell a size, placed centred on (cx, cy)
+# Kit device, one cell a size, placed centred on (cx, cy)
 proc generate {kind cx cy params} {
     global SX SY
     set name [string map {. p} "${kind}_[join $params _]"]
@@ -82,7 +82,7 @@ proc generate {kind cx cy params} {
     getcell $name child 0 0 parent $ix $iy
 }
 
-# Ring tap: mcon and via1 on the guard ring's li, met2 on top
+# Guard ring tap up to met2
 proc ringtap {x y vertical} {
     if {$vertical} {
         R mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -105,12 +105,8 @@ proc stack {x1 y1 x2 y2 top} {
     }
 }
 
-# One MOS with its wiring in the device's own frame.
-#   odd   side (+1 right, -1 left) of the spine of the odd strips (drain)
-#   gate  side of the met1 loop that joins both gate bars
-#   spine width of both spines
-#   top   highest metal of the spines
-# Returns a dict of the spine and gate-bar coordinates.
+# MOS with gate bars, met2 comb and spines. The odd strips (drain) get the
+# spine on side odd (+1 right, -1 left), and the gate loop runs on side gate.
 proc mos {kind cx cy w nf bars odd gate spine top} {
     global PITCH
     generate $kind $cx $cy [list w $w nf $nf l 0.15]
