@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile: netlists, typical run and sign-off of Tumrin
+# Makefile: netlists, layout, typical run and sign-off of Tumrin
 # ---------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
@@ -9,10 +9,14 @@ PYTHON   ?= python3
 CONFIG   := signoff/tumrin.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT     := build/layout/tumrin_core.gds
+MERGED     := build/layout/tumrin_core_merged.spice
+
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists typical test check plots clean
+.PHONY: all netlists layout merged typical test check plots clean
 
 # Build, then the whole circuit at tt
 all: typical
@@ -25,7 +29,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
-typical: netlists
+# Magic reads the script and then stdin, so stdin is closed to end it
+layout:
+	@mkdir -p $(dir $(LAYOUT))
+	rm -f $(LAYOUT)
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tumrin_core.tcl < /dev/null
+	@test -s $(LAYOUT)
+
+# Magic's extraction of the core with each transistor's fingers merged
+merged:
+	signoff extract signoff/core.toml tumrin_core
+	$(PYTHON) layout/merge.py build/extracted/tumrin_core.spice $(MERGED)
+
+typical: netlists layout merged
 	signoff sim $(CONFIG) tx ant circ --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
@@ -36,6 +52,8 @@ test:
 check:
 	rm -rf build
 	$(MAKE) netlists
+	$(MAKE) layout
+	$(MAKE) merged
 	$(MAKE) test
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
