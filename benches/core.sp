@@ -2,9 +2,9 @@ core: extracted switch core alone, port 1 tone, loss to port 3
 * ---------------------------------------------------------------------------
 * core.sp: switch core driven by the testbench, tone into P1
 * ---------------------------------------------------------------------------
-* Timeline and record as in the tone testbenches.
+* Timeline and record as in the tone testbenches, with EN as late as in tx.
 
-.param t_en=20n t_sw=200n t_stop=350n
+.param t_en=50n t_sw=200n t_stop=350n
 .param tone_emf=0.1          $ -16 dBm available, well below compression
 .param code=0                $ nominal tuning code
 
@@ -33,6 +33,7 @@ b1 e1 0 v = {tone_emf}*sin(2*pi*{ratio*flo}*time + pi/2*v(sw))
 
 vdd vdd 0 {vdd}
 vsw sw 0 pwl(0 0 {t_sw} 0 {t_sw+100p} 1)
+vtstop tstop 0 {t_stop}
 ven en 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
 vt2 t2 0 {vdd*floor(code/4)}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -63,12 +64,12 @@ rgb4 gb4_e gb4 {r_drv}
 
 .control
 set num_threads=1
-save v(en) v(sw) v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3)
+save v(en) v(sw) v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3) v(tstop)
 run
-linearize v(en) v(sw) v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3)
+linearize v(en) v(sw) v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3) v(tstop)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tone.dat v(en) v(sw) v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3)
+wrdata tone.dat v(en) v(sw) v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3) v(tstop)
 .endc
 .end
