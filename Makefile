@@ -48,17 +48,28 @@ typical: netlists layout merged
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Everything from source, the tests, then every configuration whole
+# Everything from source, the tests, then every configuration whole.
+# The configurations run side by side, and their logs are printed in turn,
+# the whole circulator's last.
 check:
 	rm -rf build
 	$(MAKE) netlists
 	$(MAKE) layout
 	$(MAKE) merged
 	$(MAKE) test
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@failed=0; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status)" = 0 ] || failed=1; \
+	done; \
+	exit $$failed
 
 # Datasheet plots from the last sign-off run, with matplotlib
 plots:
