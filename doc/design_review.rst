@@ -79,8 +79,12 @@ configuration, and tests are in the measurement test suite.
        makes every whole-circuit run several times slower.
      - Wide fingers, and the extracted ``tx`` time measured before the
        release 0.2 budget is set.
-     - Not run: the core is not drawn in this release. The schematic ``tx``
-       time and the CI wall time are recorded in the README.
+     - The core is drawn with the schematic's wide fingers, and extracts to
+       206 transistors. One extracted ``tx`` run at tt took about 4 min 27 s
+       on one thread with a device a finger, so whole-circuit rows use the
+       extraction with each transistor's fingers merged (about 1 min 48 s,
+       loss within 0.02 dB). Both times and the CI wall time are in the
+       README.
    * - DR7
      - low
      - The P1dB stretch of 0 dBm is unlikely with ports at 0 V and grounded
@@ -111,3 +115,179 @@ configuration, and tests are in the measurement test suite.
      - A binding project row holds port 1 to 2 isolation at 0.8 f_LO over
        the same 12 fixed-seed samples at tt.
      - Row ``iso12_op_mm`` (``circ``, 12 samples, at least 12 dB).
+
+2. Review of Release 0.1
+========================
+
+Release 0.1 was reviewed after it landed. Its netlists, testbenches and
+records were read, the measurement package was fed synthetic records, and
+the circuit was run at tones and clock rates that no row covered. Each
+finding is listed below with the fix in release 0.2 and the test or run that
+covers it. Tests are in the measurement test suite, and their synthetic
+records are written by the generator in ``tests/cases``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - The gate-timing measure paired a fall only with a rise within an
+       eighth of a period, so a gate on the wrong phase printed a passing
+       40 ps gap, and a gate 700 ps late printed 40 ps.
+     - Each fall is paired with the rise of the gate that the phase map
+       names next, searched over the whole period. A missing or extra pulse,
+       or bank B not one quarter ahead of bank A, fails. A gate on the wrong
+       phase prints its true gap and overlap, so the rows fail on a figure.
+     - Tests ``test_drv_wide_gaps`` (600 and 700 ps),
+       ``test_drv_late_gate_prints_gap_and_overlap``,
+       ``test_drv_gate_on_wrong_phase_prints_gap_and_overlap``,
+       ``test_drv_swapped_gates_print_gap_and_overlap``,
+       ``test_drv_bank_b_on_bank_a_phases_fails`` and
+       ``test_drv_extra_pulse_fails``. Planted fault ``drv_bank_b_phase``
+       (row ``drv_clear``).
+   * - R2
+     - medium
+     - Wake-up took its steady gain from window A unchecked, so a gain
+       settling with a 60 ns time constant printed 124.7 ns.
+     - The measure fails unless window A agrees within 0.05 dB with the same
+       window one common period earlier.
+     - Tests ``test_wakeup_fails_when_window_a_has_not_settled`` (60 ns time
+       constant) and ``test_wakeup_check_sees_a_gain_falling_into_window_a``.
+   * - R3
+     - medium
+     - P1dB counted compression from the first step unchecked, so a limiter
+       with a true P1dB of -0.36 dBm printed +0.14 dBm, and a sweep already
+       compressed at its first step printed a figure.
+     - The first two steps must agree within 0.1 dB, and the linear gain is
+       taken from them.
+     - Tests ``test_p1db_tanh_limiter`` (-0.41 dBm printed against -0.36 dBm)
+       and ``test_p1db_fails_when_the_sweep_starts_compressed``.
+   * - R4
+     - medium
+     - A record cut inside window B still parsed, and a supply current of the
+       wrong sign printed -7.2 mW against a maximum.
+     - Every deck writes its stop time as the column ``v(tstop)``, and a
+       record must reach it and end with a newline. A mean supply power of
+       zero or less fails.
+     - Tests ``test_cut_inside_a_line_fails``,
+       ``test_cut_inside_the_last_number_fails``,
+       ``test_cut_at_a_line_inside_window_b_fails``,
+       ``test_record_without_stop_time_fails`` and
+       ``test_flipped_supply_current_fails``.
+   * - R5
+     - medium
+     - ``tx`` could not run at ratio 0.8 (EN rose inside the 25 ns common
+       period), and the fixed 50 ns windows refused common periods of 80 and
+       100 ns.
+     - EN rises at 50 ns in ``tx``. Each window holds as many whole common
+       periods as fit after its settling, so ``tx`` reads common periods up
+       to about 50 ns and ``circ`` and ``ant`` up to about 100 ns.
+     - Tests ``test_tx_at_ratio_08_on_the_deck_timeline``,
+       ``test_tx_needs_a_common_period_before_enable``,
+       ``test_circ_known_ports_and_margin`` (ratios 0.8, 0.85 and 0.7) and
+       ``test_circ_windows_hold_whole_long_periods``. ``tx`` at ratio 0.8
+       and ``circ`` at 0.85 (200 MHz) and 0.7 (125 MHz) ran at tt on the
+       schematic (margins 2.42 and 2.02 dB).
+   * - R6
+     - high
+     - The band's low end fails at f_LO = 85 MHz.
+     - The band is stated as f_RF of 85 to 250 MHz, reached with f_LO of
+       about 120 to 300 MHz.
+     - Not covered in this release. The rows ``circ_low`` and ``circ_high``
+       come in release 1.0 and are listed as pending.
+   * - R7
+     - medium
+     - Nothing measures the spikes that every switch edge puts on the ports.
+     - ``tx`` will print the clock feedthrough power at each port.
+     - Not covered in this release. It comes in release 1.0 and is listed as
+       pending.
+   * - R8
+     - low
+     - The 64 MIM bottom plates on P3 carry 0.5 to 0.7 pF to substrate, and
+       the schematic had 40 fF.
+     - The drawn core is extracted, which puts 1.22 pF from P3 to VSS.
+     - Every whole-circuit row simulates the extracted core.
+   * - R9
+     - medium
+     - Mismatch was applied only to the isolation rows.
+     - The duty, the driver clearance and the receiver's free-running margin
+       are sampled.
+     - Rows ``rx_duty_mm`` (tt), ``drv_clear_mm`` (ff_cold) and
+       ``rx_osc_mm`` (ss_cold), 12 fixed-seed samples each, on short decks.
+   * - R10
+     - low
+     - Several tests could not fail: the sign test negated every node, no
+       test fed NaN, the wake-up test's gain before EN equalled the steady
+       gain, and a wrong-sign current was expected to print -5.4 mW.
+     - One port is negated, NaN and inf are fed, and a wrong-sign current
+       fails. The measure still refuses a gain before EN that is within
+       10 dB of steady (DR8), so an early gain 5 dB below steady is a case
+       that must fail, and the known settling starts 20 dB below steady.
+     - Tests ``test_flipped_port_1_moves_the_match``,
+       ``test_flipped_port_3_moves_the_antenna_match``,
+       ``test_nan_and_inf_fail``, ``test_wakeup_fails_with_gain_before_enable``
+       (early gain at steady, +6, -1 and -5 dB),
+       ``test_wakeup_known_settling_from_20db_low`` and
+       ``test_flipped_supply_current_fails``.
+   * - R11
+     - medium
+     - Nothing showed that the synchroniser was cleared after the clock
+       stopped and EN fell.
+     - ``idle`` prints the highest ENS from 5 ns after EN falls with the
+       clock stopped.
+     - Row ``idle_ens`` (0.1 V or less) at every corner. Tests
+       ``test_idle_ens_stuck_high_prints_its_level``,
+       ``test_idle_ens_worst_in_either_order`` and
+       ``test_idle_ens_read_from_5ns_after_en_falls``.
+
+3. Review of the Plan for Releases 0.2 and 1.0
+==============================================
+
+The plan's changes for releases 0.2 and 1.0 were reviewed before the work
+began. Each finding is listed below with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - high
+     - The sampled rows, faults, band rows, model and extracted core would
+       take CI to about 350 CPU-minutes.
+     - Sampled rows and faults use short decks, the whole-circuit rows use
+       the merged extraction, and the two configurations run side by side.
+     - The CI run's CPU time, recorded in the README with each bench's time.
+   * - P2
+     - high
+     - A fault that cuts the synchroniser's clear is caught by no bench, and
+       swapped MIM plates move ``core_loss13`` by 0.001 dB.
+     - The divider fault takes Q and QB from the wrong latch outputs, and
+       the layout fault is judged by LVS.
+     - Planted faults ``div_q_wrong_latch`` (row ``div_iq``) and
+       ``core_mim_swap`` (LVS of the core). Row ``idle_ens`` (R11).
+   * - P3
+     - medium
+     - The 350 ns ``tx`` deck cannot read a common period of 80 or 100 ns
+       with EN after one period.
+     - ``tx`` reads common periods up to about 50 ns, and the band rows use
+       ``circ``.
+     - As R5.
+   * - P4
+     - medium
+     - A deck that includes the core's schematic could simulate it in place
+       of the extracted core.
+     - The top level no longer includes the core, which reaches every
+       testbench through the sign-off tool alone.
+     - Every whole-circuit row of the sign-off run reports the extracted
+       core.
