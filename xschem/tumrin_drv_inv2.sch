@@ -7,12 +7,12 @@ E {}
 T {------------------------------------------------------------
 tumrin_drv_inv2.sch: second inverter of a switch gate chain
 ------------------------------------------------------------} -400 -300 0 0 0.3 0.3 {}
-T {Wp 7: weak on purpose, so the chain adds about 10 ps of gap at tt} 60 -60 0 0 0.2 0.2 {}
-T {Wn 5: n-heavy, offsets the slow rise of the first stage} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M1 L=0.15 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M2 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Wp 10.5: weak on purpose, the chain adds some gap at the cold corners} 60 -60 0 0 0.2 0.2 {}
+T {Wn 7.5: n-heavy, fan-out of 3 into the third stage} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M1 L=0.15 W=10.5 nf=1 mult=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+nrd=0.02762 nrs=0.02762 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M2 L=0.15 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+nrd=0.03867 nrs=0.03867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -40 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -10 0 0 {name=l3 lab=Y}

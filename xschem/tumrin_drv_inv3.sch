@@ -7,12 +7,12 @@ E {}
 T {------------------------------------------------------------
 tumrin_drv_inv3.sch: third inverter of a switch gate chain
 ------------------------------------------------------------} -400 -300 0 0 0.3 0.3 {}
-T {Wp 36: p/n 2.6:1 for a mid-rail threshold} 60 -60 0 0 0.2 0.2 {}
-T {Wn 14: fan-out of 4 into the last stage and its wire} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M1 L=0.15 W=36 nf=4 mult=1 ad=5.22 as=7.83 pd=37.16 ps=55.74
-nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M2 L=0.15 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16
-nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Wp 54: p/n 2.6:1 for a mid-rail threshold} 60 -60 0 0 0.2 0.2 {}
+T {Wn 21: fan-out of about 3, sharp input to the last stage for the gate edges} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M1 L=0.15 W=54 nf=6 mult=1 ad=7.83 as=10.44 pd=55.74 ps=74.32
+nrd=0.00537 nrs=0.00537 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M2 L=0.15 W=21 nf=2 mult=1 ad=3.045 as=6.09 pd=21.58 ps=43.16
+nrd=0.01381 nrs=0.01381 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -40 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -10 0 0 {name=l3 lab=Y}

@@ -7,9 +7,14 @@ E {}
 T {------------------------------------------------------------
 tumrin_ph_buf.sch: phase output buffer, three stages
 ------------------------------------------------------------} -400 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 1.8: small, keeps the decode node fast} 40 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 4: wide, so R1 sets the rise of s1} 40 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 150 -200 0 0 {name=R1 L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R1 L 3.5: about 4 kohm, slows only the rise that starts a phase} 190 -220 0 0 0.15 0.15 {}
+T {The non-overlap is set by this RC rather than by a gate delay,
+because the poly resistor spreads far less over the corners.
+The interlock in tumrin_ph_dec only keeps the phases in order.} 190 -300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.75 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 0.75: small, keeps the decode node fast} 340 -70 0 0 0.15 0.15 {}
@@ -19,13 +24,16 @@ T {W 3.7: fan-out of 3} 640 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 nrd=0.1812 nrs=0.1812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 1.6: fan-out of 3, trims the gap} 940 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=8.4 nf=1 mult=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
-nrd=0.0345 nrs=0.0345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 8.4: 60 ps rise into 35 fF} 40 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M6 L=0.15 W=3.1 nf=1 mult=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
-nrd=0.0935 nrs=0.0935 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 3.1: 50 ps fall into 35 fF} 340 130 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=s1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=12.6 nf=1 mult=1 ad=3.654 as=3.654 pd=25.78 ps=25.78
+nrd=0.02302 nrs=0.02302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 12.6: 60 ps rise into two first driver stages} 40 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M6 L=0.15 W=4.65 nf=1 mult=1 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
+nrd=0.06237 nrs=0.06237 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 4.65: 50 ps fall into two first driver stages} 340 130 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=s1r}
+C {lab_pin.sym} 150 -230 0 0 {name=l25 lab=s1r}
+C {lab_pin.sym} 150 -170 0 0 {name=l26 lab=s1}
+C {lab_pin.sym} 130 -200 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}

@@ -22,15 +22,15 @@ T {W 1: pulls up fast when EN falls} 940 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 0.42: static hold only} 40 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M6 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 5: interlock delay sets the gap} 340 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 5: stack of three on the footer} 640 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M8 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 5: stack of three on the footer} 940 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M6 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 8: short interlock, the gap is set in the buffer} 340 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 8: stack of three on the footer} 640 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M8 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 8: stack of three on the footer} 940 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=Y}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}

@@ -10,12 +10,12 @@ tumrin_ph_en.sch: phase enable footer
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 2: lifts the footer node when EN falls} 40 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 12: one decode conducts at a time} 340 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 12: one decode conducts at a time} 640 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 24: three times a decode leg, keeps the interlock short} 340 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 24: three times a decode leg, keeps the interlock short} 640 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=VG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
