@@ -36,22 +36,26 @@ xdiv    vdd_div 0 ck ckb en ens i ib q qb           tumrin_div
 xph     vdd_ph  0 i ib q qb en ens ph1 ph2 ph3 ph4  tumrin_phgen
 
 * ------------------------------------------------------------
-* Driver stand-in
+* Driver inputs
 * ------------------------------------------------------------
-* Stand-in for the driver inputs: each phase feeds two inverters
-* (Wn 1 um, Wp 2 um) and 20 fF of estimated wire.
-.subckt standin VDD VSS A
-xn1  y1 A VSS VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
-xp1  y1 A VDD VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-xn2  y2 A VSS VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
-xp2  y2 A VDD VDD  sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-cw   A  VSS 20f   $ est. wire to the drivers
-.ends standin
+* Each phase feeds the first stages of its two chains in tumrin_drv,
+* each loaded by its second stage, with the wire estimates of
+* tumrin_drv (10 fF a phase, 2 fF between stages) and of the top
+* level (8 fF a phase).
+.subckt drvin VDD VSS A
+x1_1  A   y1  VDD VSS  tumrin_drv_inv1
+x1_2  y1  z1  VDD VSS  tumrin_drv_inv2
+x2_1  A   y2  VDD VSS  tumrin_drv_inv1
+x2_2  y2  z2  VDD VSS  tumrin_drv_inv2
+cwa   A   VSS 18f   $ est. wire, phase to two chains
+cwy1  y1  VSS 2f    $ est. wire, between stages
+cwy2  y2  VSS 2f    $ est. wire, between stages
+.ends drvin
 
-xld1    vdd_ld 0 ph1  standin
-xld2    vdd_ld 0 ph2  standin
-xld3    vdd_ld 0 ph3  standin
-xld4    vdd_ld 0 ph4  standin
+xld1    vdd_ld 0 ph1  drvin
+xld2    vdd_ld 0 ph2  drvin
+xld3    vdd_ld 0 ph3  drvin
+xld4    vdd_ld 0 ph4  drvin
 
 .tran 2p {tstop}
 
