@@ -9,7 +9,11 @@ tumrin_rx clock duty at the divider, supply already up
 * The rows set the input rate fck and the peak vck a side.
 .param tedge = 100p
 .param ten   = 5n
-.param tstop = 300n
+
+* The bias nodes start from the operating point without a clock and settle
+* with R_f C_t (near 90 ns). A larger input moves them further, so the run
+* grows with vck, from 300 ns at 0.2 V to 800 ns at 0.6 V.
+.param tstop = {300n + 1250n*(vck - 0.2)}
 
 .csparam vdd_cs   = {vdd}
 .csparam fck_cs   = {fck}
