@@ -7,7 +7,7 @@ E {}
 T {------------------------------------------------------------
 tumrin_drv_inv2.sch: second inverter of a switch gate chain
 ------------------------------------------------------------} -400 -300 0 0 0.3 0.3 {}
-T {Wp 10.5: weak on purpose, the chain adds some gap at the cold corners} 60 -60 0 0 0.2 0.2 {}
+T {Wp 10.5: weak on purpose, so the chain adds to the gap} 60 -60 0 0 0.2 0.2 {}
 T {Wn 7.5: n-heavy, fan-out of 3 into the third stage} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M1 L=0.15 W=10.5 nf=1 mult=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 nrd=0.02762 nrs=0.02762 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -12,9 +12,9 @@ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 4: wide, so R1 sets the rise of s1} 40 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 150 -200 0 0 {name=R1 L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {R1 L 4: about 4.6 kohm, slows only the rise that starts a phase} 190 -220 0 0 0.15 0.15 {}
-T {The non-overlap is set by this RC rather than by a gate delay,
-because the poly resistor spreads far less over the corners.
-The interlock in tumrin_ph_dec only keeps the phases in order.} 190 -300 0 0 0.15 0.15 {}
+T {R1 adds to the non-overlap with less spread over the corners than a
+gate delay, because the poly resistor varies far less than the transistors.
+The interlock in tumrin_ph_dec still keeps the phases in order.} 190 -300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.75 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 0.75: small, keeps the decode node fast} 340 -70 0 0 0.15 0.15 {}

@@ -24,7 +24,7 @@ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 0.42: static hold only} 40 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M6 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 8: short interlock, the gap is set in the buffer} 340 130 0 0 0.15 0.15 {}
+T {W 8: wide stack, shortens the interlock at the slow corners} 340 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 8: stack of three on the footer} 640 130 0 0 0.15 0.15 {}
