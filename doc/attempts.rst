@@ -60,7 +60,11 @@ worst mismatch sample (rows ``circ_tt`` and ``iso12_op_mm``).
 ====================================
 
 The project row ``drv_gap`` holds the widest gap at 50 % between adjacent
-switch gates to 60 ps at every corner. The attempt is listed below.
+switch gates to 60 ps at every corner, and ``drv_clear`` and
+``drv_clear_mm`` keep the gates from overlapping at ff_cold. The attempts are
+listed below. Each ran the ``drv`` testbench on the schematic with
+``signoff sim signoff/tumrin.toml drv --corner C --samples 0``, and the
+sampled clearance with ``--samples 12`` at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +78,26 @@ switch gates to 60 ps at every corner. The attempt is listed below.
      - The first cut: the phase generator's interlock sets about 30 ps at tt,
        and the drivers add to it.
      - 44.8 ps at tt, 68.7 ps at ss_hot, 61.3 ps at ss_cold, 28.4 ps at
+       ff_cold. Clearance 7.3 ps at ff_cold, -0.93 ps at the worst of 12
+       samples.
+     - Schematic. Sign-off run of release 0.1, and the sampled run at
        ff_cold.
-     - Schematic. Sign-off run of ``signoff/tumrin.toml``, bench ``drv``.
+   * - 2
+     - A res_high_po resistor (L 3.5 um) slows the rise of the first
+       phase-buffer stage, whose pfet grows from 1.8 to 4 um. The decode
+       stack and enable footer are wider, and the first and third driver
+       stages larger.
+     - 36.7 ps at tt, 45.6 ps at ss_hot, 38.8 ps at ss_cold, 31.3 ps at
+       ff_cold. Clearance 12.6 ps at ff_cold, 7.04 ps at the worst sample.
+       The ``div`` testbench showed adjacent phases both at 0.587 V during
+       start-up at tt.
+     - Schematic, ``drv`` at each corner.
+   * - 3
+     - The resistor lengthened to 4 um (about 4.6 kohm).
+     - 40.7 ps at tt, 50.7 ps at ss_hot, 43.3 ps at ss_cold, 34.5 ps at
+       ff_cold. Clearance 15.6 ps at ff_cold, 10.3 ps at the worst sample
+       (sample 5). Start-up overlap 0.514 V.
+     - Schematic, ``drv`` at each corner.
 
-Loss at f_RF = f_LO stays at 4.00 dB at ss_hot with the wider gap. The row
-stays pending until the corners are tuned in release 0.2.
+The row is met from attempt 2 on, and attempt 3 is kept. The gap now grows
+1.47 times from ff_cold to ss_hot, against 2.43 times in the first cut.

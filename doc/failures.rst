@@ -9,9 +9,10 @@ Design Failures
 1. Circuits
 ===========
 
-Each failure met while the blocks were sized is listed below with its cause
-and fix. The figures are from the schematic, in block testbenches run while
-sizing at the corner named. Those testbenches are not kept in the project.
+Each failure met while the blocks were sized or drawn is listed below with
+its cause and fix. Unless a row names a kept testbench or the extracted
+core, its figures are from the schematic, in block testbenches run while
+sizing at the corner named, which are not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +43,48 @@ sizing at the corner named. Those testbenches are not kept in the project.
      - Ron of 4.57 ohm at ss_hot with 260 um switches.
      - The plan's width was at the edge of the budget. The switches were
        widened to 270 um, for 4.44 ohm.
+
+   * - Phase generator and drivers
+     - Gap at 50 % between adjacent switch gates of 68.8 ps at ss_hot and
+       61.3 ps at ss_cold, against 60 ps (``drv``, schematic, sign-off run
+       of release 0.1).
+     - The interlock's gate delay and the driver chain's skew both grew
+       about 2.4 times from ff_cold to ss_hot. The first phase-buffer stage
+       now rises through a res_high_po resistor (about 4.6 kohm), whose
+       delay spreads less over the corners, the decode stack is wider, and
+       the first and third driver stages are larger. The gap grows 1.47
+       times over the corners and is 50.7 ps at ss_hot.
+   * - Drivers
+     - Under mismatch the release 0.1 driver clearance fell to -0.93 ps at
+       ff_cold (worst of 12 samples, ``drv``, schematic).
+     - The first driver stage (1/2 um) was small, and the nominal clearance
+       only 7.3 ps. The stage was doubled, which raised the nominal
+       clearance to 15.6 ps and the worst sample to 10.3 ps.
+   * - Phase generator
+     - With the buffer resistor at L 3.5 um, adjacent phases were both at
+       0.587 V during start-up at tt (``div``, schematic).
+     - Part of the gap had moved from the phase generator into the driver
+       chain. The resistor was lengthened to 4 um, which gives 0.514 V.
+   * - Core layout
+     - The device generators drew every device at the cell origin, which
+       gave hundreds of DRC errors.
+     - Each device size is drawn in a cell of its own and placed as an
+       instance.
+   * - Core layout
+     - Every path node was shorted to P3 in the first extraction.
+     - The MIM generator brings each unit's bottom plate up to met4 even
+       with bottom connection off, so a met4 sheet on the top plates shorted
+       them. Top plates are now joined on met5 through via4, and bottom
+       plates by a met3 sheet.
+   * - Core layout
+     - Via1 lay outside met2 at the body ties (DRC).
+     - The met2 spines now span the whole finger.
+   * - Core layout
+     - P1 carried 1.44 pF at ss_hot, close to its 1.5 pF budget, with
+       192 fF of coupling to P3 (extracted core, AC at 200 MHz).
+     - The P1 trunk ran over the tuning capacitors' top plates. The tuning
+       rows were moved off the buses, which cut the coupling to 19 fF and
+       P1 to 1.27 pF.
 
 2. Testbenches and Measurement
 ==============================
@@ -74,8 +117,24 @@ sizing at the corner named. Those testbenches are not kept in the project.
      - Duty read to only 1 ps of each edge time, about 0.04 % of duty.
      - The duty is now computed from time differences.
    * - Whole-circuit decks
-     - ngspice warns that ``tumrin_tune`` is defined twice, and ignores the
-       second definition.
-     - The sign-off tool supplies the listed core with the tuning bank in it,
-       and the deck's include of the core file brings the bank again. Both
-       copies are the same file, so the warning is left in place.
+     - ngspice warned in release 0.1 that ``tumrin_tune`` was defined twice.
+     - The top level included the core as well as the sign-off tool. It no
+       longer includes the core.
+   * - Whole-circuit decks
+     - One ``tx`` run on the extracted core took about 4 min 27 s on one
+       thread, against 1 min 40 s on the schematic (tt).
+     - Magic extracts one device per finger (206 transistors). The
+       whole-circuit rows use the extraction with each transistor's fingers
+       merged into one device (1 min 48 s), whose figures differ by at most
+       0.02 dB from the per-finger netlist at tt.
+   * - ``rxduty``
+     - The duty read 50.77 % at ss_hot with a 0.6 V input.
+     - The 300 ns run was too short for the bias nodes to settle with
+       R_f C_t. The run now lengthens with the input amplitude (800 ns at
+       0.6 V), which reads 50.08 %.
+   * - ``meas``
+     - A gate on the wrong phase first made the gate-timing measure raise
+       an error, which the sign-off tool counts as no figure rather than a
+       failed row, so the planted driver fault would not count as caught.
+     - A gate on the wrong phase now prints its true gap and overlap, and
+       only a missing or extra pulse or a shifted bank raises an error.

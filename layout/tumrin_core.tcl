@@ -476,6 +476,7 @@ set legs_x [list \
 ]
 
 puts "Wiring resistance a path, estimated from drawn squares (not an extraction)"
+set over 0
 foreach {bank legs} [list A $legs_a B $legs_b] {
     set total 0.0
     foreach {name rs squares} [concat $legs $legs_x] {
@@ -484,6 +485,15 @@ foreach {bank legs} [list A $legs_a B $legs_b] {
         puts [format "  bank %s  %-30s %6.2f sq  %6.3f ohm" $bank $name $squares $ohm]
     }
     puts [format "  bank %s  %-30s %16s %6.3f ohm (budget 0.5)" $bank "total" "" $total]
+    if {$total > 0.5} {
+        set over 1
+    }
+}
+
+# No GDS past the budget, so that make layout fails
+if {$over} {
+    puts "wiring estimate over 0.5 ohm a path, no GDS written"
+    quit -noprompt
 }
 
 # ===========================================================================
