@@ -34,9 +34,10 @@ configuration, and tests are in the measurement test suite.
        from ff_cold to ss_hot (4.76 dB with Ron 8 ohm and a 120 ps gap).
      - Switches of 270 um for Ron of 4.5 ohm or less at ss_hot, gate edges
        within 80 ps, a gap at 50 % of 60 ps or less, and no overlap at 0.55 V.
-     - Rows ``loss13`` and ``loss32`` at every corner. The driver testbench
-       ``drv`` with rows ``drv_gap``, ``drv_clear`` and ``drv_edge`` at every
-       corner.
+     - Rows ``loss13`` and ``loss32`` at every corner on the extracted core.
+       The driver testbench ``drv`` with rows ``drv_gap``, ``drv_clear`` and
+       ``drv_edge`` at every corner, and ``drv_clear_mm`` (12 mismatch
+       samples at ff_cold). Row ``core_loss13`` on the drawn core alone.
    * - DR2
      - high
      - At f_RF = f_LO the image at -f_LO folds onto the tone through the
@@ -55,7 +56,7 @@ configuration, and tests are in the measurement test suite.
      - Duty of 50 +/- 0.5 % at the divider's clock pins, and 1 degree of I/Q
        error for the divider itself.
      - Rows ``rx_duty`` (``rxstart``) and ``div_iq`` (``div``) at every
-       corner.
+       corner, and ``rx_duty_mm`` (12 mismatch samples at tt).
    * - DR4
      - medium
      - With EN low and no clock, the synchroniser kept its state, so one
@@ -72,7 +73,8 @@ configuration, and tests are in the measurement test suite.
      - The pair is kept below the bound, with the ratio printed. The phase
        margin is the smaller of the common and the differential mode.
      - Rows ``rx_pm``, ``rx_start`` and ``idle_edges`` (1 us of static
-       clock) at every corner. ``rxloop`` prints ``osc_ratio``.
+       clock) at every corner, and ``rx_osc_mm`` on the free-running margin
+       (12 mismatch samples at ss_cold).
    * - DR6
      - medium
      - Magic extracts one device per finger, so a core with narrow fingers
