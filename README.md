@@ -6,8 +6,10 @@ port 3 (antenna), and port 3 passes to port 2 (RX), over a clock-tuned band
 of about 85 to 250 MHz, with no coil on chip or board. It carries the
 large-RC N-path Shekel circulator of *Inductorless, Widely-Tunable N-Path
 Shekel Circulators Based on Harmonic Engineering* (sections II and III) from
-65 nm CMOS to SKY130. Release 0.1 is the whole circuit as first-cut
-transistors, working at the typical corner.
+65 nm CMOS to SKY130. Release 0.2 closes the circuit over the corners of
+process, supply and temperature and a fixed-seed mismatch run, with the
+switch core drawn in Magic and every whole-circuit row simulated on the
+extracted core.
 
 ## 1. Block Diagram
 
@@ -39,10 +41,19 @@ schematics, and every block above them is hand-written SPICE.
 | `tumrin_div` | `spice/tumrin_div.spice` | `tumrin_div_latch`, `_dffr`, `_inv`, `_invs` |
 | `tumrin_phgen` | `spice/tumrin_phgen.spice` | `tumrin_ph_dec`, `_buf`, `_en` |
 | `tumrin_drv` | `spice/tumrin_drv.spice` | `tumrin_drv_inv1`, `_inv2`, `_inv3` |
-| `tumrin_core`, `tumrin_tune` | `spice/tumrin_core.spice`, `spice/tumrin_tune.spice` | devices only |
+| `tumrin_core`, `tumrin_tune` | `spice/tumrin_core.spice`, `spice/tumrin_tune.spice`, layout `layout/tumrin_core.tcl` | devices only |
 
-The divider and phase generator leaves are written by `xschem/clock_leaves.py`,
-which holds their sizes and reasons.
+The core is drawn by `layout/tumrin_core.tcl` with the PDK's Magic device
+generators, and `make layout` writes it under `build/`. Four path quadrants
+are mirrored in x and y about the central P3 node. Each holds its 4 x 4 MIM
+array, its two switches and their last driver stages, and the tuning bank
+sits at the centre. P1 and P2 reach the four switches by buses of equal
+length, and every switch finger's gate is contacted at both ends. The core
+is 392.5 by 359.2 um (0.141 mm2). The script prints each path's wiring
+resistance, estimated from the drawn squares (0.39 ohm a path against a
+budget of 0.5 ohm), and writes no layout past that budget.
+
+![Drawn core](doc/core_layout.png)
 
 ## 2. Pins
 
@@ -59,50 +70,84 @@ The pins of the top cell `tumrin` are listed below, in subcircuit order.
 ## 3. Results
 
 The table below is `spec/table.md` of the sign-off run
-`signoff run signoff/tumrin.toml` of 2026-12-20. Every figure comes from the
-schematic (no layout is extracted in this release). Release 0.1 is judged at
-the typical corner, and each row also ran at every corner that it names:
-tt, ss_hot, ss_cold and ff_cold, with 12 fixed-seed mismatch samples at tt
-where a row has samples. The worst value is shown, with where it occurred.
+`signoff run signoff/tumrin.toml` of 2026-12-20, made by `.ci/run` on a fresh
+clone. Every whole-circuit row (the benches `tx`, `ant`, `circ`, `p1db`,
+`drv` and `idle`) simulates the extracted core, with each transistor's
+fingers merged, while the receiver, divider, phase generator and drivers are
+schematics. The table calls those rows "on the schematic" because the clock
+path is not drawn, which is listed in `signoff/pending`. The receiver and
+divider rows (`rxstart`, `rxloop`, `rxduty`, `div`) are schematic only. Each
+row ran at every corner that it names: tt, ss_hot, ss_cold and ff_cold.
+Sampled rows ran 12 fixed-seed mismatch samples at the corner that they
+name. The worst value is shown, with where it occurred.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Port 1 to 3 loss, f_LO 200 MHz, tone at f_LO, nominal code | at most 4.5 | 3.9991 | dB | ss_hot flo=200000000.0 ratio=1.0 | 3.5866 | 3.9991 | met on the schematic |
-| Port 3 to 2 loss, f_LO 200 MHz, tone at f_LO, nominal code | at most 4.5 | 4.0721 | dB | ss_hot flo=200000000.0 ratio=1.0 | 3.6653 | 4.0721 | met on the schematic |
-| Port 1 to 3 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.1208 | dB | tt flo=100000000.0 ratio=1.0 | 4.1208 | 4.1208 | met on the schematic |
-| Port 3 to 2 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.1704 | dB | tt flo=100000000.0 ratio=1.0 | 4.1704 | 4.1704 | met on the schematic |
-| Port 1 to 2 isolation, f_LO 200 MHz, tone at f_LO, one fixed (nominal) code | at least 15 | 7.836 | dB | ff_cold flo=200000000.0 ratio=1.0 | 7.836 | 8.2174 | missed on the schematic |
-| Port 1 to 2 isolation at the worst of 12 fixed-seed mismatch samples, no trim, nominal code, typical | at least 12 | 7.9315 | dB | tt flo=200000000.0 ratio=1.0 sample 6 | 7.9315 | 8.0148 | missed on the schematic |
-| Port 3 match (reflection), f_LO 200 MHz, tone at f_LO, nominal code | at most -10 | -14.875 | dB | tt flo=200000000.0 ratio=1.0 | -14.875 | -14.875 | met on the schematic |
-| Wake-up: from enable to port 1 to 3 gain within 0.5 dB of steady state | at most 150 | 16.875 | ns | ss_hot flo=200000000.0 ratio=1.0 | 12.188 | 16.875 | met on the schematic |
-| Supply power with clock reception, division, phase generation and drivers, f_LO 200 MHz | at most 10 | 5.1976 | mW | tt flo=200000000.0 ratio=1.0 | 5.1976 | 5.1976 | met on the schematic |
+| Port 1 to 3 loss, f_LO 200 MHz, tone at f_LO, nominal code | at most 4.5 | 4.0755 | dB | ss_hot flo=200000000.0 ratio=1.0 | 3.8067 | 4.0755 | met on the schematic |
+| Port 3 to 2 loss, f_LO 200 MHz, tone at f_LO, nominal code | at most 4.5 | 4.2007 | dB | ss_hot flo=200000000.0 ratio=1.0 | 3.9213 | 4.2007 | met on the schematic |
+| Port 1 to 3 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.1619 | dB | tt flo=100000000.0 ratio=1.0 | 4.1619 | 4.1619 | met on the schematic |
+| Port 3 to 2 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.2397 | dB | tt flo=100000000.0 ratio=1.0 | 4.2397 | 4.2397 | met on the schematic |
+| Port 1 to 2 isolation, f_LO 200 MHz, tone at f_LO, one fixed (nominal) code | at least 15 | 7.9754 | dB | ff_cold flo=200000000.0 ratio=1.0 | 7.9754 | 8.2428 | missed on the schematic |
+| Port 1 to 2 isolation at the worst of 12 fixed-seed mismatch samples, no trim, nominal code, typical | at least 12 | 7.9975 | dB | tt flo=200000000.0 ratio=1.0 sample 1 | 7.9975 | 8.1227 | missed on the schematic |
+| Port 3 match (reflection), f_LO 200 MHz, tone at f_LO, nominal code | at most -10 | -12.456 | dB | tt flo=200000000.0 ratio=1.0 | -12.456 | -12.456 | met on the schematic |
+| Wake-up: from enable to port 1 to 3 gain within 0.5 dB of steady state | at most 150 | 16.875 | ns | ss_hot flo=200000000.0 ratio=1.0 | 12.5 | 16.875 | met on the schematic |
+| Supply power with clock reception, division, phase generation and drivers, f_LO 200 MHz | at most 10 | 5.9073 | mW | tt flo=200000000.0 ratio=1.0 | 5.9073 | 5.9073 | met on the schematic |
 | Model port 1 to 3 loss against the transistors at the same corner, f_LO 200 MHz, tone at f_LO | at most 0.5 |  | dB |  |  |  | not measured |
 | Widest band with port 1 to 2 isolation of at least 20 dB, f_LO 200 MHz (model) | at least 10 |  | % |  |  |  | not measured (stretch) |
-| Port 1 to 3 input 1 dB compression point, f_LO 200 MHz, tone at f_LO, typical | at least 0 | 2.5128 | dBm | tt flo=200000000.0 ratio=1.0 | 2.5128 | 2.5128 | met on the schematic (stretch) |
-| Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, nominal code: least margin to the loss, isolation and match limits, typical | at least 0 | 2.6307 | dB | tt flo=200000000.0 ratio=0.8 | 2.6307 | 2.6307 | met on the schematic |
-| Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, one fixed code: least margin to the loss, isolation and match limits, every corner | at least 0 | 2.4886 | dB | ss_hot flo=200000000.0 ratio=0.8 | 2.4886 | 2.679 | met on the schematic |
+| Port 1 to 3 input 1 dB compression point, f_LO 200 MHz, tone at f_LO, typical | at least 0 | 2.3403 | dBm | tt flo=200000000.0 ratio=1.0 | 2.3403 | 2.3403 | met on the schematic (stretch) |
+| Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, nominal code: least margin to the loss, isolation and match limits, typical | at least 0 | 2.5514 | dB | tt flo=200000000.0 ratio=0.8 | 2.5514 | 2.5514 | met on the schematic |
+| Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, one fixed code: least margin to the loss, isolation and match limits, every corner | at least 0 | 2.5081 | dB | ss_hot flo=200000000.0 ratio=0.8 | 2.5081 | 2.5958 | met on the schematic |
 | Receiver start-up: from a 10 ns supply ramp with every node at 0 V to a divider clock at the input period with 45 to 55 % duty, input 0.2 V peak a side | at most 1000 | 58.331 | ns | ss_hot | 37.878 | 58.331 | met on the schematic |
 | Phase margin of the receiver's self-bias loops, the smaller of the common and the differential mode | at least 60 | 84.406 | deg | ss_cold | 84.406 | 95.9 | met on the schematic |
 | Clock duty at the divider's clock pins, input 0.2 V peak a side | at least 49.5, at most 50.5 | 50.197 | % | ss_cold | 49.99 | 50.197 | met on the schematic |
-| I/Q error of the divider itself, f_LO 200 MHz | at most 1 | 0.00216 | deg | tt flo=200000000.0 | 0.00072 | 0.00216 | met on the schematic |
-| Widest gap at 50 % between adjacent switch gates, f_LO 200 MHz | at most 60 | 68.724 | ps | ss_hot flo=200000000.0 | 28.403 | 68.724 | missed on the schematic |
-| Least time between adjacent switch gates both below 0.55 V (no overlap), f_LO 200 MHz | at least 0 | 7.4324 | ps | ff_cold flo=200000000.0 | 7.4324 | 45.035 | met on the schematic |
-| Slowest 10 to 90 % edge at the switch gates, f_LO 200 MHz | at most 80 | 75.325 | ps | ss_hot flo=200000000.0 | 47.414 | 75.325 | met on the schematic |
-| Highest switch gate with EN low, at power-up and after the clock stops | at most 0.1 | 5.8655e-07 | V | ss_hot flo=200000000.0 | 1.2846e-10 | 5.8655e-07 | met on the schematic |
+| I/Q error of the divider itself, f_LO 200 MHz | at most 1 | 0.00216 | deg | tt flo=200000000.0 | 0.00144 | 0.00216 | met on the schematic |
+| Widest gap at 50 % between adjacent switch gates, f_LO 200 MHz | at most 60 | 50.591 | ps | ss_hot flo=200000000.0 | 34.666 | 50.591 | met on the schematic |
+| Least time between adjacent switch gates both below 0.55 V (no overlap), f_LO 200 MHz | at least 0 | 15.316 | ps | ff_cold flo=200000000.0 | 15.316 | 28.277 | met on the schematic |
+| Slowest 10 to 90 % edge at the switch gates, f_LO 200 MHz | at most 80 | 70.421 | ps | ss_cold flo=200000000.0 | 45.097 | 70.421 | met on the schematic |
+| Highest switch gate with EN low, at power-up and after the clock stops | at most 0.1 | 5.1974e-07 | V | ss_hot flo=200000000.0 | 1.0652e-10 | 5.1974e-07 | met on the schematic |
 | Receiver clock edges in 1 us of static clock input | at most 0 | 0 |  | tt flo=200000000.0 | 0 | 0 | met on the schematic |
-| Port 1 to 2 isolation at f_RF = 0.8 f_LO, worst of 12 fixed-seed mismatch samples, nominal code, typical | at least 12 | 33.09 | dB | tt flo=200000000.0 ratio=0.8 sample 4 | 33.09 | 34.795 | met on the schematic |
+| Port 1 to 2 isolation at f_RF = 0.8 f_LO, worst of 12 fixed-seed mismatch samples, nominal code, typical | at least 12 | 28.472 | dB | tt flo=200000000.0 ratio=0.8 sample 10 | 28.472 | 28.857 | met on the schematic |
+| Highest synchroniser output ENS from 5 ns after EN falls with the clock stopped | at most 0.1 | 7.175e-07 | V | ss_hot flo=200000000.0 | 2.0423e-07 | 7.175e-07 | met on the schematic |
+| Clock duty at the divider's clock pins in steady state, input 0.2 V peak a side, worst of 12 fixed-seed mismatch samples | at least 49.5, at most 50.5 | 50.494 | % | tt fck=400000000.0 vck=0.2 sample 7 | 49.725 | 50.494 | met on the schematic |
+| Receiver free-running margin 1 - R_f (gm_x - g_o) / (1 + C_L/C_t), worst of 12 fixed-seed mismatch samples. At least 0 means that the cross-coupled pair cannot free-run | at least 0 | 1.2351 |  | ss_cold sample 9 | 1.2351 | 1.5802 | met on the schematic |
+| Least time between adjacent switch gates both below 0.55 V, worst of 12 fixed-seed mismatch samples, f_LO 200 MHz | at least 0 | 9.8594 | ps | ff_cold flo=200000000.0 sample 5 | 9.8594 | 15.642 | met on the schematic |
+| Clock duty at the divider's clock pins, input 0.6 V peak a side at 400 MHz | at least 49.5, at most 50.5 | 50.075 | % | ss_hot fck=400000000.0 vck=0.6 | 49.96 | 50.075 | met on the schematic |
+| Clock duty at the divider's clock pins, input 0.2 V peak a side at 170 and 600 MHz | at least 49.5, at most 50.5 | 50.246 | % | ss_hot fck=170000000.0 vck=0.2 | 49.973 | 50.246 | met on the schematic |
+| Ratio of the I period to the CK period with a 700 MHz input of 0.4 V peak a side, 2 while the divider toggles | at least 1.99, at most 2.01 | 2 |  | ss_hot fck=700000000.0 vck=0.4 | 2 | 2 | met on the schematic |
 
 The rows at f_RF = f_LO are measured as the specification writes them. Their
 isolation stays near 8 dB, because the baseband then sits at DC, where the
-path capacitors give no phase. The circulator isolates below its clock, and
-the rows `circ_tt` and `circ` judge it at f_RF = 0.8 f_LO, where the margin
-to every loss, isolation and match limit is at least 2.49 dB (ss_hot). At tt
-the losses there are 1.86 and 1.87 dB, the isolation 33.9 dB and the port 3
-match -15.5 dB. Every row not met is listed with its reason in
-`signoff/pending`.
+path capacitors give no phase. Three recorded attempts and the plan's
+ideal-switch analysis show those two rows out of reach, and they stay
+printed as unmet. The circulator isolates below its clock, and the rows
+`circ_tt` and `circ` judge it at f_RF = 0.8 f_LO, where the margin to every
+loss, isolation and match limit is at least 2.51 dB (ss_hot). Note that
+`rx_duty_mm` is met with 0.006 % to spare at its worst sample (sample 7).
+Every row not met is listed with its reason in `signoff/pending`.
+
+The drawn core alone is judged by `signoff run signoff/core.toml` in the
+same CI run. It has no DRC error in the PDK's KLayout deck or in Magic's
+full rules, its LVS matches (34 devices and 16 ports), and the planted
+layout fault is caught by LVS. Its loss at each corner, with its gates
+driven by the testbench through the third driver stage's resistance, is
+listed below (extracted, one device a finger).
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Port 1 to 3 loss, f_LO 200 MHz, tone at f_LO (at most 4.5 dB) | 3.94 dB | 4.05 dB | 4.03 dB | 3.89 dB |
+
+Three faults are planted, each a patch in `tests/faults/` that the sign-off
+run applies to a copy. All three were caught in that run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `drv_bank_b_phase` | bank B chain 2 fed from PH2 in place of PH1 | row `drv_clear` (-1236 ps at ff_cold) |
+| `div_q_wrong_latch` | Q and QB buffered from the wrong latch outputs | row `div_iq` (179.96 deg) |
+| `core_mim_swap` | one quadrant's MIM plates swapped in the layout | LVS of the core |
 
 The switch gates and the wake-up at tt are shown below, from the records of
-the same run (schematic). `make plots` draws them again after a sign-off run.
+the release 0.1 run (schematic). `make plots` draws them again after a
+sign-off run.
 
 ![Switch gates at tt](doc/gates_tt.png)
 
@@ -110,29 +155,51 @@ the same run (schematic). `make plots` draws them again after a sign-off run.
 
 ## 4. Use
 
-The sign-off tool `signoff` is required, with ngspice, xschem, the sky130A
-PDK under `$PDK_ROOT`, and Python 3 with numpy and pytest
-(`requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off. This release ends on `SIGNOFF OPEN`, with every open item in
-`signoff/pending`.
+The sign-off tool `signoff` is required, with ngspice, xschem, Magic,
+netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy
+and pytest (`requirements.txt`). Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. This release ends on `SIGNOFF OPEN`, with every
+open item in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells, runs `tx`, `ant` and `circ` at tt, and prints their results table |
-| `make check` | builds everything from source, runs the measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make` | netlists the leaf cells, draws and extracts the core, runs `tx`, `ant` and `circ` at tt, and prints their results table |
+| `make layout` | draws the core into `build/layout/tumrin_core.gds` and prints the wiring estimate |
+| `make merged` | extracts the core and merges each transistor's fingers, for the whole-circuit rows |
+| `make test` | runs the measurement and merge tests |
+| `make check` | builds everything from source, runs the tests, then `signoff run` on `signoff/core.toml` and `signoff/tumrin.toml` side by side |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+CI runs `.ci/run`, which installs the Python packages, prints
+`signoff/pending` and calls `make check`.
 
 ## 5. Run Time
 
-The measured run times are listed below. Each was taken on the 8-core
-machine that runs CI, with the schematic netlists.
+The run times are listed below. They were taken on the 8-core machine that
+runs CI, in the CI run named above, from each simulation's start and end
+while the other runs shared the machine. One ngspice run uses one thread.
+
+Each bench's runs are listed below. The planted faults rerun `drv` and `div` at every corner in a copy, and those reruns are not in the counts.
+
+| Bench | Runs | Each run | All runs |
+|---|---|---|---|
+| `ant` | 5 | 175 s | 14.5 min |
+| `circ` | 16 | 161 s | 43.0 min |
+| `div` | 4 | 121 s | 8.0 min |
+| `drv` | 16 | 46 s | 12.2 min |
+| `idle` | 4 | 155 s | 10.3 min |
+| `p1db` | 1 | 241 s | 4.0 min |
+| `rxduty` | 25 | 70 s | 29.0 min |
+| `rxloop` | 16 | 2 s | 0.4 min |
+| `rxstart` | 4 | 279 s | 18.6 min |
+| `tx` | 17 | 169 s | 47.9 min |
+| `core` (core alone, one device a finger) | 4 | 129 s | 8.6 min |
+
+One `tx` run on the extracted core at tt, measured alone on one thread, took
+about 4 min 27 s with a device a finger and about 1 min 48 s with the fingers
+merged, so the whole-circuit rows use the merged extraction. The totals of
+the CI run are listed below.
 
 | What | Time |
 |---|---|
-| One `tx` run at tt, f_LO 200 MHz (350 ns of the whole circuit), one thread | 1 min 40 s |
-| `signoff run signoff/tumrin.toml`, 8 cores | 15 min 30 s (118 CPU-minutes) |
-| `.ci/run` on a fresh clone, 8 cores | 16 min 1 s (120 CPU-minutes) |
-
-On a machine with 2 cores the sign-off run is expected to take about four
-times as long. That was not measured.
+| `signoff run` of both configurations, CPU | TRIAL |
+| `.ci/run` on a fresh clone, wall | TRIAL |
