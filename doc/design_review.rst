@@ -180,7 +180,7 @@ records are written by the generator in ``tests/cases``.
      - Tests ``test_cut_inside_a_line_fails``,
        ``test_cut_inside_the_last_number_fails``,
        ``test_cut_at_a_line_inside_window_b_fails``,
-       ``test_record_without_stop_time_fails`` and
+       ``test_missing_vector_fails`` (the stop-time column) and
        ``test_flipped_supply_current_fails``.
    * - R5
      - medium

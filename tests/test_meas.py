@@ -409,20 +409,20 @@ def test_cut_at_a_line_inside_window_b_fails(tmp_path):
         read(path, VECTORS["tx"])
 
 
-def test_record_without_stop_time_fails(tmp_path):
-    path = edited(tmp_path, "tx_ratio1.dat", lambda text: text.replace("v(tstop)", "v(other)", 1))
-    with pytest.raises(RecordError, match="no vector"):
-        read(path, VECTORS["tx"])
+def with_lines(text, edit):
+    lines = text.splitlines()
+    edit(lines)
+    return "\n".join(lines) + "\n"
 
 
 @pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
 def test_nan_and_inf_fail(tmp_path, word):
-    lines = (CASES / "tx_ratio1.dat").read_text().splitlines()
-    words = lines[800].split()
-    words[7] = word
-    lines[800] = " ".join(words)
-    path = tmp_path / "bad.dat"
-    path.write_text("\n".join(lines) + "\n")
+    def put(lines):
+        words = lines[800].split()
+        words[7] = word
+        lines[800] = " ".join(words)
+
+    path = edited(tmp_path, "tx_ratio1.dat", lambda text: with_lines(text, put))
     with pytest.raises(RecordError, match="not finite"):
         read(path, VECTORS["tx"])
 
@@ -433,17 +433,16 @@ def test_garbled_value_fails(tmp_path):
         read(path, VECTORS["tx"])
 
 
-def test_missing_vector_fails(tmp_path):
-    path = edited(tmp_path, "tx_ratio1.dat", lambda text: text.replace("v(p3)", "v(q3)", 1))
+# A port, or the stop time that shows a whole record
+@pytest.mark.parametrize("name", ["v(p3)", "v(tstop)"])
+def test_missing_vector_fails(tmp_path, name):
+    path = edited(tmp_path, "tx_ratio1.dat", lambda text: text.replace(name, "v(other)", 1))
     with pytest.raises(RecordError, match="no vector"):
         read(path, VECTORS["tx"])
 
 
 def test_uneven_step_fails(tmp_path):
-    lines = (CASES / "tx_ratio1.dat").read_text().splitlines()
-    del lines[500]
-    path = tmp_path / "uneven.dat"
-    path.write_text("\n".join(lines) + "\n")
+    path = edited(tmp_path, "tx_ratio1.dat", lambda text: with_lines(text, lambda lines: lines.pop(500)))
     with pytest.raises(RecordError, match="not even"):
         read(path, VECTORS["tx"])
 
