@@ -178,28 +178,32 @@ The run times are listed below. They were taken on the 8-core machine that
 runs CI, in the CI run named above, from each simulation's start and end
 while the other runs shared the machine. One ngspice run uses one thread.
 
-Each bench's runs are listed below. The planted faults rerun `drv` and `div` at every corner in a copy, and those reruns are not in the counts.
+Each bench's runs are listed below. The planted faults rerun `drv` and `div`
+at every corner in a copy, and those reruns are not in the counts.
 
 | Bench | Runs | Each run | All runs |
 |---|---|---|---|
-| `ant` | 5 | 175 s | 14.5 min |
-| `circ` | 16 | 161 s | 43.0 min |
-| `div` | 4 | 121 s | 8.0 min |
-| `drv` | 16 | 46 s | 12.2 min |
-| `idle` | 4 | 155 s | 10.3 min |
-| `p1db` | 1 | 241 s | 4.0 min |
-| `rxduty` | 25 | 70 s | 29.0 min |
-| `rxloop` | 16 | 2 s | 0.4 min |
-| `rxstart` | 4 | 279 s | 18.6 min |
-| `tx` | 17 | 169 s | 47.9 min |
-| `core` (core alone, one device a finger) | 4 | 129 s | 8.6 min |
+| `ant` | 5 | 194 s | 16.2 min |
+| `circ` | 16 | 159 s | 42.5 min |
+| `div` | 4 | 102 s | 6.8 min |
+| `drv` | 16 | 50 s | 13.4 min |
+| `idle` | 4 | 130 s | 8.7 min |
+| `p1db` | 1 | 217 s | 3.6 min |
+| `rxduty` | 25 | 84 s | 34.8 min |
+| `rxloop` | 16 | 1 s | 0.3 min |
+| `rxstart` | 4 | 240 s | 16.0 min |
+| `tx` | 17 | 166 s | 47.2 min |
+| `core` (core alone, one device a finger) | 4 | 80 s | 5.3 min |
 
-One `tx` run on the extracted core at tt, measured alone on one thread, took
-about 4 min 27 s with a device a finger and about 1 min 48 s with the fingers
+One `tx` run on the extracted core at tt, on one thread while other work
+shared the machine, took about 4 min 27 s with a device a finger and about 1 min 48 s with the fingers
 merged, so the whole-circuit rows use the merged extraction. The totals of
 the CI run are listed below.
 
 | What | Time |
 |---|---|
-| `signoff run` of both configurations, CPU | TRIAL |
-| `.ci/run` on a fresh clone, wall | TRIAL |
+| `.ci/run` on a fresh clone, CPU (builds, tests and both configurations) | 202 CPU-minutes (12,013 s user, 82 s system) |
+| `.ci/run` on a fresh clone, wall | 27 min 24 s |
+
+CI is held under 240 CPU-minutes. On a machine with 2 cores the same run is
+expected to take about four times as long, which was not measured.
