@@ -196,9 +196,9 @@ at every corner in a copy, and those reruns are not in the counts.
 | `core` (core alone, one device a finger) | 4 | 80 s | 5.3 min |
 
 One `tx` run on the extracted core at tt, on one thread while other work
-shared the machine, took about 4 min 27 s with a device a finger and about 1 min 48 s with the fingers
-merged, so the whole-circuit rows use the merged extraction. The totals of
-the CI run are listed below.
+shared the machine, took about 4 min 27 s with a device a finger and about
+1 min 48 s with the fingers merged, so the whole-circuit rows use the merged
+extraction. The totals of the CI run are listed below.
 
 | What | Time |
 |---|---|
