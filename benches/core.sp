@@ -10,9 +10,10 @@ core: extracted switch core alone, port 1 tone, loss to port 3
 
 * ---- Gate drive ----
 * Source resistance of the third driver stage (tumrin_drv_inv3) at tt: the
-* mean of its nfet (W 14, 56 ohm) and pfet (W 36, 93 ohm) resistance at
-* 50 mV drain bias, from a DC sweep of the two devices with the kit's model.
-.param r_drv=75
+* mean of its nfet (W 21, 37 ohm) and pfet (W 54, 62 ohm) resistance at
+* 50 mV drain bias. A DC sweep with the kit's model gave 56 and 93 ohm at
+* W 14 and 36, scaled here to the present widths.
+.param r_drv=50
 .param t_edge=60p            $ source ramp, about 70 ps at the gates through r_drv
 .param t_gap=45p             $ non-overlap at 50 %, as in the circuit
 .param t_q={0.25/flo}        $ quarter period

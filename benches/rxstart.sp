@@ -1,6 +1,6 @@
-tumrin_rx start-up from a supply ramp, clock duty at the divider
+tumrin_rx start-up from a supply ramp
 * ------------------------------------------------------------------
-* rxstart.sp  receiver start-up and duty
+* rxstart.sp  receiver start-up
 * ------------------------------------------------------------------
 
 .include ../spice/tumrin_rx.spice
@@ -84,23 +84,6 @@ while k > 0 and good > 0
   end
 end
 
-* Duty over the last 20 ns. It is summed from time differences, because
-* a measured value keeps only seven digits (1 ps at 1 us).
-let ncycle = floor(20e-9/tper)
-let duty = 0
-if nrise > ncycle + 1 and start < 1e-4
-  let k = nrise - ncycle
-  meas tran span trig v(ck) val=$&vh rise=$&k targ v(ck) val=$&vh rise=$&nrise
-  let hsum = 0
-  while k < nrise
-    let kf = k + offset
-    meas tran high_this trig v(ck) val=$&vh rise=$&k targ v(ck) val=$&vh fall=$&kf
-    let hsum = hsum + high_this
-    let k = k + 1
-  end
-  let duty = 100*hsum/span
-end
-
 * supply power over the last 20 ns
 let tfrom = tend - 20e-9
 meas tran irx avg i(vrx) from=$&tfrom to=$&tend
@@ -109,7 +92,6 @@ let power = -irx*vdd_cs*1e3
 let start_ns = start*1e9
 echo "rise_count = $&nrise"
 echo "start_ns = $&start_ns"
-echo "duty_pct = $&duty"
 echo "power_mw = $&power"
 .endc
 

@@ -53,8 +53,8 @@ measurement with mismatch added, and its samples spread by 0.1 dB, so these
 attempts stand for it too. Both rows are marked out of reach in the locked
 limits, and stay printed as unmet with their best figure and listed as
 pending. At
-f_RF = 0.8 f_LO the same design isolates by 33.9 dB at tt and 33.1 dB at the
-worst mismatch sample (rows ``circ_tt`` and ``iso12_op_mm``).
+f_RF = 0.8 f_LO the release 0.1 schematic isolated by 33.9 dB at tt and
+33.1 dB at the worst mismatch sample (rows ``circ_tt`` and ``iso12_op_mm``).
 
 2. Gap Between Adjacent Switch Gates
 ====================================

@@ -55,7 +55,7 @@ configuration, and tests are in the measurement test suite.
        degrees.
      - Duty of 50 +/- 0.5 % at the divider's clock pins, and 1 degree of I/Q
        error for the divider itself.
-     - Rows ``rx_duty`` (``rxstart``) and ``div_iq`` (``div``) at every
+     - Rows ``rx_duty`` (``rxduty``) and ``div_iq`` (``div``) at every
        corner, and ``rx_duty_mm`` (12 mismatch samples at tt).
    * - DR4
      - medium

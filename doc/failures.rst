@@ -81,7 +81,8 @@ sizing at the corner named, which are not kept in the project.
      - The met2 spines now span the whole finger.
    * - Core layout
      - P1 carried 1.44 pF at ss_hot, close to its 1.5 pF budget, with
-       192 fF of coupling to P3 (extracted core, AC at 200 MHz).
+       192 fF of coupling to P3 (extracted core, in an AC testbench at
+       200 MHz that is not kept).
      - The P1 trunk ran over the tuning capacitors' top plates. The tuning
        rows were moved off the buses, which cut the coupling to 19 fF and
        P1 to 1.27 pF.
@@ -111,11 +112,14 @@ sizing at the corner named, which are not kept in the project.
    * - ``meas``
      - The clearance of the last gate in the window was taken to the previous
        gate's rise, giving -2.5 ns.
-     - A fall is now paired only with a rise within an eighth of a period,
-       and a fall whose partner lies outside the window is passed over.
+     - In release 0.1 a fall was paired only with a rise within an eighth
+       of a period, which hid a gate on the wrong phase (review finding
+       R1). A fall is now paired with the next gate's rise by the phase map,
+       and the window closes half a period before the record ends.
    * - ``rxstart``
      - Duty read to only 1 ps of each edge time, about 0.04 % of duty.
-     - The duty is now computed from time differences.
+     - The duty is computed from time differences. It is now read in
+       ``rxduty`` alone, which sums each high time in the same way.
    * - Whole-circuit decks
      - ngspice warned in release 0.1 that ``tumrin_tune`` was defined twice.
      - The top level included the core as well as the sign-off tool. It no
