@@ -99,7 +99,7 @@ name. The worst value is shown, with where it occurred.
 | Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, one fixed code: least margin to the loss, isolation and match limits, every corner | at least 0 | 2.5081 | dB | ss_hot flo=200000000.0 ratio=0.8 | 2.5081 | 2.5958 | met on the schematic |
 | Receiver start-up: from a 10 ns supply ramp with every node at 0 V to a divider clock at the input period with 45 to 55 % duty, input 0.2 V peak a side | at most 1000 | 58.331 | ns | ss_hot | 37.878 | 58.331 | met on the schematic |
 | Phase margin of the receiver's self-bias loops, the smaller of the common and the differential mode | at least 60 | 84.406 | deg | ss_cold | 84.406 | 95.9 | met on the schematic |
-| Clock duty at the divider's clock pins, input 0.2 V peak a side | at least 49.5, at most 50.5 | 50.197 | % | ss_cold | 49.99 | 50.197 | met on the schematic |
+| Clock duty at the divider's clock pins, input 0.2 V peak a side | at least 49.5, at most 50.5 | 50.2 | % | ss_cold fck=400000000.0 vck=0.2 | 49.991 | 50.2 | met on the schematic |
 | I/Q error of the divider itself, f_LO 200 MHz | at most 1 | 0.00216 | deg | tt flo=200000000.0 | 0.00144 | 0.00216 | met on the schematic |
 | Widest gap at 50 % between adjacent switch gates, f_LO 200 MHz | at most 60 | 50.591 | ps | ss_hot flo=200000000.0 | 34.666 | 50.591 | met on the schematic |
 | Least time between adjacent switch gates both below 0.55 V (no overlap), f_LO 200 MHz | at least 0 | 15.316 | ps | ff_cold flo=200000000.0 | 15.316 | 28.277 | met on the schematic |
@@ -134,7 +134,7 @@ listed below (extracted, one device a finger).
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Port 1 to 3 loss, f_LO 200 MHz, tone at f_LO (at most 4.5 dB) | 3.94 dB | 4.05 dB | 4.03 dB | 3.89 dB |
+| Port 1 to 3 loss, f_LO 200 MHz, tone at f_LO (at most 4.5 dB) | 3.94 dB | 4.05 dB | 4.01 dB | 3.89 dB |
 
 Three faults are planted, each a patch in `tests/faults/` that the sign-off
 run applies to a copy. All three were caught in that run.
@@ -183,17 +183,17 @@ at every corner in a copy, and those reruns are not in the counts.
 
 | Bench | Runs | Each run | All runs |
 |---|---|---|---|
-| `ant` | 5 | 194 s | 16.2 min |
-| `circ` | 16 | 159 s | 42.5 min |
-| `div` | 4 | 102 s | 6.8 min |
-| `drv` | 16 | 50 s | 13.4 min |
+| `ant` | 5 | 176 s | 14.7 min |
+| `circ` | 16 | 129 s | 34.4 min |
+| `div` | 4 | 93 s | 6.2 min |
+| `drv` | 16 | 42 s | 11.2 min |
 | `idle` | 4 | 130 s | 8.7 min |
-| `p1db` | 1 | 217 s | 3.6 min |
-| `rxduty` | 25 | 84 s | 34.8 min |
-| `rxloop` | 16 | 1 s | 0.3 min |
-| `rxstart` | 4 | 240 s | 16.0 min |
-| `tx` | 17 | 166 s | 47.2 min |
-| `core` (core alone, one device a finger) | 4 | 80 s | 5.3 min |
+| `p1db` | 1 | 118 s | 2.0 min |
+| `rxduty` | 29 | 71 s | 34.5 min |
+| `rxloop` | 16 | 1 s | 0.4 min |
+| `rxstart` | 4 | 184 s | 12.2 min |
+| `tx` | 17 | 120 s | 34.1 min |
+| `core` (core alone, one device a finger) | 4 | 85 s | 5.7 min |
 
 One `tx` run on the extracted core at tt, on one thread while other work
 shared the machine, took about 4 min 27 s with a device a finger and about
@@ -202,8 +202,8 @@ extraction. The totals of the CI run are listed below.
 
 | What | Time |
 |---|---|
-| `.ci/run` on a fresh clone, CPU (builds, tests and both configurations) | 202 CPU-minutes (12,013 s user, 82 s system) |
-| `.ci/run` on a fresh clone, wall | 27 min 24 s |
+| `.ci/run` on a fresh clone, CPU (builds, tests and both configurations) | 169 CPU-minutes (10,090 s user, 73 s system) |
+| `.ci/run` on a fresh clone, wall | 23 min 27 s |
 
 CI is held under 240 CPU-minutes. On a machine with 2 cores the same run is
 expected to take about four times as long, which was not measured.
