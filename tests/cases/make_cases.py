@@ -178,6 +178,156 @@ def idle_case(name, ens_cleared=True):
                        "ck": clock, "ens": ens, **gates}, stop=time[-1])
 
 
+# ---------------------------------------------------------------------------
+# Model block tables
+# ---------------------------------------------------------------------------
+# A linear network with the model's branches, in the row layout of the
+# switch and caps decks. Each switch and bit has its own value, so that a
+# swapped switch, bank or port shows.
+
+SWITCH_NAMES = [f"{bank}{k}" for bank in "ab" for k in range(1, 5)]
+RON = dict(zip(SWITCH_NAMES, [2.5, 2.6, 2.7, 2.8, 3.1, 3.2, 3.3, 3.4]))
+VTH = dict(zip(SWITCH_NAMES, [0.45, 0.50, 0.55, 0.60, 0.40, 0.45, 0.50, 0.55]))
+C_OFF = dict(zip(SWITCH_NAMES, [50e-15, 52e-15, 54e-15, 56e-15, 60e-15, 62e-15, 64e-15, 66e-15]))
+C_PATH = [19.0e-12, 19.2e-12, 19.4e-12, 19.6e-12]
+C_NODE = {"p1": 0.90e-12, "p2": 1.00e-12, "p3": 1.40e-12, "x1": 0.48e-12, "x2": 0.49e-12, "x3": 0.50e-12, "x4": 0.51e-12}
+C_BIT = [1.05e-12, 2.1e-12, 4.2e-12]
+RON_BIT = [47.0, 24.0, 12.0]
+C_OFF_BIT = [36e-15, 63e-15, 145e-15]
+G_LEAK = 1e-9           # off switch, and bit switch when off
+SWEEP_STEPS = 36
+F_LOW = 1e4
+F_RF = 2e8
+
+
+def conductance(name, gate):
+    """The switch's conductance, linear in the overdrive above its threshold."""
+    return G_LEAK + np.clip((gate - VTH[name]) / (VDD - VTH[name]), 0, 1) / RON[name]
+
+
+def core_solution(freq, drive, gates, code=0):
+    """Node voltages and port currents of the network with one port at 1 V and the others at 0 V.
+
+    gates: {switch: gate voltage}, 0 V where not given.
+    """
+    omega = 2 * np.pi * freq
+    ports = {"p1": 0.0, "p2": 0.0, "p3": 0.0}
+    ports[f"p{drive}"] = 1.0
+    free = [f"x{k}" for k in range(1, 5)] + [f"n{bit}" for bit in range(3)]
+    branches = []
+    for name in SWITCH_NAMES:
+        port = "p1" if name[0] == "a" else "p2"
+        branches.append((port, f"x{name[1]}", conductance(name, gates.get(name, 0.0)) + 1j * omega * C_OFF[name]))
+    for k in range(1, 5):
+        branches.append((f"x{k}", "p3", 1j * omega * C_PATH[k - 1]))
+    for node, value in C_NODE.items():
+        branches.append((node, "gnd", 1j * omega * value))
+    for bit in range(3):
+        branches.append(("p3", f"n{bit}", 1j * omega * C_BIT[bit]))
+        switch = 1 / RON_BIT[bit] if code >> bit & 1 else G_LEAK + 1j * omega * C_OFF_BIT[bit]
+        branches.append((f"n{bit}", "gnd", switch))
+
+    # Nodal solve for the free nodes
+    index = {node: i for i, node in enumerate(free)}
+    matrix = np.zeros((len(free), len(free)), dtype=complex)
+    source = np.zeros(len(free), dtype=complex)
+    for first, second, admittance in branches:
+        for here, there in ((first, second), (second, first)):
+            if here in index:
+                matrix[index[here], index[here]] += admittance
+                if there in index:
+                    matrix[index[here], index[there]] -= admittance
+                elif there in ports:
+                    source[index[here]] += admittance * ports[there]
+    voltages = dict(ports, gnd=0.0, **dict(zip(free, np.linalg.solve(matrix, source))))
+
+    # ngspice's i(vp) is the current into the source's positive node, out of the network
+    currents = {port: 0j for port in ports}
+    for first, second, admittance in branches:
+        flow = admittance * (voltages[first] - voltages[second])
+        if first in ports:
+            currents[first] += flow
+        if second in ports:
+            currents[second] -= flow
+    return voltages, {f"i(v{port})": -current for port, current in currents.items()}
+
+
+def write_table(name, rows, scale="frequency"):
+    """Rows as wrdata appends them: each run's names, then its values, a complex vector in two columns."""
+    with open(HERE / name, "w") as out:
+        for row in rows:
+            names, values = [scale], [row.pop(scale)]
+            for vector, value in row.items():
+                if isinstance(value, complex):
+                    names += [vector, vector]
+                    values += [value.real, value.imag]
+                else:
+                    names.append(vector)
+                    values.append(value)
+            out.write(" " + " ".join(f"{word:<17}" for word in names) + "\n")
+            out.write(" " + " ".join(f"{value:.10e}" for value in values) + "\n")
+
+
+def ac_row(freq, tags, voltages, currents, nodes):
+    row = {"frequency": freq, **{name: float(value) for name, value in tags.items()}}
+    row |= {f"v({port})": complex(voltages[port]) for port in ("p1", "p2", "p3")}
+    row |= {name: complex(value) for name, value in currents.items()}
+    row |= {f"v(xcore.{node})": complex(voltages[node]) for node in nodes}
+    return row
+
+
+def core_cases():
+    paths = [f"x{k}" for k in range(1, 5)]
+
+    # Threshold sweep: one path at a time, its two gates at the supply
+    operating, sweep = [], []
+    for path in range(1, 5):
+        for step in range(SWEEP_STEPS + 1):
+            gate = VDD * step / SWEEP_STEPS
+            operating.append({"xcore.x1": 0.0, "path_on": float(path), "v(vddc)": gate,
+                              f"v(xcore.sa{path})": gate, f"v(xcore.sb{path})": gate})
+            voltages, currents = core_solution(F_LOW, 1, {f"a{path}": gate, f"b{path}": gate})
+            sweep.append(ac_row(F_LOW, {"path_on": path}, voltages, currents, paths))
+    write_table("blocks_sweep_op.txt", operating, scale="xcore.x1")
+    write_table("blocks_sweep_ac.txt", sweep)
+
+    # Off capacitance: each port driven, every switch open, then one far switch closed
+    offcap = []
+    for drive in (1, 2):
+        for path in range(5):
+            bank = "a" if drive == 1 else "b"
+            gates = {f"{bank}{path}": VDD} if path else {}
+            voltages, currents = core_solution(F_RF, drive, gates)
+            tags = {"drive": drive, "on_a": path * (drive == 1), "on_b": path * (drive == 2)}
+            offcap.append(ac_row(F_RF, tags, voltages, currents, paths))
+    write_table("blocks_offcap.txt", offcap)
+
+    # P3 driven: every switch open, then A k closed, then one tuning bit on
+    caps = []
+    bottoms = [f"xtune_n{bit}" for bit in range(3)]
+    for on_a, code in [(0, 0), (1, 0), (2, 0), (3, 0), (4, 0), (0, 1), (0, 2), (0, 4)]:
+        voltages, currents = core_solution(F_RF, 3, {f"a{on_a}": VDD} if on_a else {}, code)
+        voltages |= {f"xtune_n{bit}": voltages[f"n{bit}"] for bit in range(3)}
+        caps.append(ac_row(F_RF, {"on_a": on_a, "code": code}, voltages, currents, paths + bottoms))
+    write_table("blocks_caps.txt", caps)
+
+
+def gates_case(name, gap, edge, late=0.0):
+    """The gates deck's timeline: EN at 10 ns, gates from 13 ns, end at 40 ns; gate_b3 late by late."""
+    step = 10e-12
+    period = 1 / FLO
+    time = np.arange(0, 40e-9 + step / 2, step)
+    columns = {"v(en)": ramp(time, 10e-9), "v(vdd)": np.full_like(time, VDD)}
+    for bank, shift in (("a", 0), ("b", -1)):
+        for k in range(4):
+            gate = f"gate_{bank}{k + 1}"
+            quarter = ((k + shift) % 4) * period / 4
+            delay = late if gate == "gate_b3" else 0.0
+            pulses = trapezoid(time, quarter + gap / 2 + delay, quarter + period / 4 - gap / 2 + delay, period, edge / 0.8)
+            columns[gate] = np.where(time > 13e-9, pulses, 0.0)
+    write(name, time, columns, stop=time[-1])
+
+
 if __name__ == "__main__":
     # Known terms as V/E: S = 2 V/E, so 0.35 is an S of 0.7
     TX_TERMS = {"v(p3)": (0.35 * np.exp(0.4j), 0.025 * np.exp(-1.1j)),
@@ -210,6 +360,9 @@ if __name__ == "__main__":
     drv_case("drv_late700.dat", gap=40e-12, edge=60e-12, late=700e-12)
     drv_case("drv_a2_on_ph3.dat", gap=40e-12, edge=60e-12, phases={"gate_a2": 3})
     drv_case("drv_b2_on_ph2.dat", gap=40e-12, edge=60e-12, phases={"gate_b2": 2})
+
+    core_cases()
+    gates_case("gates_known.dat", gap=40e-12, edge=60e-12, late=10e-12)
 
     idle_case("idle_known.dat")
     idle_case("idle_ens_high.dat", ens_cleared=False)
