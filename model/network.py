@@ -1,0 +1,85 @@
+# ---------------------------------------------------------------------------
+# network.py: S-parameters and circulation figures
+# ---------------------------------------------------------------------------
+"""S-parameters of the three ports, read the way meas reads the transistors.
+
+A real tone E at f_RF drives harmonic 0, and its conjugate half at -f_RF reaches +f_RF through
+harmonic -2 f_RF / f_LO whenever that is whole. With v_n the response at harmonic n to a unit
+EMF, a port voltage is V = a E + b conj(E) with a = v_0 and b = conj(v_(-2 f_RF / f_LO)).
+S_ij = 2 a_ij - delta_ij is the direct term and 2 b_ij the image term.
+"""
+
+import math
+
+import numpy as np
+
+from meas import ports as meas_ports
+from meas import tones
+
+from . import htm
+from .params import LEAD, ParameterError, check
+
+
+def number(value, name, low=0.0):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= low:
+        raise ParameterError(f"{name} is {value!r}, and must be a finite number above {low:g}")
+    return float(value)
+
+
+def image_harmonic(ratio):
+    """The harmonic that carries the tone's conjugate onto f_RF, or None."""
+    return -round(2 * ratio) if tones.image_on_tone(ratio) else None
+
+
+def terms(params, flo, f_rf, codes=(0,), K=None, lead=LEAD["b"], sources=htm.PORTS):
+    """Direct and image V/E terms [code, port, source] from checked parameters."""
+    ratio = f_rf / flo
+    harmonic = htm.system(params, flo, f_rf, K, codes, lead)
+    image = image_harmonic(ratio)
+    if image is not None and -image > harmonic.K:
+        raise ParameterError(f"f_RF / f_LO of {ratio:g} puts the image beyond harmonic {harmonic.K}")
+
+    voltages = htm.node_voltages(harmonic, params, sources)
+    rows = [htm.NODES.index(port) for port in htm.PORTS]
+    direct = voltages[:, :, rows, harmonic.K].transpose(0, 2, 1)
+    if image is None:
+        return direct, np.zeros_like(direct)
+    return direct, np.conj(voltages[:, :, rows, harmonic.K + image]).transpose(0, 2, 1)
+
+
+def sparams(params, flo, f_rf, code=0, K=None, lead=LEAD["b"]):
+    """(direct, image): the 3 x 3 S-parameters at f_RF and their image terms, zero off the image ratios."""
+    params = check(params)
+    flo, f_rf = number(flo, "flo"), number(f_rf, "f_rf")
+    direct, image = terms(params, flo, f_rf, (code,), K, lead)
+    return 2 * direct[0] - np.eye(3), 2 * image[0]
+
+
+def circulation(direct, image, sources=htm.PORTS):
+    """Figures from [port, source] terms, as meas reads them, worst tone phase where the image falls on the tone."""
+    one, three = sources.index("p1"), sources.index("p3")
+    try:
+        figures = {
+            "loss13_db": meas_ports.loss_db(direct[2, one], image[2, one]),
+            "loss32_db": meas_ports.loss_db(direct[1, three], image[1, three]),
+            "iso12_db": meas_ports.isolation_db(direct[1, one], image[1, one]),
+            "match3_db": meas_ports.reflection_db(direct[2, three], image[2, three]),
+        }
+    except meas_ports.RecordError as error:
+        raise ArithmeticError(str(error)) from None
+    figures["margin_db"] = tones.margin_db(figures)
+    return figures
+
+
+def code_figures(params, flo, f_rf, codes=(0,), K=None, lead=LEAD["b"]):
+    """The figures of each code at one f_LO and f_RF, from checked parameters."""
+    sources = ("p1", "p3")
+    direct, image = terms(params, flo, f_rf, codes, K, lead, sources)
+    return [circulation(code_direct, code_image, sources) for code_direct, code_image in zip(direct, image)]
+
+
+def figures(params, flo, ratio, code=0, K=None, lead=LEAD["b"]):
+    """loss13_db, loss32_db, iso12_db, match3_db and margin_db at f_RF = ratio * f_LO."""
+    params = check(params)
+    flo, ratio = number(flo, "flo"), number(ratio, "ratio")
+    return code_figures(params, flo, ratio * flo, (code,), K, lead)[0]

@@ -25,3 +25,13 @@ print the true figure.
 | `drv_late700.dat` | Bank B gate 3 late by 700 ps | 740 ps gap and 660 ps overlap at 50 % |
 | `drv_a2_on_ph3.dat` | Bank A gate 2 driven from PH3 | 1290 ps gap and 1210 ps overlap at 50 % |
 | `drv_b2_on_ph2.dat` | Bank B gate 2 driven from PH2 | 1290 ps gap and 1210 ps overlap at 50 % |
+
+## Model parameter sets
+
+The JSON files are parameter sets for the model package, written by hand in
+the layout that the block benches write. `model_tt.json` holds typical values
+with a few picoseconds of gate skew and unequal switches. `model_unequal.json`
+holds quarters of 26, 24, 26 and 24 % with no common delay, so that the image
+term at f_RF = f_LO is large and its phase can be compared with the
+time-domain reference in `tests/test_model.py`. The tests derive their bad,
+ideal and equal-phase sets from these two at run time.
