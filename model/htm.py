@@ -15,13 +15,15 @@ ramp shortened by ramp * vth / vdd at its foot.
 An on switch is about twenty times the port conductance, and its product with the node voltages
 needs harmonics up to some tens of GHz before the figures settle. The truncated system
 Y V = I is therefore solved by GMRES, with each Toeplitz product taken through an FFT. The
-preconditioner solves the harmonics up to K_LOW exactly and every harmonic above with the
+preconditioner solves the harmonics up to F_LOW exactly and every harmonic above with the
 conductances averaged over a period. It changes the number of iterations, never the answer.
 """
 
 import collections
+import functools
 
 import numpy as np
+from threadpoolctl import threadpool_limits
 
 from .params import LEAD, SWITCHES, ParameterError, boundaries, offsets
 
@@ -36,6 +38,20 @@ RESTARTS = 6
 BLOCK = 64              # Krylov vectors allocated at a time
 
 System = collections.namedtuple("System", "K flo f_rf omega g_hat samples incidence diagonal low_inverse jacobi")
+
+
+def one_thread(function):
+    """Runs function with one BLAS thread.
+
+    OpenBLAS threads make the solver's many small products and inverses slower, not faster (a
+    175-square inverse took seconds with eight threads on a loaded machine), and the sign-off
+    shares the cores. The limit holds whatever the caller loaded first.
+    """
+    @functools.wraps(function)
+    def limited(*args, **kwargs):
+        with threadpool_limits(limits=1, user_api="blas"):
+            return function(*args, **kwargs)
+    return limited
 
 
 # ---------------------------------------------------------------------------
@@ -201,6 +217,7 @@ def admittance_matrix(params, flo, f_rf, K, code=0, lead=LEAD["b"]):
     return assemble(coefficients, diagonal(params, omega_n(f_rf, flo, K), code))
 
 
+@one_thread
 def system(params, flo, f_rf, K=None, codes=(0,), lead=LEAD["b"]):
     """Everything the products and the preconditioner need at one flo and f_rf, for each code."""
     K = harmonics(flo) if K is None else K
@@ -296,6 +313,7 @@ def arnoldi(step, start, flo, f_rf):
     return np.matmul(weights[:, None], basis[:, :k + 1])[:, 0]
 
 
+@one_thread
 def gmres(harmonic, currents, transpose=False):
     """V with Y V = I (or Y' V = I) for I of shape (codes, sources, nodes, 2K+1).
 

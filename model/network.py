@@ -67,7 +67,8 @@ def circulation(direct, image, sources=htm.PORTS):
         }
     except meas_ports.RecordError as error:
         raise ArithmeticError(str(error)) from None
-    figures["margin_db"] = tones.margin_db(figures)
+    figures = {name: float(value) for name, value in figures.items()}
+    figures["margin_db"] = float(tones.margin_db(figures))
     return figures
 
 
