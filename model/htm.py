@@ -25,7 +25,7 @@ import functools
 import numpy as np
 from threadpoolctl import threadpool_limits
 
-from .params import LEAD, SWITCHES, ParameterError, boundaries, offsets
+from .params import ADVANCE, SWITCHES, ParameterError, boundaries, offsets
 
 PORTS = ["p1", "p2", "p3"]
 NODES = ["p1", "p2", "x1", "x2", "x3", "x4", "p3"]
@@ -58,10 +58,10 @@ def one_thread(function):
 # Switch conductance
 # ---------------------------------------------------------------------------
 
-def windows(params, flo, lead=LEAD["b"]):
+def windows(params, flo, advance=ADVANCE["b"]):
     """Each switch's conductance trapezoid at flo: (g_on, rise centre, rise width, fall centre, fall width).
 
-    lead is the number of quarters by which bank B leads bank A: 1 in the circuit, 0 for equal
+    advance is the number of quarters by which bank B runs ahead of bank A: 1 in the circuit, 0 for equal
     phases and -1 for the opposite rotation.
     """
     slips = offsets(params)
@@ -71,7 +71,7 @@ def windows(params, flo, lead=LEAD["b"]):
 
     trapezoids = {}
     for name in SWITCHES:
-        start, stop = boundaries(name, lead)
+        start, stop = boundaries(name, advance)
         rise = start * quarter + slips[("rise", name)]
         fall = stop * quarter + slips[("fall", name)]
         if fall - rise < ramp:
@@ -211,18 +211,18 @@ def assemble(coefficients, blocks):
     return matrix.reshape(len(NODES) * size, len(NODES) * size)
 
 
-def admittance_matrix(params, flo, f_rf, K, code=0, lead=LEAD["b"]):
+def admittance_matrix(params, flo, f_rf, K, code=0, advance=ADVANCE["b"]):
     """The whole truncated Y, node-major in blocks of 2K+1 harmonics."""
-    coefficients = np.array([g_hat(trapezoid, flo, K) for trapezoid in windows(params, flo, lead).values()])
+    coefficients = np.array([g_hat(trapezoid, flo, K) for trapezoid in windows(params, flo, advance).values()])
     return assemble(coefficients, diagonal(params, omega_n(f_rf, flo, K), code))
 
 
 @one_thread
-def system(params, flo, f_rf, K=None, codes=(0,), lead=LEAD["b"]):
+def system(params, flo, f_rf, K=None, codes=(0,), advance=ADVANCE["b"]):
     """Everything the products and the preconditioner need at one flo and f_rf, for each code."""
     K = harmonics(flo) if K is None else K
     size, length = 2 * K + 1, fft_length(K)
-    coefficients = np.array([g_hat(trapezoid, flo, K) for trapezoid in windows(params, flo, lead).values()])
+    coefficients = np.array([g_hat(trapezoid, flo, K) for trapezoid in windows(params, flo, advance).values()])
 
     # g(t) of every switch on the FFT grid, from its 4K+1 coefficients
     spectrum = np.zeros((len(SWITCHES), length), dtype=complex)

@@ -17,7 +17,7 @@ from meas import ports as meas_ports
 from meas import tones
 
 from . import htm
-from .params import LEAD, ParameterError, check
+from .params import ADVANCE, ParameterError, check
 
 
 def number(value, name, low=0.0):
@@ -31,10 +31,10 @@ def image_harmonic(ratio):
     return -round(2 * ratio) if tones.image_on_tone(ratio) else None
 
 
-def terms(params, flo, f_rf, codes=(0,), K=None, lead=LEAD["b"], sources=htm.PORTS):
+def terms(params, flo, f_rf, codes=(0,), K=None, advance=ADVANCE["b"], sources=htm.PORTS):
     """Direct and image V/E terms [code, port, source] from checked parameters."""
     ratio = f_rf / flo
-    harmonic = htm.system(params, flo, f_rf, K, codes, lead)
+    harmonic = htm.system(params, flo, f_rf, K, codes, advance)
     image = image_harmonic(ratio)
     if image is not None and -image > harmonic.K:
         raise ParameterError(f"f_RF / f_LO of {ratio:g} puts the image beyond harmonic {harmonic.K}")
@@ -47,11 +47,11 @@ def terms(params, flo, f_rf, codes=(0,), K=None, lead=LEAD["b"], sources=htm.POR
     return direct, np.conj(voltages[:, :, rows, harmonic.K + image]).transpose(0, 2, 1)
 
 
-def sparams(params, flo, f_rf, code=0, K=None, lead=LEAD["b"]):
+def sparams(params, flo, f_rf, code=0, K=None, advance=ADVANCE["b"]):
     """(direct, image): the 3 x 3 S-parameters at f_RF and their image terms, zero off the image ratios."""
     params = check(params)
     flo, f_rf = number(flo, "flo"), number(f_rf, "f_rf")
-    direct, image = terms(params, flo, f_rf, (code,), K, lead)
+    direct, image = terms(params, flo, f_rf, (code,), K, advance)
     return 2 * direct[0] - np.eye(3), 2 * image[0]
 
 
@@ -72,15 +72,15 @@ def circulation(direct, image, sources=htm.PORTS):
     return figures
 
 
-def code_figures(params, flo, f_rf, codes=(0,), K=None, lead=LEAD["b"]):
+def code_figures(params, flo, f_rf, codes=(0,), K=None, advance=ADVANCE["b"]):
     """The figures of each code at one f_LO and f_RF, from checked parameters."""
     sources = ("p1", "p3")
-    direct, image = terms(params, flo, f_rf, codes, K, lead, sources)
+    direct, image = terms(params, flo, f_rf, codes, K, advance, sources)
     return [circulation(code_direct, code_image, sources) for code_direct, code_image in zip(direct, image)]
 
 
-def figures(params, flo, ratio, code=0, K=None, lead=LEAD["b"]):
+def figures(params, flo, ratio, code=0, K=None, advance=ADVANCE["b"]):
     """loss13_db, loss32_db, iso12_db, match3_db and margin_db at f_RF = ratio * f_LO."""
     params = check(params)
     flo, ratio = number(flo, "flo"), number(ratio, "ratio")
-    return code_figures(params, flo, ratio * flo, (code,), K, lead)[0]
+    return code_figures(params, flo, ratio * flo, (code,), K, advance)[0]

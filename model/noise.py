@@ -19,7 +19,7 @@ import numpy as np
 
 from . import htm
 from .network import image_harmonic, number
-from .params import LEAD, check
+from .params import ADVANCE, check
 
 BOLTZMANN = 1.380649e-23
 T0_K = 290.0
@@ -35,7 +35,7 @@ def toeplitz_products(harmonic, vectors):
     return np.fft.fft(harmonic.samples * np.fft.ifft(spectrum, axis=1), axis=1)[:, index]
 
 
-def contributions(params, flo, ratio, code=0, K=None, lead=LEAD["b"]):
+def contributions(params, flo, ratio, code=0, K=None, advance=ADVANCE["b"]):
     """Noise density at P2 and f_RF from each source, in V^2/Hz on a two-sided scale.
 
     p2_load is the load's own noise, which the noise figure leaves out. With every source at one
@@ -43,7 +43,7 @@ def contributions(params, flo, ratio, code=0, K=None, lead=LEAD["b"]):
     correlation of every element is 4 k T times the Hermitian part of its harmonic admittance.
     """
     f_rf = ratio * flo
-    harmonic = htm.system(params, flo, f_rf, K, (code,), lead)
+    harmonic = htm.system(params, flo, f_rf, K, (code,), advance)
     output = np.zeros((1, 1, len(htm.NODES), 2 * harmonic.K + 1), dtype=complex)
     output[0, 0, htm.NODES.index("p2"), harmonic.K] = 1
     row = htm.gmres(harmonic, output, transpose=True)[0, 0]
@@ -72,10 +72,10 @@ def contributions(params, flo, ratio, code=0, K=None, lead=LEAD["b"]):
     return terms
 
 
-def nf32_db(params, flo, ratio, code=0, K=None, lead=LEAD["b"]):
+def nf32_db(params, flo, ratio, code=0, K=None, advance=ADVANCE["b"]):
     """Estimated spot noise figure from port 3 to port 2, in dB (see the module's definition)."""
     params = check(params)
     flo, ratio = number(flo, "flo"), number(ratio, "ratio")
-    terms = contributions(params, flo, ratio, code, K, lead)
+    terms = contributions(params, flo, ratio, code, K, advance)
     added = sum(value for name, value in terms.items() if name != "p2_load")
     return float(10 * np.log10(added / terms["source"]))

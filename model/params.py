@@ -15,8 +15,9 @@ import math
 
 SWITCHES = [f"{bank}{k}" for bank in "ab" for k in range(1, 5)]
 NODES = ["p1", "p2", "p3", "x1", "x2", "x3", "x4"]
-LEAD = {"a": 0, "b": 1}         # quarters by which each bank leads the phase map's PHk
+ADVANCE = {"a": 0, "b": 1}      # quarters by which each bank runs ahead of the phase map's PHk
 SLIP_MAX = 1 / 8                # edge to quarter boundary, in periods
+ABSOLUTE_ZERO_C = -273.15
 
 # Kinds of value: text, positive, finite or not_negative, a list of n of them, or a nested table
 SCHEMA = {
@@ -96,10 +97,10 @@ def _join(name, key):
 # Gate timing
 # ---------------------------------------------------------------------------
 
-def boundaries(name, lead=None):
+def boundaries(name, advance=None):
     """Quarter boundaries (in quarters) where a gate's pulse nominally starts and ends."""
     bank, k = name[0], int(name[1])
-    start = k - 1 - (LEAD[bank] if lead is None or bank == "a" else lead)
+    start = k - 1 - (ADVANCE[bank] if advance is None or bank == "a" else advance)
     return start, start + 1
 
 
@@ -140,6 +141,8 @@ def offsets(params):
 def check(params):
     """A validated copy of a parameter set, every number a float. Raises ParameterError."""
     checked = _walk(copy.deepcopy(params), SCHEMA, "")
+    if checked["temp_c"] <= ABSOLUTE_ZERO_C:
+        raise ParameterError(f"temp_c is {checked['temp_c']:g}, at or below absolute zero")
     if checked["switch"]["vth"] >= checked["vdd"]:
         raise ParameterError(f"switch.vth is {checked['switch']['vth']:g} V, and must lie below vdd ({checked['vdd']:g} V)")
     offsets(checked)
