@@ -273,7 +273,7 @@ def precondition(harmonic, residual, transpose=False):
     return result
 
 
-def arnoldi(step, start, flo, f_rf):
+def arnoldi(step, start):
     """One GMRES cycle from the preconditioned residuals start, [right-hand side, unknown]: the correction."""
     count = start.shape[0]
     norm = np.linalg.norm(start, axis=1)
@@ -338,7 +338,7 @@ def gmres(harmonic, currents, transpose=False):
         residual = target - step(solution) if solution.any() else target
         if np.all(np.linalg.norm(residual, axis=1) <= TOLERANCE * scale):
             return solution.reshape(shape)
-        solution = solution + arnoldi(step, residual, harmonic.flo, harmonic.f_rf)
+        solution = solution + arnoldi(step, residual)
     raise ArithmeticError(f"GMRES did not converge in {RESTARTS} cycles at f_LO {harmonic.flo / 1e6:g} MHz, "
                           f"f_RF {harmonic.f_rf / 1e6:g} MHz")
 
