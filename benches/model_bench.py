@@ -201,7 +201,11 @@ def run():
     figures["gate_gap_ps"] = blocks.handover_gap(gates) * 1e12
     figures["gate_edge_ps"] = gates["edge"] * 1e12
     figures["c_path_pf"] = float(np.mean(params["c_path"])) * 1e12
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # CPU time of the decks and of this script, the model included
+    for name, who in (("spice", resource.RUSAGE_CHILDREN), ("python", resource.RUSAGE_SELF)):
+        usage = resource.getrusage(who)
+        figures[f"cpu_{name}_s"] = usage.ru_utime + usage.ru_stime
     return figures
 
 

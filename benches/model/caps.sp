@@ -24,9 +24,12 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* Ports held at 0 V, P3 driven
-vp1 p1 0 dc 0 ac 0
-vp2 p2 0 dc 0 ac 0
+* Ports held, P3 driven. P1 and P2 sit 1 mV either side
+* of 0 V, because an off switch with exactly 0 V across it takes its
+* capacitances from whichever side the solution leaves a few 1e-19 V higher,
+* which differed from path to path.
+vp1 p1 0 dc 1m ac 0
+vp2 p2 0 dc -1m ac 0
 vp3 p3 0 dc 0 ac 1
 
 .control

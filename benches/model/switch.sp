@@ -3,7 +3,7 @@ switch: on resistance, threshold and off capacitance of the core switches
 * switch.sp: core switches with their gates held static
 * ---------------------------------------------------------------------------
 
-.param f_low=10k f_rf=200meg steps=36
+.param f_low=10k f_rf=200meg steps=18
 .csparam vsup={vdd}
 .csparam f_low={f_low}
 .csparam f_rf={f_rf}
@@ -29,9 +29,12 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* Ports held at 0 V, one of them driven at a time
-vp1 p1 0 dc 0 ac 0
-vp2 p2 0 dc 0 ac 0
+* Ports held, one of them driven at a time. P1 and P2 sit 1 mV either side
+* of 0 V, because an off switch with exactly 0 V across it takes its
+* capacitances from whichever side the solution leaves a few 1e-19 V higher,
+* which differed from path to path.
+vp1 p1 0 dc 1m ac 0
+vp2 p2 0 dc -1m ac 0
 vp3 p3 0 dc 0 ac 0
 
 .control
@@ -73,9 +76,6 @@ alter vp1 acmag=0
 * capacitance.
 foreach drive 1 2
   alter vp$drive acmag=1
-  let drive = $drive
-  let on_a = 0
-  let on_b = 0
   ac lin 1 $&f_rf $&f_rf
   let drive = $drive
   let on_a = 0
