@@ -37,6 +37,11 @@ vp1 p1 0 dc 1m ac 0
 vp2 p2 0 dc -1m ac 0
 vp3 p3 0 dc 0 ac 0
 
+* Initial guess for the gates. At ff_cold every operating point otherwise
+* fell back to source stepping, which made the deck ten times slower.
+.nodeset v(xcore.sa1)=0 v(xcore.sa2)=0 v(xcore.sa3)=0 v(xcore.sa4)=0
++ v(xcore.sb1)=0 v(xcore.sb2)=0 v(xcore.sb3)=0 v(xcore.sb4)=0
+
 .control
 set num_threads=1
 set wr_vecnames

@@ -1,0 +1,260 @@
+..  -------------------------------------------------------------------------
+..  model_bench.rst: block testbenches and the model bench
+..  -------------------------------------------------------------------------
+
+===========
+Model Bench
+===========
+
+1. Design
+=========
+
+The sign-off bench ``model`` holds the harmonic transfer-matrix model to the
+transistors at one corner. It is a command bench, ``benches/model_bench.py``,
+which signoff runs once a corner. The script writes four decks into the
+run's folder, each on the corner's models (``$SIGNOFF_HEADER``) and on the
+cells that signoff supplies (``$SIGNOFF_NETLIST``), which are the extracted
+core with its fingers merged and the clock-path leaves as schematics. It runs
+them one after another on one thread.
+
+The three block testbenches measure the model's parameters, which the script
+writes to ``params.json``. The model then gives its port 1 to 3 loss at
+f_LO 200 MHz with the tone at f_LO, and the ``tx`` deck gives the same figure
+on the whole circuit. Their difference is ``loss_err_db``, the figure of row
+``model_loss``. The model's widest band of 20 dB isolation at f_LO 200 MHz
+is ``iso20_band_pct``, the figure of the stretch row ``iso_band``, and its
+tuning-code table for the corner is written to ``code_table.csv``. The
+script also prints the model's loss, isolation, match and margin at ratios 1
+and 0.8, and the noise estimate at ratio 0.8 (``nf32_est_db``). A deck that
+fails, a table that cannot be read or a parameter set that the model refuses
+ends the run with an error.
+
+The block testbenches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Deck
+     - Circuit and analysis
+     - Parameters
+   * - ``benches/model/switch.sp``
+     - Core alone, gates held static. AC at 10 kHz over a sweep of the
+       core's supply, and AC at 200 MHz.
+     - ``switch.ron``, ``switch.vth``, ``switch.c_off``
+   * - ``benches/model/caps.sp``
+     - Core alone, every switch open. AC at 200 MHz with P3 driven.
+     - ``c_path``, ``c_node``, ``bank``
+   * - ``benches/model/gates.sp``
+     - Whole circuit on the testbench fixture, ports idle. Transient of
+       40 ns with EN at 10 ns.
+     - ``gates.rise``, ``gates.fall``, ``gates.edge``
+   * - ``benches/tx.sp``
+     - Whole circuit, as in the ``tx`` row, at f_LO 200 MHz and ratio 1.
+     - ``tx_loss13_db``
+
+The core reaches the decks only through ``$SIGNOFF_NETLIST``. The script
+refuses a deck whose own files define a cell of the netlist again, because
+ngspice keeps the first definition of a subcircuit. The caps deck probes
+the tuning bank's bottom plates by their extracted names, so the bench needs
+the extracted core.
+
+2. Parameters
+=============
+
+Each static run drives one port with 1 V AC while the other ports are held,
+and two runs that differ in one switch leave every node but one X node
+unmoved. The change in a port's current over the change at that node is the
+capacitance between them, wiring included. P1 and P2 are held 1 mV either
+side of 0 V, because an off switch with exactly 0 V across it took its
+capacitances from whichever side the solution left higher, which differed
+from path to path (up to 30 fF at X4, ss_hot). The parameters are defined
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Definition
+   * - ``switch.ron``
+     - Small-signal resistance of each switch at 10 kHz with its gate at
+       vdd, from the path's current and the voltage across the switch (P1 to
+       X k, or X k to P2). Both switches of one path are closed at a time.
+   * - ``switch.vth``
+     - The sweep moves the core's supply from 0 to vdd in 0.1 V steps with
+       the path's driver inputs low, so each gate follows the supply. The
+       threshold is that of the straight line from vth to vdd that encloses
+       the same area as the measured conductance over the sweep, so that a
+       linear gate edge passes the same charge. The mean of the eight
+       switches is used.
+   * - ``switch.c_off``
+     - Capacitance between a port and X k with the switch open, from the
+       runs with every switch open and with the path's other switch closed.
+       The mean of the eight switches is used.
+   * - ``c_path``
+     - Capacitance between X k and P3, from the runs with every switch open
+       and with switch A k closed.
+   * - ``c_node``
+     - Admittance of each node to ground and to the held ports with every
+       switch open and every tuning bit off, less the model's branches at
+       that node (path capacitors, off switches, tuning bits). It holds the
+       switch junctions and overlaps, the wiring and the MIM bottom plates.
+   * - ``bank``
+     - ``c_bit`` from the run with the bit on. ``ron_bit`` and ``c_off_bit``
+       from the admittance below the bit's bottom plate, which is the MIM's
+       current over the plate's voltage, with the bit on and off.
+   * - ``gates.rise``, ``gates.fall``
+     - 50 % crossings of SA1 to SB4 inside the core, as the circular mean
+       over the last three whole periods that end half a period before the
+       record does, from the start of that window.
+   * - ``gates.edge``
+     - Mean 10 to 90 % time of every edge of the eight gates in the window.
+
+An on switch adds its channel charge to P1 or P2 and to its X node, which
+``c_node`` leaves out because every switch is open there. The extraction
+holds capacitance only, so no parameter carries wiring resistance.
+
+3. Results
+==========
+
+The parameters measured at each corner are listed below. Each comes from
+``params.json`` of the run ``signoff sim signoff/tumrin.toml model --corner C
+--samples 0``, on the extracted core (fingers merged) with the clock path as
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Ron, A and B (ohm)
+     - 2.792, 2.786
+     - 3.901, 3.894
+     - SSC_RON
+     - FFC_RON
+   * - vth (V)
+     - 0.486
+     - 0.555
+     - SSC_VTH
+     - FFC_VTH
+   * - c_off, A and B (fF)
+     - TT_COFF
+     - 61.4, 49.3
+     - SSC_COFF
+     - FFC_COFF
+   * - Widest gap at 50 % (ps)
+     - 40.6
+     - 50.6
+     - SSC_GAP
+     - FFC_GAP
+   * - Mean edge, 10 to 90 % (ps)
+     - 53.3
+     - 66.7
+     - SSC_EDGE
+     - FFC_EDGE
+   * - c_path (pF)
+     - 19.29
+     - 21.56
+     - 21.56
+     - FFC_CPATH
+   * - c_node P1, P2, P3 (fF)
+     - TT_CNP
+     - 1015, 1100, 1388
+     - SSC_CNP
+     - FFC_CNP
+   * - c_node X1 to X4 (fF)
+     - TT_CNX
+     - 541 to 543
+     - SSC_CNX
+     - FFC_CNX
+   * - c_bit (pF)
+     - TT_CBIT
+     - 1.168, 2.338, 4.676
+     - SSC_CBIT
+     - FFC_CBIT
+   * - ron_bit (ohm)
+     - TT_RBIT
+     - 66.3, 33.1, 16.6
+     - SSC_RBIT
+     - FFC_RBIT
+   * - c_off_bit (fF)
+     - TT_CBOFF
+     - 37, 67, 149
+     - SSC_CBOFF
+     - FFC_CBOFF
+
+The model is compared with the transistors below, from the same runs. The
+transistor figure is that of the ``tx`` deck, whose clock path is schematic
+and whose core is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Port 1 to 3 loss, model (dB)
+     - 3.983
+     - 4.160
+     - SSC_ML
+     - FFC_ML
+   * - Port 1 to 3 loss, transistors (dB)
+     - 3.943
+     - 4.076
+     - SSC_TL
+     - FFC_TL
+   * - ``loss_err_db`` (at most 0.5)
+     - 0.040
+     - 0.084
+     - SSC_ERR
+     - FFC_ERR
+   * - ``iso20_band_pct`` (model, stretch, at least 10)
+     - 14.7
+     - 13.2
+     - SSC_BAND
+     - FFC_BAND
+   * - Port 1 to 2 isolation at ratio 0.8, model (dB)
+     - 28.1
+     - 23.6
+     - SSC_ISO
+     - FFC_ISO
+
+4. Planted Fault
+================
+
+The fault ``drv_a3_small_middle`` instantiates the middle stage of bank A
+driver chain 3 as the first-stage cell ``tumrin_drv_inv1``. Gate A3 then
+switches about 90 ps late at tt, which opens the gap before it and makes it
+overlap A4. Row ``drv_gap`` catches it at every corner, as listed below
+(``drv`` on a patched copy, ``signoff sim signoff/tumrin.toml drv --corner C
+--samples 0``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``drv.gap_ps`` with the fault (at most 60)
+     - 129.6
+     - 168.4
+     - 190.5
+     - 101.0
+   * - ``drv.clear_ps`` with the fault (at least 0)
+     - -51.2
+     - -71.6
+     - -54.5
+     - -41.1
+
+The slip moves the model's figures through the gate timing. FAULT_MODEL
