@@ -93,8 +93,12 @@ def write_deck(folder, source, env, params):
     return path
 
 
-def simulate(deck, outputs):
-    """Run one deck in its folder, and check its log and the files that it must write."""
+def simulate(deck, outputs, static=False):
+    """Run one deck in its folder, and check its log and the files that it must write.
+
+    A static deck's figures rest on its operating points, so there ngspice's transient fallback
+    for an operating point that did not converge is an error.
+    """
     folder = deck.parent
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
@@ -106,6 +110,8 @@ def simulate(deck, outputs):
         raise BenchError(f"{deck.name}: ngspice: {failed[0]} (see {log})")
     if done.returncode:
         raise BenchError(f"{deck.name}: ngspice exited with {done.returncode} (see {log})")
+    if static and "transient op" in text.lower():
+        raise BenchError(f"{deck.name}: an operating point converged only by the transient fallback (see {log})")
     if missing := [name for name in outputs if not (folder / name).is_file()]:
         raise BenchError(f"{deck.name} wrote no {', '.join(missing)} (see {log})")
     return text
@@ -174,7 +180,7 @@ def run():
 
     # Block decks, then the whole circuit
     for name, outputs in (("switch.sp", ["sweep_op.txt", "sweep_ac.txt", "offcap.txt"]), ("caps.sp", ["caps.txt"])):
-        simulate(write_deck(folder, benches / "model" / name, env, {}), outputs)
+        simulate(write_deck(folder, benches / "model" / name, env, {}), outputs, static=True)
     simulate(write_deck(folder, benches / "model" / "gates.sp", env, {"flo": FLO}), ["gates.dat"])
     params, gates = parameters(folder, env)
     (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")

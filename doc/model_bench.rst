@@ -43,7 +43,7 @@ The block testbenches are listed below.
        core's supply, and AC at 200 MHz.
      - ``switch.ron``, ``switch.vth``, ``switch.c_off``
    * - ``benches/model/caps.sp``
-     - Core alone, every switch open. AC at 200 MHz with P3 driven.
+     - Core alone, gates held static. AC at 200 MHz with P3 driven.
      - ``c_path``, ``c_node``, ``bank``
    * - ``benches/model/gates.sp``
      - Whole circuit on the testbench fixture, ports idle. Transient of
@@ -121,7 +121,9 @@ holds capacitance only, so no parameter carries wiring resistance.
 The parameters measured at each corner are listed below. Each comes from
 ``params.json`` of the run ``signoff sim signoff/tumrin.toml model --corner C
 --samples 0``, on the extracted core (fingers merged) with the clock path as
-schematics.
+schematics. Ron and c_off are the means of bank A and of bank B, whose four
+switches agree within 0.01 ohm and 0.1 fF. The gap is the widest at 50 %
+between adjacent gates of one bank, from the measured rise and fall times.
 
 .. list-table::
    :header-rows: 1
@@ -132,65 +134,65 @@ schematics.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Ron, A and B (ohm)
-     - 2.792, 2.786
-     - 3.901, 3.894
-     - SSC_RON
-     - FFC_RON
+   * - Ron, bank A and B (ohm)
+     - 2.792, 2.789
+     - 3.900, 3.894
+     - 2.721, 2.717
+     - 1.524, 1.523
    * - vth (V)
      - 0.486
      - 0.555
-     - SSC_VTH
-     - FFC_VTH
-   * - c_off, A and B (fF)
-     - TT_COFF
-     - 61.4, 49.3
-     - SSC_COFF
-     - FFC_COFF
+     - 0.653
+     - 0.419
+   * - c_off, bank A and B (fF)
+     - 56.0, 53.1
+     - 61.3, 49.3
+     - 54.8, 53.9
+     - 54.7, 54.1
    * - Widest gap at 50 % (ps)
      - 40.6
      - 50.6
-     - SSC_GAP
-     - FFC_GAP
+     - 43.8
+     - 34.5
    * - Mean edge, 10 to 90 % (ps)
      - 53.3
      - 66.7
-     - SSC_EDGE
-     - FFC_EDGE
+     - 62.9
+     - 40.9
    * - c_path (pF)
      - 19.29
      - 21.56
      - 21.56
-     - FFC_CPATH
+     - 17.14
    * - c_node P1, P2, P3 (fF)
-     - TT_CNP
+     - 926, 1015, 1388
      - 1015, 1100, 1388
-     - SSC_CNP
-     - FFC_CNP
+     - 972, 1063, 1388
+     - 840, 930, 1388
    * - c_node X1 to X4 (fF)
-     - TT_CNX
+     - 492 to 494
      - 541 to 543
-     - SSC_CNX
-     - FFC_CNX
+     - 518 to 520
+     - 444 to 446
    * - c_bit (pF)
-     - TT_CBIT
+     - 1.044, 2.089, 4.179
      - 1.168, 2.338, 4.676
-     - SSC_CBIT
-     - FFC_CBIT
+     - 1.168, 2.338, 4.676
+     - 0.926, 1.854, 3.709
    * - ron_bit (ohm)
-     - TT_RBIT
+     - 47.3, 23.7, 11.8
      - 66.3, 33.1, 16.6
-     - SSC_RBIT
-     - FFC_RBIT
+     - 46.3, 23.1, 11.6
+     - 25.8, 12.9, 6.5
    * - c_off_bit (fF)
-     - TT_CBOFF
+     - 36, 63, 145
      - 37, 67, 149
-     - SSC_CBOFF
-     - FFC_CBOFF
+     - 37, 65, 148
+     - 35, 61, 140
 
 The model is compared with the transistors below, from the same runs. The
-transistor figure is that of the ``tx`` deck, whose clock path is schematic
-and whose core is extracted.
+transistor figure is that of the ``tx`` deck, whose core is extracted and
+whose clock path is schematic. Row ``model_loss`` is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -204,57 +206,133 @@ and whose core is extracted.
    * - Port 1 to 3 loss, model (dB)
      - 3.983
      - 4.160
-     - SSC_ML
-     - FFC_ML
+     - 4.047
+     - 3.848
    * - Port 1 to 3 loss, transistors (dB)
      - 3.943
      - 4.076
-     - SSC_TL
-     - FFC_TL
+     - 3.980
+     - 3.807
    * - ``loss_err_db`` (at most 0.5)
      - 0.040
      - 0.084
-     - SSC_ERR
-     - FFC_ERR
-   * - ``iso20_band_pct`` (model, stretch, at least 10)
+     - 0.067
+     - 0.041
+   * - ``iso20_band_pct``, model (stretch, at least 10)
      - 14.7
      - 13.2
-     - SSC_BAND
-     - FFC_BAND
+     - 13.1
+     - 16.3
    * - Port 1 to 2 isolation at ratio 0.8, model (dB)
      - 28.1
      - 23.6
-     - SSC_ISO
-     - FFC_ISO
+     - 23.7
+     - 28.5
+   * - ``nf32_est_db`` at ratio 0.8, model estimate (dB)
+     - 1.26
+     - 1.56
+     - 1.13
+     - 1.02
+
+The CPU time of each run, taken by ``/usr/bin/time`` around ``signoff sim``
+while other simulations shared the machine, is listed below. The decks'
+share is mostly the ``tx`` transient, and the script's share is mostly the
+model's code table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - CPU time (s)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Decks (``cpu_spice_s``)
+     - 180
+     - 162
+     - 168
+     - 331
+   * - Script and model (``cpu_python_s``)
+     - 65
+     - 56
+     - 68
+     - 104
+   * - Whole run, signoff included
+     - 260
+     - 232
+     - 250
+     - 450
 
 4. Planted Fault
 ================
 
 The fault ``drv_a3_small_middle`` instantiates the middle stage of bank A
 driver chain 3 as the first-stage cell ``tumrin_drv_inv1``. Gate A3 then
-switches about 90 ps late at tt, which opens the gap before it and makes it
-overlap A4. Row ``drv_gap`` catches it at every corner, as listed below
-(``drv`` on a patched copy, ``signoff sim signoff/tumrin.toml drv --corner C
---samples 0``).
+rises about 90 ps and falls about 70 ps late at tt, which opens the gap
+before it and makes it overlap A4. Row ``drv_gap`` catches it at every
+corner, as listed below (``drv`` on a patched copy, ``signoff sim
+signoff/tumrin.toml drv --corner C --samples 0``).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure
+   * - Figure with the fault
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - ``drv.gap_ps`` with the fault (at most 60)
+   * - ``drv.gap_ps`` (at most 60)
      - 129.6
      - 168.4
      - 190.5
      - 101.0
-   * - ``drv.clear_ps`` with the fault (at least 0)
+   * - ``drv.clear_ps`` (at least 0)
      - -51.2
      - -71.6
      - -54.5
      - -41.1
 
-The slip moves the model's figures through the gate timing. FAULT_MODEL
+The slip moves the model's figures through the gate timing. The bench
+``model`` was run at tt on a patched copy, and its figures are compared
+with the clean run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure at tt
+     - Clean
+     - Fault
+     - Change
+   * - Port 1 to 3 loss at ratio 1, model (dB)
+     - 3.983
+     - 4.647
+     - +0.66
+   * - Port 1 to 3 loss at ratio 1, transistors (dB)
+     - 3.943
+     - 5.321
+     - +1.38
+   * - ``loss_err_db`` (dB)
+     - 0.040
+     - 0.675
+     - +0.63
+   * - Port 1 to 2 isolation at ratio 0.8, model (dB)
+     - 28.07
+     - 31.82
+     - +3.75
+   * - Port 1 to 3 loss at ratio 0.8, model (dB)
+     - 1.906
+     - 2.250
+     - +0.34
+   * - ``iso20_band_pct``, model (%)
+     - 14.7
+     - 16.3
+     - +1.6
+
+The model follows about half of the transistors' loss increase under the
+fault, so row ``model_loss`` fails at tt with the fault as well. The model
+gives one edge time to every gate, but a 65 ps edge in place of the mean
+moves its loss by less than 0.01 dB, and the model's figure is converged in
+its harmonic count, so the cause lies elsewhere and was not found.

@@ -262,6 +262,8 @@ def timing(record, flo):
     The window is the last whole periods of STEADY_S that end half a period before the record does.
     Each time is the circular mean over the window's periods, so it lies in [0, 1/flo).
     """
+    if not flo > 0:
+        raise RecordError(f"f_LO is {flo}, and must be positive")
     period = 1 / flo
     vdd = float(np.mean(record["v(vdd)"][-100:]))
     end = record.time[-1] - period / 2

@@ -197,6 +197,11 @@ def test_timing_known():
     assert blocks.handover_gap(figures) == pytest.approx(50e-12, abs=0.5e-12)
 
 
+def test_timing_refuses_a_frequency_of_zero():
+    with pytest.raises(RecordError, match="must be positive"):
+        blocks.timing(gates_record(), 0.0)
+
+
 def test_timing_swapped_gates_move_their_times():
     data = gates_record()
     data.columns["gate_a1"], data.columns["gate_a2"] = data.columns["gate_a2"].copy(), data.columns["gate_a1"].copy()
