@@ -2,12 +2,7 @@
 # ---------------------------------------------------------------------------
 # model_bench.py: model bench, block parameters against the transistors
 # ---------------------------------------------------------------------------
-"""python3 benches/model_bench.py, run by signoff as the command of the bench model at one corner.
-
-Writes the block decks of benches/model and the tx deck into $SIGNOFF_DIR, each on the corner's
-$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST, runs them in turn, writes params.json and
-code_table.csv there, and prints the model's figures against those of the tx deck.
-"""
+"""python3 benches/model_bench.py, the command of the bench model, which signoff runs at each corner."""
 
 import csv
 import json
@@ -218,7 +213,7 @@ def run():
 def main():
     try:
         figures = run()
-    except (BenchError, RecordError, ParameterError) as error:
+    except (BenchError, RecordError, ParameterError, ArithmeticError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
