@@ -13,6 +13,13 @@ the tone testbenches, with the stimulus change at 200 ns and the end at 350 ns,
 and EN at 50 ns for `tx` or 20 ns for `circ`. Every record except the `drv`
 records carries the `v(tstop)` column that the decks write.
 
+The `blocks_*.txt` tables are laid out as the model's switch and caps decks
+write them, run by run, for a linear network with a known value on each
+branch (`RON`, `VTH`, `C_OFF`, `C_PATH`, `C_NODE` and the bank's values in
+`make_cases.py`). `gates_known.dat` follows the gates deck's timeline, with
+EN at 10 ns, gates switching from 13 ns, a 40 ps gap, 60 ps edges and gate
+B3 10 ps late.
+
 The records below hold a fault, and the measure must either fail on them or
 print the true figure.
 
