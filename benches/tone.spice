@@ -1,11 +1,13 @@
 * ---------------------------------------------------------------------------
 * tone.spice: timeline and record of the tone testbenches
 * ---------------------------------------------------------------------------
-* Window A closes at t_sw and window B at t_stop. The including deck sets
-* t_en, drives e1 and e3, and changes its tone at t_sw by the node sw.
+* Window A closes at t_sw, and window B at t_off or else at t_stop. The
+* including deck sets t_en, drives e1 and e3, changes its tone at t_sw by the
+* node sw, and may stop it at t_off.
 
 .param t_dis=1 t_ckon=1n t_ckoff=1
-.param t_sw=200n t_stop=350n
+.param t_sw=200n t_off=1 t_stop=350n
+.csparam t_off={t_off}
 .param tone_emf=0.1          $ -16 dBm available, well below compression
 .include fixture.spice
 
@@ -24,8 +26,11 @@ set num_threads=1
 save v(en) v(sw) v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3) v(tstop)
 run
 linearize v(en) v(sw) v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3) v(tstop)
+* Tone-off mark made from time, not by a source, so that a deck without a
+* tail simulates exactly the circuit that it did before tx gained one
+let off = time ge t_off
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tone.dat v(en) v(sw) v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3) v(tstop)
+wrdata tone.dat v(en) v(sw) off v(vdd) i(vdd) v(e1) v(e3) v(p1) v(p2) v(p3) v(tstop)
 .endc

@@ -45,7 +45,7 @@ def gates():
 
 def wakeup():
     record = read(RUN / "tx/tt_flo_200000000.0_ratio_1.0/tone.dat", VECTORS["tx"])
-    timeline = tones.Timeline(record, FLO, 1.0, wakeup=True)
+    timeline = tones.Timeline(record, FLO, 1.0, wakeup=True, tail=True)
     period = timeline.period
     steady = tones.window_gain(record, timeline, "v(e1)", "v(p3)", *timeline.a)
     ends = np.arange(record.time[0] + period, timeline.enable + 60e-9, period / tones.WAKE_SLIDES)

@@ -15,9 +15,10 @@ from . import compression, gates, tones
 from .records import STOP, RecordError, read
 
 TONE = ["v(en)", "v(sw)", "v(vdd)", "i(vdd)", "v(e1)", "v(e3)", "v(p1)", "v(p2)", "v(p3)", STOP]
-RECORDS = {"tx": "tone", "ant": "tone", "circ": "tone"}
+RECORDS = {"tx": "tone", "core": "tone", "ant": "tone", "circ": "tone"}
 VECTORS = {
-    "tx": TONE,
+    "tx": [*TONE, "off"],
+    "core": TONE,
     "ant": TONE,
     "circ": TONE,
     "p1db": ["v(en)", "v(step)", "v(e1)", "v(p3)", STOP],
@@ -28,7 +29,7 @@ VECTORS = {
 
 def figures(bench, path, flo, ratio):
     record = read(path, VECTORS[bench])
-    if bench in ("tx", "ant", "circ"):
+    if bench in ("tx", "core", "ant", "circ"):
         return getattr(tones, bench)(record, flo, ratio)
     if bench == "p1db":
         return compression.p1db_dbm(record, flo, ratio)

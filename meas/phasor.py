@@ -43,3 +43,24 @@ def phasor(record, name, freq, start, stop):
     times = start + (stop - start) * np.arange(count) / count
     values = np.interp(times, record.time, record[name])
     return 2.0 / count * np.sum(values * np.exp(-2j * np.pi * freq * times))
+
+
+def harmonics(record, name, fundamental, start, stop, count):
+    """Peak phasors of one vector at k fundamental for k = 1 to count, over [start, stop).
+
+    The sum runs on the record's own samples, because resampling by straight lines would cut the
+    upper harmonics. It is exact where the window holds whole steps, as in the decks' records.
+    """
+    cycles = (stop - start) * fundamental
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise RecordError(f"the window of {(stop - start) * 1e9:g} ns holds {cycles:.4f} periods of {fundamental:g} Hz")
+    if start < record.time[0] - 1e-15 or stop > record.time[-1] + 1e-15:
+        raise RecordError(f"{record.path}: the window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the record")
+    if 1 / (count * fundamental) < 8 * record.step * (1 - 1e-9):
+        raise RecordError(f"{record.path}: the step is too coarse for harmonic {count} of {fundamental:g} Hz")
+
+    edge = 0.01 * record.step
+    inside = (record.time >= start - edge) & (record.time < stop - edge)
+    times, values = record.time[inside], record[name][inside]
+    orders = np.arange(1, count + 1)[:, None]
+    return 2.0 / len(times) * np.sum(values * np.exp(-2j * np.pi * orders * fundamental * times), axis=1)

@@ -5,6 +5,11 @@
 and window B ends with the record. tx and ant turn the tone by 90 degrees at sw, so that the
 image can be split where it falls on the tone. circ moves the tone from P1 to P3 at sw.
 
+tx stops its tone when the node off rises, and its window B ends just before that. The record runs
+on with the tone off, and the clock feedthrough is read in that tail over whole f_LO periods, once
+the tone left in the paths has died away. It counts every harmonic of f_LO up to 4 GHz, or up to
+the highest that the record's step holds with 8 samples a period.
+
 Each window holds as many whole common periods as fit between its settling time and its end. Where
 wake-up is read, window A leaves one common period free before it, so that its gain can be compared
 with that of the same window moved one common period earlier.
@@ -13,15 +18,20 @@ with that of the same window moved one common period earlier.
 import numpy as np
 
 from . import ports
-from .phasor import common_period, phasor, window
+from .phasor import common_period, harmonics, phasor, window
 from .records import RecordError, first_edge
 
 SETTLE_S = 40e-9        # after EN rises and after the stimulus change, before a window opens
-GUARD_S = 1e-9          # window A ends this long before the stimulus change
+GUARD_S = 1e-9          # window A ends this long before the stimulus change, B before the tone stops
 STEADY_TOL_DB = 0.05    # window A against itself one common period earlier
 WAKE_TOL_DB = 0.5       # wake-up ends inside this band around the steady gain
 WAKE_FLOOR_DB = 10.0    # gain before EN must be this far below the steady gain
 WAKE_SLIDES = 16        # window positions a common period
+
+TAIL_SETTLE_S = 20e-9   # after the tone stops, before the feedthrough window opens
+FEEDTHROUGH_TOP_HZ = 4e9
+TONE_OFF_V = 1e-6       # largest EMF in the feedthrough window
+PORT_OHM = 50.0
 
 LOSS_MAX_DB = 4.5       # limits that make up the circulation margin
 ISOLATION_MIN_DB = 15.0
@@ -34,13 +44,16 @@ def image_on_tone(ratio):
 
 
 class Timeline:
-    def __init__(self, record, flo, ratio, wakeup=False):
+    def __init__(self, record, flo, ratio, wakeup=False, tail=False):
         self.record, self.freq, self.period = record, ratio * flo, common_period(flo, ratio)
         self.image = image_on_tone(ratio)
         half = 0.5 * record["v(en)"].max()
         self.enable = first_edge(record, "v(en)", half)
         self.switch = first_edge(record, "v(sw)", 0.5, after=self.enable)
         self.end = record.time[-1]
+        if tail:
+            self.off = first_edge(record, "off", 0.5, after=self.switch)
+            self.end = self.off - GUARD_S
 
         # Settled spans
         span_a = self.switch - GUARD_S - self.enable - SETTLE_S - (self.period if wakeup else 0.0)
@@ -48,6 +61,8 @@ class Timeline:
         try:
             self.a = window(self.switch - GUARD_S, span_a, self.period)
             self.b = window(self.end, span_b, self.period)
+            if tail:
+                self.tail = window(record.time[-1], record.time[-1] - self.off - TAIL_SETTLE_S, 1 / flo)
         except RecordError as error:
             raise RecordError(f"{record.path}: {error}") from None
 
@@ -101,8 +116,34 @@ def power_mw(record, start, stop):
     return power
 
 
-def tx(record, flo, ratio):
-    timeline = Timeline(record, flo, ratio, wakeup=True)
+def harmonic_count(record, flo):
+    """Harmonics of f_LO up to 4 GHz that the record's step resolves with 8 samples a period."""
+    top = min(FEEDTHROUGH_TOP_HZ, 1 / (8 * record.step))
+    count = int(np.floor(top / flo * (1 + 1e-9)))
+    if count < 1:
+        raise RecordError(f"{record.path}: a step of {record.step * 1e12:g} ps resolves no harmonic of {flo:g} Hz")
+    return count
+
+
+def feedthrough_mw(record, timeline, flo, port):
+    """Power of each f_LO harmonic into the port's 50 ohm, in the tail with the tone off."""
+    start, stop = timeline.tail
+    inside = (record.time >= start) & (record.time <= stop)
+    for source in ("v(e1)", "v(e3)"):
+        if np.max(np.abs(record[source][inside])) > TONE_OFF_V:
+            raise RecordError(f"{record.path}: {source} is not off in the feedthrough window")
+    voltages = harmonics(record, port, flo, start, stop, harmonic_count(record, flo))
+    return np.abs(voltages) ** 2 / (2 * PORT_OHM) * 1e3
+
+
+def feedthrough_dbm(record, timeline, flo, port):
+    total = float(np.sum(feedthrough_mw(record, timeline, flo, port)))
+    if total <= 0:
+        raise RecordError(f"{record.path}: {port} holds no clock feedthrough at all")
+    return 10 * np.log10(total)
+
+
+def transmission(record, timeline):
     return {
         "loss13_db": ports.loss_db(*timeline.terms("v(e1)", "v(p3)")),
         "iso12_db": ports.isolation_db(*timeline.terms("v(e1)", "v(p2)")),
@@ -110,6 +151,20 @@ def tx(record, flo, ratio):
         "wakeup_ns": wakeup_ns(record, timeline),
         "power_mw": power_mw(record, *timeline.a),
     }
+
+
+def core(record, flo, ratio):
+    """tx's figures on the core alone, whose record has no tail."""
+    return transmission(record, Timeline(record, flo, ratio, wakeup=True))
+
+
+def tx(record, flo, ratio):
+    timeline = Timeline(record, flo, ratio, wakeup=True, tail=True)
+    figures = transmission(record, timeline)
+    for port in (1, 2, 3):
+        figures[f"ft_p{port}_dbm"] = feedthrough_dbm(record, timeline, flo, f"v(p{port})")
+    figures["ft_harmonics"] = harmonic_count(record, flo)
+    return figures
 
 
 def ant(record, flo, ratio):

@@ -11,7 +11,7 @@ import pytest
 
 from meas import compression, gates, ports, tones
 from meas.__main__ import VECTORS, main
-from meas.records import RecordError, read
+from meas.records import Record, RecordError, read
 
 CASES = Path(__file__).parent / "cases"
 FLO = 2e8
@@ -30,6 +30,12 @@ def edited(tmp_path, name, edit):
     path = tmp_path / name
     path.write_text(edit((CASES / name).read_text()))
     return path
+
+
+def cut(data, until):
+    """The record up to until, as if the deck had stopped there."""
+    keep = data.time <= until
+    return Record(data.path, data.time[keep], {name: values[keep] for name, values in data.columns.items()})
 
 
 def mean_envelope_settling_ns(enable, tau, early_db, period, crossing):
@@ -94,7 +100,7 @@ def test_wakeup_check_sees_a_gain_falling_into_window_a():
 
 def test_tx_at_ratio_08_on_the_deck_timeline():
     data = record("tx_ratio08.dat", "tx")
-    timeline = tones.Timeline(data, FLO, 0.8, wakeup=True)
+    timeline = tones.Timeline(data, FLO, 0.8, wakeup=True, tail=True)
     assert (timeline.a[1] - timeline.a[0]) == pytest.approx(3 * timeline.period)
     assert (timeline.b[1] - timeline.b[0]) == pytest.approx(4 * timeline.period)
     figures = tones.tx(data, FLO, 0.8)
@@ -117,6 +123,79 @@ def test_tx_needs_a_common_period_before_enable():
 def test_tx_refuses_a_common_period_beyond_its_span():
     with pytest.raises(RecordError, match="no whole period of 100 ns"):
         tones.tx(record("tx_ratio08.dat", "tx"), FLO, 0.85)
+
+
+# Clock feedthrough
+
+@pytest.mark.parametrize("name, count", [("tx_ratio1.dat", 6), ("tx_ratio08.dat", 3)])
+def test_tx_feedthrough_known_levels(name, count):
+    # Each port has its own level, 3 dB or more from the others, and P3 holds a large harmonic
+    # above the count, so a factor of 2, a harmonic on the wrong port or one too many all fail
+    ratio = 1.0 if "ratio1" in name else 0.8
+    figures = tones.tx(record(name, "tx"), FLO, ratio)
+    assert figures["ft_harmonics"] == count
+    for port in (1, 2, 3):
+        assert figures[f"ft_p{port}_dbm"] == pytest.approx(cases.feedthrough_dbm(f"v(p{port})", count=count), abs=0.05)
+
+
+def test_tx_feedthrough_follows_a_harmonic_to_its_port():
+    data = record("tx_ratio1.dat", "tx")
+    tail = data.time >= cases.TX_SHORT["off"]
+    moved = cases.tone(data.time[tail], cases.FEEDTHROUGH["v(p3)"][3], 3 * FLO)
+    data.columns["v(p3)"][tail] -= moved
+    data.columns["v(p2)"][tail] += moved
+    figures = tones.tx(data, FLO, 1.0)
+    p2 = 10 ** (cases.feedthrough_dbm("v(p2)") / 10) + abs(cases.FEEDTHROUGH["v(p3)"][3]) ** 2 / 100 * 1e3
+    p3 = 10 ** (cases.feedthrough_dbm("v(p3)") / 10) - abs(cases.FEEDTHROUGH["v(p3)"][3]) ** 2 / 100 * 1e3
+    assert figures["ft_p2_dbm"] == pytest.approx(10 * np.log10(p2), abs=0.05)
+    assert figures["ft_p3_dbm"] == pytest.approx(10 * np.log10(p3), abs=0.05)
+    assert figures["ft_p1_dbm"] == pytest.approx(cases.feedthrough_dbm("v(p1)"), abs=0.05)
+
+
+@pytest.mark.parametrize("step, flo, count", [(20e-12, 2e8, 20), (20e-12, 1e8, 40), (20e-12, 3e8, 13), (100e-12, 2e8, 6)])
+def test_feedthrough_harmonics_up_to_4_ghz_and_the_step(step, flo, count):
+    time = np.arange(0, 50e-9, step)
+    assert tones.harmonic_count(Record("none", time, {}), flo) == count
+
+
+def test_tx_cut_before_the_tail_fails(tmp_path):
+    lines = (CASES / "tx_ratio1.dat").read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < cases.TX_SHORT["off"] + 5e-9]
+    path = tmp_path / "cut.dat"
+    path.write_text("\n".join([lines[0], *kept]) + "\n")
+    with pytest.raises(RecordError, match="stop time"):
+        read(path, VECTORS["tx"])
+
+
+def test_tx_tail_with_no_whole_period_fails():
+    # The tail ends 4 ns into its window, short of one 5 ns period of f_LO
+    data = cut(record("tx_ratio1.dat", "tx"), cases.TX_SHORT["off"] + tones.TAIL_SETTLE_S + 4e-9)
+    with pytest.raises(RecordError, match="no whole period of 5 ns"):
+        tones.tx(data, FLO, 1.0)
+
+
+def test_tx_without_the_tone_stopping_fails():
+    data = record("tx_ratio1.dat", "tx")
+    data.columns["off"] = np.zeros_like(data.time)
+    with pytest.raises(RecordError, match="off never rises"):
+        tones.tx(data, FLO, 1.0)
+
+
+def test_tx_tone_left_on_in_the_tail_fails():
+    data = record("tx_ratio1.dat", "tx")
+    tail = data.time >= cases.TX_SHORT["off"]
+    data.columns["v(e1)"][tail] = cases.tone(data.time[tail], cases.AMPLITUDE, FLO)
+    with pytest.raises(RecordError, match="not off"):
+        tones.tx(data, FLO, 1.0)
+
+
+def test_core_reads_a_record_without_a_tail():
+    data = record("tx_ratio1.dat", "tx")
+    whole = cut(data, cases.TX_SHORT["off"])
+    del whole.columns["off"]
+    figures = tones.core(whole, FLO, 1.0)
+    assert figures["loss13_db"] == pytest.approx(-20 * np.log10(0.70 - 0.05), abs=0.01)
+    assert not any(name.startswith("ft_") for name in figures)
 
 
 def test_ant_known_terms():

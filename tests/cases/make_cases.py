@@ -12,13 +12,22 @@ HERE = Path(__file__).resolve().parent
 FLO = 2e8
 VDD = 1.8
 
-# Short tone timeline: EN at 10 ns, stimulus change at 80 ns, end at 190 ns
+# Short tone timeline: EN at 10 ns, stimulus change at 80 ns, end at 190 ns.
+# tx's records stop the tone at 190 ns and run on to 230 ns.
 STEP = 100e-12
 SHORT = {"enable": 10e-9, "switch": 80e-9, "end": 190e-9, "step": STEP}
+TX_SHORT = {**SHORT, "off": 190e-9, "end": 230e-9}
 
 # Timeline of the tone decks, with EN at 50 ns in tx and 20 ns in ant and circ
-TX_DECK = {"enable": 50e-9, "switch": 200e-9, "end": 350e-9, "step": 200e-12}
+TX_DECK = {"enable": 50e-9, "switch": 200e-9, "off": 350e-9, "end": 400e-9, "step": 200e-12}
 CIRC_DECK = {"enable": 20e-9, "switch": 200e-9, "end": 350e-9, "step": 200e-12}
+
+# Clock feedthrough in the tail, as peak volts at each harmonic k of f_LO. Harmonic 8 lies
+# above the 6 that a 100 ps step resolves, so it must not be counted.
+FEEDTHROUGH = {"v(p1)": {1: 0.004, 3: 0.006j},
+               "v(p2)": {2: -0.003, 5: 0.002},
+               "v(p3)": {2: 0.005 * np.exp(1.0j), 3: 0.009, 8: 0.02}}
+RESIDUE_TAU = 2e-9      # decay of the tone after it stops
 
 TAU = 2e-9
 EARLY_DB = -20.0        # gain before EN against steady
@@ -59,11 +68,18 @@ def envelope(time, enable, tau, early):
     return np.where(time > enable, 1 - (1 - early) * np.exp(-(time - enable) / tau), early)
 
 
+def feedthrough_dbm(vector, flo=FLO, count=6):
+    """Known feedthrough power of one port into 50 ohm, over the harmonics up to count."""
+    watts = sum(abs(volts) ** 2 / 100 for k, volts in FEEDTHROUGH[vector].items() if k <= count)
+    return 10 * np.log10(watts * 1e3)
+
+
 def tone_case(name, driven, ports, ratio, timeline=SHORT, flo=FLO, tau=TAU, early_db=EARLY_DB, moved=False):
     """driven: the source that carries the tone. ports: {vector: (direct, image)} as V/E terms.
 
     The tone's phasor turns by 90 degrees at the stimulus change. With moved, the tone moves from
-    e1 to e3 there instead, and each port's two terms are its V/E before and after.
+    e1 to e3 there instead, and each port's two terms are its V/E before and after. A timeline
+    with "off" stops the tone there, leaving a decaying residue and the clock feedthrough.
     """
     enable, switch, end = timeline["enable"], timeline["switch"], timeline["end"]
     time = np.arange(0, end + timeline["step"] / 2, timeline["step"])
@@ -87,6 +103,17 @@ def tone_case(name, driven, ports, ratio, timeline=SHORT, flo=FLO, tau=TAU, earl
             columns[vector] = np.where(before, tone(time, first * source_a, freq), tone(time, second * source_a, freq))
         else:
             columns[vector] = settle * tone(time, first * source + second * np.conj(source), freq)
+
+    # Tail with the tone off
+    if "off" in timeline:
+        after = time >= timeline["off"]
+        columns["off"] = after.astype(float)
+        residue = np.exp(-(time - timeline["off"]) / RESIDUE_TAU)
+        for emf in ("v(e1)", "v(e3)"):
+            columns[emf] = np.where(after, 0.0, columns[emf])
+        for vector in ("v(p1)", "v(p2)", "v(p3)"):
+            clock = sum(tone(time, volts, k * flo) for k, volts in FEEDTHROUGH[vector].items())
+            columns[vector] = np.where(after, residue * columns[vector] + clock, columns[vector])
     write(name, time, columns, stop=end)
 
 
@@ -186,7 +213,7 @@ if __name__ == "__main__":
     CIRC_TERMS = {"v(p3)": (0.40 * np.exp(0.3j), 0.45),
                   "v(p2)": (0.01 * np.exp(1.0j), 0.38 * np.exp(-2.0j)),
                   "v(p1)": (0.5, 0.05)}
-    tone_case("tx_ratio1.dat", "v(e1)", TX_TERMS, 1.0)
+    tone_case("tx_ratio1.dat", "v(e1)", TX_TERMS, 1.0, timeline=TX_SHORT)
     tone_case("ant_ratio1.dat", "v(e3)", {"v(p2)": (0.30 * np.exp(-0.7j), 0.05 * np.exp(0.2j)),
                                            "v(p3)": (0.60 * np.exp(0.1j), 0.02j),
                                            "v(p1)": (0.05, 0.01)}, 1.0)

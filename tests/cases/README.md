@@ -13,6 +13,13 @@ the tone testbenches, with the stimulus change at 200 ns and the end at 350 ns,
 and EN at 50 ns for `tx` or 20 ns for `circ`. Every record except the `drv`
 records carries the `v(tstop)` column that the decks write.
 
+The `tx` records stop the tone at the old end (190 or 350 ns, marked by
+`off`) and run on for 40 or 50 ns, as the `tx` testbench does. In that tail
+the tone dies away with a 2 ns time constant, and each port carries clock
+feedthrough of known harmonics of f_LO. P3 also holds a large eighth
+harmonic, which lies above the harmonics that the record's step allows and
+must not be counted.
+
 The records below hold a fault, and the measure must either fail on them or
 print the true figure.
 
