@@ -5,7 +5,7 @@
 and window B ends with the record. tx and ant turn the tone by 90 degrees at sw, so that the
 image can be split where it falls on the tone. circ moves the tone from P1 to P3 at sw.
 
-tx stops its tone when the node off rises, and its window B ends just before that. The record runs
+tx stops its tone when the mark off rises, and its window B ends just before that. The record runs
 on with the tone off, and the clock feedthrough is read in that tail over whole f_LO periods, once
 the tone left in the paths has died away. It counts every harmonic of f_LO up to 4 GHz, or up to
 the highest that the record's step holds with 8 samples a period.

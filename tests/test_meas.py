@@ -206,7 +206,7 @@ def test_ant_known_terms():
 
 
 @pytest.mark.parametrize("name, flo, ratio", [("circ_ratio08.dat", 2e8, 0.8), ("circ_ratio085.dat", 2e8, 0.85),
-                                              ("circ_ratio07_125.dat", 1.25e8, 0.7)])
+                                              ("circ_ratio07_125.dat", 1.25e8, 0.7), ("circ_ratio085_300.dat", 3e8, 0.85)])
 def test_circ_known_ports_and_margin(name, flo, ratio):
     figures = tones.circ(record(name, "circ"), flo, ratio)
     assert figures["loss13_db"] == pytest.approx(-20 * np.log10(0.80), abs=0.01)
@@ -222,6 +222,15 @@ def test_circ_windows_hold_whole_long_periods():
     assert timeline.period == pytest.approx(100e-9)
     assert timeline.a == pytest.approx((timeline.switch - tones.GUARD_S - 100e-9, timeline.switch - tones.GUARD_S))
     assert timeline.b == pytest.approx((250e-9, 350e-9))
+
+
+@pytest.mark.parametrize("name, flo, ratio, period, count_a, count_b", [("circ_ratio07_125.dat", 1.25e8, 0.7, 80e-9, 1, 1),
+                                                                      ("circ_ratio085_300.dat", 3e8, 0.85, 20 / 3e8, 2, 1)])
+def test_circ_reads_the_band_ends(name, flo, ratio, period, count_a, count_b):
+    timeline = tones.Timeline(record(name, "circ"), flo, ratio)
+    assert timeline.period == pytest.approx(period)
+    assert timeline.a[1] - timeline.a[0] == pytest.approx(count_a * period)
+    assert timeline.b[1] - timeline.b[0] == pytest.approx(count_b * period)
 
 
 def test_split_known_direct_and_image():

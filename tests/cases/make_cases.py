@@ -224,6 +224,7 @@ if __name__ == "__main__":
     tone_case("tx_slow.dat", "v(e1)", TX_TERMS, 1.0, timeline=TX_DECK, tau=60e-9, early_db=-40.0)
     tone_case("circ_ratio085.dat", "", CIRC_TERMS, 0.85, timeline=CIRC_DECK, moved=True)
     tone_case("circ_ratio07_125.dat", "", CIRC_TERMS, 0.7, timeline=CIRC_DECK, flo=1.25e8, moved=True)
+    tone_case("circ_ratio085_300.dat", "", CIRC_TERMS, 0.85, timeline=CIRC_DECK, flo=3e8, moved=True)
 
     p1db_case("p1db_known.dat", [0, 0, -0.1, -0.3, -0.6, -0.9, -1.3, -2.0, -3.0])
     p1db_case("p1db_flat.dat", [0, 0, 0, -0.1, -0.2, -0.3, -0.4, -0.5, -0.6])
