@@ -16,7 +16,7 @@ MERGED     := build/layout/tumrin_core_merged.spice
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout merged typical test check plots clean
+.PHONY: all netlists layout merged typical sweep test check plots clean
 
 # Build, then the whole circuit at tt
 all: typical
@@ -44,6 +44,12 @@ merged:
 typical: netlists layout merged
 	signoff sim $(CONFIG) tx ant circ --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
+
+# Band sweep on the transistors at tt with the nominal code, four runs at a
+# time, tabulated into doc/band_sweep.csv with every failed point's reason
+sweep: netlists layout merged
+	rm -rf build/sweep build/sweep.log build/sweep.time
+	$(PYTHON) doc/band_sweep.py --run build/sweep --table doc/band_sweep.csv
 
 test:
 	$(PYTHON) -m pytest -q tests
