@@ -195,20 +195,34 @@ records are written by the generator in ``tests/cases``.
        ``test_circ_known_ports_and_margin`` (ratios 0.8, 0.85 and 0.7) and
        ``test_circ_windows_hold_whole_long_periods``. ``tx`` at ratio 0.8
        and ``circ`` at 0.85 (200 MHz) and 0.7 (125 MHz) ran at tt on the
-       schematic (margins 2.42 and 2.02 dB).
+       schematic (margins 2.42 and 2.02 dB). Rows ``circ_low`` and
+       ``circ_high`` read common periods of 80 ns and 66.7 ns in ``circ`` at
+       every corner on the extracted core, and test
+       ``test_circ_reads_the_band_ends`` holds their windows.
    * - R6
      - high
      - The band's low end fails at f_LO = 85 MHz.
      - The band is stated as f_RF of 85 to 250 MHz, reached with f_LO of
        about 120 to 300 MHz.
-     - Not covered in this release. The rows ``circ_low`` and ``circ_high``
-       come in release 1.0 and are listed as pending.
+     - Rows ``circ_low`` (f_LO 125 MHz, ratio 0.7, f_RF 87.5 MHz) and
+       ``circ_high`` (f_LO 300 MHz, ratio 0.85, f_RF 255 MHz) with code 0 at
+       every corner on the extracted core. The least margins are 0.94 dB
+       (low end, ff_cold, port 3 match) and 2.40 dB (high end, ss_hot, port
+       3 to 2 loss). The band sweep of ``make sweep`` at tt.
    * - R7
      - medium
-     - Nothing measures the spikes that every switch edge puts on the ports.
-     - ``tx`` will print the clock feedthrough power at each port.
-     - Not covered in this release. It comes in release 1.0 and is listed as
-       pending.
+     - Nothing measures the spikes that every switch edge puts on the ports,
+       estimated at about -31, -27 and -25 dBm at P3 at 4, 8 and 12 f_LO
+       (200 MHz, ss_hot).
+     - ``tx`` stops its tone for a 50 ns tail and prints the clock
+       feedthrough at each port, the power into 50 ohm of every f_LO
+       harmonic up to 4 GHz.
+     - Figures ``ft_p1_dbm``, ``ft_p2_dbm`` and ``ft_p3_dbm`` in every ``tx``
+       run, so at every corner of rows ``loss13`` and ``wakeup``. Tests
+       ``test_tx_feedthrough_known_levels``,
+       ``test_tx_feedthrough_follows_a_harmonic_to_its_port``,
+       ``test_tx_cut_before_the_tail_fails`` and
+       ``test_tx_tail_with_no_whole_period_fails``.
    * - R8
      - low
      - The 64 MIM bottom plates on P3 carry 0.5 to 0.7 pF to substrate, and

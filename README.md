@@ -153,6 +153,100 @@ sign-off run.
 
 ![Wake-up at tt](doc/wakeup_tt.png)
 
+### Band Ends
+
+The band of 85 to 250 MHz of f_RF is held at its two ends by the project
+rows `circ_low` (f_LO 125 MHz, ratio 0.7, f_RF 87.5 MHz) and `circ_high`
+(f_LO 300 MHz from a 600 MHz clock, ratio 0.85, f_RF 255 MHz), both with code
+0 at every corner. Their common periods of 80 ns and 66.7 ns fit the `circ`
+windows (one period in each window at the low end, two and one at the high
+end). The figures below were not made by the CI run above. Each comes from
+one run of `signoff sim signoff/tumrin.toml circ --corner C --samples 0 --at
+flo=F --at ratio=R --at code=N -j 1` on the extracted core with its fingers
+merged and the clock path as schematics, and the tt rows at code 0 also from
+the band sweep, which gave the same figures. The margins at code 0 are
+listed below, with the part that sets each.
+
+| End | Corner | Loss 1 to 3 (dB) | Loss 3 to 2 (dB) | Isolation 1 to 2 (dB) | Match P3 (dB) | Margin (dB) | Set by |
+|---|---|---|---|---|---|---|---|
+| low | tt | 2.02 | 2.07 | 21.8 | -11.68 | 1.68 | match |
+| low | ss_hot | 2.02 | 2.07 | 22.1 | -12.29 | 2.29 | match |
+| low | ss_cold | 1.95 | 1.98 | 22.3 | -12.16 | 2.16 | match |
+| low | ff_cold | 2.06 | 2.13 | 20.2 | -10.94 | 0.94 | match |
+| high | tt | 1.91 | 1.99 | 23.3 | -13.72 | 2.51 | loss 3 to 2 |
+| high | ss_hot | 2.02 | 2.10 | 19.7 | -13.87 | 2.40 | loss 3 to 2 |
+| high | ss_cold | 1.94 | 2.03 | 19.6 | -13.74 | 2.47 | loss 3 to 2 |
+| high | ff_cold | 1.81 | 1.92 | 29.3 | -13.57 | 2.58 | loss 3 to 2 |
+
+The other codes were run at tt, and are listed below. Every step of the
+bank at P3 worsens the match, the isolation and both losses at both ends, so
+code 0 is used at both ends. The harmonic transfer-matrix model's code per
+frequency is not built yet to confirm it.
+
+| End | Code | Loss 1 to 3 (dB) | Loss 3 to 2 (dB) | Isolation 1 to 2 (dB) | Match P3 (dB) | Margin (dB) |
+|---|---|---|---|---|---|---|
+| low | 1 | 2.06 | 2.12 | 21.1 | -11.28 | 1.28 |
+| low | 2 | 2.10 | 2.17 | 20.5 | -10.89 | 0.89 |
+| low | 4 | 2.19 | 2.27 | 19.3 | -10.17 | 0.17 |
+| high | 1 | 1.99 | 2.08 | 21.7 | -12.61 | 2.42 |
+| high | 2 | 2.08 | 2.19 | 20.2 | -11.63 | 1.63 |
+| high | 4 | 2.29 | 2.42 | 17.6 | -9.87 | -0.13 |
+| high | 7 | 2.65 | 2.80 | 14.7 | -7.96 | -2.04 |
+
+### Band Sweep
+
+`make sweep` runs `circ` at tt with code 0 at f_LO of 125, 200 and 300 MHz
+and at ratios from 0.6 to 0.9, four runs at a time, on the extracted core
+with the clock path as schematics. It writes every point's losses,
+isolation, match and margin, and every failed point with its reason, to
+`doc/band_sweep.csv`. The margins of its one run are listed below in dB.
+
+| f_LO | 0.6 | 0.7 | 0.75 | 0.8 | 0.85 | 0.9 |
+|---|---|---|---|---|---|---|
+| 125 MHz | -0.00 | 1.68 | 2.34 | 2.21 | not read | -2.82 |
+| 200 MHz | -2.61 | 1.25 | 2.62 | 2.55 | 2.38 | 0.78 |
+| 300 MHz | -5.77 | -3.86 | -2.13 | 0.94 | 2.51 | 2.26 |
+
+The isolation notch moves from 0.7 to 0.75 f_LO at 125 MHz to 0.8 f_LO at
+200 MHz and 0.85 to 0.9 f_LO at 300 MHz. Every negative margin is set by the
+isolation, except at 125 MHz and 0.6, where the match reaches -9.998 dB. At
+125 MHz the ratio 0.85 has a common period of 160 ns, which no `circ`
+window holds, so that point is written as failed. The run took
+2343 CPU-seconds, or 11 minutes on four cores.
+
+### Clock Feedthrough
+
+Every switch edge puts a short spike on all three ports. `tx` ramps its tone
+off at 350 ns and runs on to 400 ns. From 20 ns after the tone stops, it
+reads each port over whole f_LO periods and prints the power into the port's
+50 ohm of every f_LO harmonic up to 4 GHz (20 harmonics at f_LO 200 MHz) as
+`ft_p1_dbm`, `ft_p2_dbm` and `ft_p3_dbm`. The figures below come from
+`signoff sim signoff/tumrin.toml tx --corner C --samples 0 --at flo=2e8 --at
+ratio=1 -j 1`, on the extracted core with the clock path as schematics.
+
+| Corner | P1 (dBm) | P2 (dBm) | P3 (dBm) |
+|---|---|---|---|
+| tt | -20.9 | -20.9 | -20.9 |
+| ss_hot | -22.2 | -22.2 | -22.0 |
+
+Nearly all of the power lies at the multiples of 4 f_LO, the rate of the
+switch edges. Each of them from 4 to 20 f_LO carries -27 to -33 dBm at every
+port, and every other harmonic is 20 dB or more below. The spikes are short,
+so this spectrum stays flat up to 4 GHz and the total grows with the upper
+limit. At P3 the harmonics at 4, 8 and 12 f_LO carry -31.9, -28.2 and
+-27.1 dBm at tt, and summed up to 4, 8 and 12 f_LO they give -31.9, -26.6
+and -23.8 dBm (-32.5, -27.4 and -24.7 dBm at ss_hot). A copy of `tx` with
+steps of at most 20 ps in place of 100 ps, which was not kept, gave
+-21.4 dBm at each port at tt. The figures are therefore good to about
+0.5 dB, and the 100 ps step reads high.
+
+The tail leaves the other `tx` figures within the noise of the 100 ps step.
+Against the same runs without it (tt and ss_hot), loss 1 to 3 moved by
+0.002 dB or less, isolation by 0.004 dB and the port 1 match by 0.003 dB,
+and the wake-up and the power did not move. `ant` and `circ` simulate the
+same circuit as before, and gave the same figures at tt (match -12.456 dB,
+margin at 0.8 f_LO 2.5514 dB).
+
 ## 4. Use
 
 The sign-off tool `signoff` is required, with ngspice, xschem, Magic,
@@ -166,6 +260,7 @@ open item in `signoff/pending`.
 | `make` | netlists the leaf cells, draws and extracts the core, runs `tx`, `ant` and `circ` at tt, and prints their results table |
 | `make layout` | draws the core into `build/layout/tumrin_core.gds` and prints the wiring estimate |
 | `make merged` | extracts the core and merges each transistor's fingers, for the whole-circuit rows |
+| `make sweep` | runs `circ` at tt with code 0 over the band, four runs at a time, and writes `doc/band_sweep.csv` |
 | `make test` | runs the measurement and merge tests |
 | `make check` | builds everything from source, runs the tests, then `signoff run` on `signoff/core.toml` and `signoff/tumrin.toml` side by side |
 
@@ -207,3 +302,21 @@ extraction. The totals of the CI run are listed below.
 
 CI is held under 240 CPU-minutes. On a machine with 2 cores the same run is
 expected to take about four times as long, which was not measured.
+
+The rows `circ_low` and `circ_high` and the `tx` tail came after that run,
+and no whole CI run has been timed with them. Their runs while designing are
+listed below, in CPU-seconds of one `signoff sim` with `-j 1`, while other
+work shared the machine and moved single runs of one deck by up to 40 %.
+
+| Run | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `circ`, low end, code 0 | 90 | 101 | 84 | 191 |
+| `circ`, high end, code 0 | 138 | 119 | 151 | 433 |
+| `tx` with its tail, f_LO 200 MHz | 192 | 154 | | |
+| `tx` without the tail, f_LO 200 MHz | 162 | 115 | | |
+
+The eight band-end runs take about 22 CPU-minutes. The tail adds 14 % to
+the simulated time of `tx`. The `tx` times above were not taken side by
+side, and differ by 18 % at tt and 34 % at ss_hot, within that spread. At
+14 to 18 % the tail adds 5 to 6 CPU-minutes over the 17 `tx` runs, so CI is
+expected near 197 CPU-minutes.
