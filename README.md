@@ -221,19 +221,20 @@ off at 350 ns and runs on to 400 ns. From 20 ns after the tone stops, it
 reads each port over whole f_LO periods and prints the power into the port's
 50 ohm of every f_LO harmonic up to 4 GHz (20 harmonics at f_LO 200 MHz) as
 `ft_p1_dbm`, `ft_p2_dbm` and `ft_p3_dbm`. The figures below come from
-`signoff sim signoff/tumrin.toml tx --corner C --samples 0 --at flo=2e8 --at
+`signoff sim signoff/tumrin.toml tx --corner C --samples 0 --at flo=F --at
 ratio=1 -j 1`, on the extracted core with the clock path as schematics.
 
-| Corner | P1 (dBm) | P2 (dBm) | P3 (dBm) |
-|---|---|---|---|
-| tt | -20.9 | -20.9 | -20.9 |
-| ss_hot | -22.2 | -22.2 | -22.0 |
+| Corner | f_LO | P1 (dBm) | P2 (dBm) | P3 (dBm) |
+|---|---|---|---|---|
+| tt | 200 MHz | -20.9 | -20.9 | -20.9 |
+| ss_hot | 200 MHz | -22.2 | -22.2 | -22.0 |
+| tt | 100 MHz | -24.1 | -24.1 | -24.0 |
 
-Nearly all of the power lies at the multiples of 4 f_LO, the rate of the
-switch edges. Each of them from 4 to 20 f_LO carries -27 to -33 dBm at every
-port, and every other harmonic is 20 dB or more below. The spikes are short,
-so this spectrum stays flat up to 4 GHz and the total grows with the upper
-limit. At P3 the harmonics at 4, 8 and 12 f_LO carry -31.9, -28.2 and
+At f_LO 200 MHz nearly all of the power lies at the multiples of 4 f_LO, the
+rate of the switch edges. Each of them from 4 to 20 f_LO carries -27 to
+-33 dBm at every port, and every other harmonic is 20 dB or more below. The
+spikes are short, so this spectrum stays flat up to 4 GHz and the total
+grows with the upper limit. At P3 the harmonics at 4, 8 and 12 f_LO carry -31.9, -28.2 and
 -27.1 dBm at tt, and summed up to 4, 8 and 12 f_LO they give -31.9, -26.6
 and -23.8 dBm (-32.5, -27.4 and -24.7 dBm at ss_hot). A copy of `tx` with
 steps of at most 20 ps in place of 100 ps, which was not kept, gave
@@ -243,7 +244,8 @@ steps of at most 20 ps in place of 100 ps, which was not kept, gave
 The tail leaves the other `tx` figures within the noise of the 100 ps step.
 Against the same runs without it (tt and ss_hot), loss 1 to 3 moved by
 0.002 dB or less, isolation by 0.004 dB and the port 1 match by 0.003 dB,
-and the wake-up and the power did not move. `ant` and `circ` simulate the
+and the wake-up and the power did not move. At f_LO 100 MHz the loss 1 to 3
+was 4.161 dB against 4.162 dB in the CI run. `ant` and `circ` simulate the
 same circuit as before, and gave the same figures at tt (match -12.456 dB,
 margin at 0.8 f_LO 2.5514 dB).
 
@@ -313,6 +315,7 @@ work shared the machine and moved single runs of one deck by up to 40 %.
 | `circ`, low end, code 0 | 90 | 101 | 84 | 191 |
 | `circ`, high end, code 0 | 138 | 119 | 151 | 433 |
 | `tx` with its tail, f_LO 200 MHz | 192 | 154 | | |
+| `tx` with its tail, f_LO 100 MHz | 87 | | | |
 | `tx` without the tail, f_LO 200 MHz | 162 | 115 | | |
 
 The eight band-end runs take about 22 CPU-minutes. The tail adds 14 % to
