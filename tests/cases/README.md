@@ -20,6 +20,13 @@ branch (`RON`, `VTH`, `C_OFF`, `C_PATH`, `C_NODE` and the bank's values in
 EN at 10 ns, gates switching from 13 ns, a 40 ps gap, 60 ps edges and gate
 B3 10 ps late.
 
+The `tx` records stop the tone at the old end (190 or 350 ns, marked by
+`off`) and run on for 40 or 50 ns, as the `tx` testbench does. In that tail
+the tone dies away with a 2 ns time constant, and each port carries clock
+feedthrough of known harmonics of f_LO. P3 also holds a large eighth
+harmonic, which lies above the harmonics that the record's step allows and
+must not be counted.
+
 The records below hold a fault, and the measure must either fail on them or
 print the true figure.
 
