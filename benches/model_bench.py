@@ -25,6 +25,8 @@ from meas.records import RecordError, read  # noqa: E402
 
 FLO = 2e8
 RATIOS = {"": 1.0, "_08": 0.8}      # figure suffix, f_RF / f_LO
+BAND_ENDS = {"low": (1.25e8, 0.7), "high": (3e8, 0.85)}   # f_LO, ratio of rows circ_low and circ_high
+CODES = range(8)
 R_PORT = 50.0
 TX_RECORD = "tone.dat"
 
@@ -195,6 +197,12 @@ def run():
     figures["iso20_band_pct"] = model.band.iso20_band_pct(params, flo=FLO, code=0)
     figures["nf32_est_db"] = model.noise.nf32_db(params, FLO, RATIOS["_08"], code=0)
     write_code_table(folder / "code_table.csv", model.band.code_table(params))
+
+    # Best code at each band-end row's operating point
+    for end, (flo, ratio) in BAND_ENDS.items():
+        margins = [model.figures(params, flo, ratio, code=code)["margin_db"] for code in CODES]
+        figures[f"code_{end}"] = float(np.argmax(margins))
+        figures[f"model_margin_{end}_db"] = max(margins)
 
     # Block figures behind the model
     figures["ron_max_ohm"] = max(params["switch"]["ron"].values())

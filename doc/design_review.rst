@@ -47,8 +47,9 @@ configuration, and tests are in the measurement test suite.
        The measure splits the direct term from the image term and prints the
        worst phase.
      - Tests ``test_split_known_direct_and_image``, ``test_tx_known_terms``
-       and ``test_ant_known_terms``. Row ``iso12_mm``. The model's row
-       ``model_loss`` waits for the model.
+       and ``test_ant_known_terms``. Row ``iso12_mm``. The model
+       computes the same split (row ``model_loss`` at every corner), and
+       the model's time-domain test checks its image term.
    * - DR3
      - medium
      - A receiver duty of 48 % shifts the divider's quadrature by 3.6
@@ -306,4 +307,72 @@ began. Each finding is listed below with the test or run that covers it.
      - The top level no longer includes the core, which reaches every
        testbench through the sign-off tool alone.
      - Every whole-circuit row of the sign-off run reports the extracted
-       core.
+       core. The model bench builds its ``tx`` deck from the project's deck
+       files and refuses one that defines a cell of the sign-off netlist
+       again.
+
+4. Planted Faults
+=================
+
+Four faults are planted, each a patch in ``tests/faults`` that the sign-off
+run applies to a copy of the project. The fourth is a circuit slip that
+moves the model's figures through the gate timing that its block bench
+measures. The faults are listed below with the check that catches them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``drv_bank_b_phase``
+     - Driver chain B2 takes PH2 in place of PH1.
+     - Row ``drv_clear`` at every corner.
+   * - ``div_q_wrong_latch``
+     - Q and QB buffered from the wrong latch outputs.
+     - Row ``div_iq`` at every corner.
+   * - ``core_mim_swap``
+     - One quadrant's MIM plates swapped in the layout.
+     - LVS of the core (``signoff/core.toml``).
+   * - ``drv_a3_small_middle``
+     - The middle stage of driver chain A3 is the small first-stage cell,
+       so gate A3 rises about 90 ps and falls about 70 ps late at tt.
+     - Row ``drv_gap`` at every corner (101 to 191 ps against 60 ps, on
+       patched copies of the ``drv`` bench).
+
+The fourth fault moves the model's figures as listed below. The bench
+``model`` was run at tt on a patched copy and on the clean design (model
+parameters from the extracted core and the schematic clock path).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure at tt, f_LO 200 MHz
+     - Clean
+     - Fault
+     - Change
+   * - Port 1 to 3 loss at f_RF = f_LO, model
+     - 3.98 dB
+     - 4.65 dB
+     - +0.66 dB
+   * - Port 1 to 3 loss at f_RF = f_LO, transistors
+     - 3.94 dB
+     - 5.32 dB
+     - +1.38 dB
+   * - Port 1 to 2 isolation at f_RF = 0.8 f_LO, model
+     - 28.1 dB
+     - 31.8 dB
+     - +3.75 dB
+   * - ``iso20_band_pct``, model
+     - 14.7 %
+     - 16.3 %
+     - +1.6 %
+
+The model follows about half of the transistors' rise in loss under this
+fault, so its agreement row ``model_loss`` would fail too (0.68 dB). The
+model gives every gate one edge time, but A3's own edge in place of the
+mean moves its loss by less than 0.01 dB, and the cause of the difference
+was not found. On the clean design the model agrees within 0.1 dB at every
+corner.
