@@ -56,7 +56,11 @@ test:
 
 # Everything from source, the tests, then every configuration whole.
 # The configurations run side by side, and their logs are printed in turn,
-# the whole circulator's last.
+# the whole circulator's last. The whole circulator takes six cores and the
+# rest two, because a whole-circuit run took about 1.5 times the CPU time
+# with eight running at once as it did alone.
+JOBS_MAIN ?= 6
+JOBS_SIDE ?= 2
 check:
 	rm -rf build
 	$(MAKE) netlists
@@ -66,7 +70,8 @@ check:
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	    ( signoff run -j $$(if [ $$name = tumrin ]; then echo $(JOBS_MAIN); else echo $(JOBS_SIDE); fi) $$config \
+	        > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait
 	@failed=0; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \

@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 """python3 benches/model_bench.py, the command of the bench model, which signoff runs at each corner."""
 
-import csv
 import json
 import os
 import re
@@ -157,15 +156,6 @@ def transistor_figures(folder):
     return figures
 
 
-def write_code_table(path, rows):
-    if not rows:
-        raise BenchError("the model's code table is empty")
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -196,7 +186,6 @@ def run():
     figures["loss_err_db"] = abs(figures["model_loss13_db"] - measured["loss13_db"])
     figures["iso20_band_pct"] = model.band.iso20_band_pct(params, flo=FLO, code=0)
     figures["nf32_est_db"] = model.noise.nf32_db(params, FLO, RATIOS["_08"], code=0)
-    write_code_table(folder / "code_table.csv", model.band.code_table(params))
 
     # Best code at each band-end row's operating point
     for end, (flo, ratio) in BAND_ENDS.items():

@@ -14,5 +14,5 @@ v3 e3 0 0
 
 * Tail with the tone off, for the clock feedthrough. These lines follow
 * tone.spice on purpose, because ngspice keeps the last value of a parameter.
-.param t_off=350n t_stop=400n
+.param t_off=295n t_stop=335n
 .end

@@ -117,7 +117,8 @@ configuration, and tests are in the measurement test suite.
        phases overlap and ruins isolation at 0.8 f_LO blocks nothing.
      - A binding project row holds port 1 to 2 isolation at 0.8 f_LO over
        the same 12 fixed-seed samples at tt.
-     - Row ``iso12_op_mm`` (``circ``, 12 samples, at least 12 dB).
+     - Row ``iso12_op_mm`` (``circshort``, the ``circ`` testbench with one
+       common period a window, 12 samples, at least 12 dB).
 
 2. Review of Release 0.1
 ========================
@@ -215,7 +216,7 @@ records are written by the generator in ``tests/cases``.
      - Nothing measures the spikes that every switch edge puts on the ports,
        estimated at about -31, -27 and -25 dBm at P3 at 4, 8 and 12 f_LO
        (200 MHz, ss_hot).
-     - ``tx`` stops its tone for a 50 ns tail and prints the clock
+     - ``tx`` stops its tone for a 40 ns tail and prints the clock
        feedthrough at each port, the power into 50 ohm of every f_LO
        harmonic up to 4 GHz.
      - Figures ``ft_p1_dbm``, ``ft_p2_dbm`` and ``ft_p3_dbm`` in every ``tx``

@@ -22,10 +22,13 @@ writes to ``params.json``. The model then gives its port 1 to 3 loss at
 f_LO 200 MHz with the tone at f_LO, and the ``tx`` deck gives the same figure
 on the whole circuit. Their difference is ``loss_err_db``, the figure of row
 ``model_loss``. The model's widest band of 20 dB isolation at f_LO 200 MHz
-is ``iso20_band_pct``, the figure of the stretch row ``iso_band``, and its
-tuning-code table for the corner is written to ``code_table.csv``. The
+is ``iso20_band_pct``, the figure of the stretch row ``iso_band``. The
 script also prints the model's loss, isolation, match and margin at ratios 1
-and 0.8, and the noise estimate at ratio 0.8 (``nf32_est_db``). A deck that
+and 0.8, the noise estimate at ratio 0.8 (``nf32_est_db``), and the code of
+best margin at the operating points of the band-end rows (``code_low`` and
+``code_high``, held to 0 by rows of the same names). The model's tuning-code
+table over the band is left to ``make plots``, which computes it from each
+corner's ``params.json`` and keeps it out of CI's time. A deck that
 fails, a table that cannot be read or a parameter set that the model refuses
 ends the run with an error.
 
@@ -236,8 +239,8 @@ whose clock path is schematic. Row ``model_loss`` is met at every corner.
 
 The CPU time of each run, taken by ``/usr/bin/time`` around ``signoff sim``
 while other simulations shared the machine, is listed below. The decks'
-share is mostly the ``tx`` transient, and the script's share is mostly the
-model's code table.
+share is mostly the ``tx`` transient, and the script's share was then
+mostly the model's code table, which has since moved to ``make plots``.
 
 .. list-table::
    :header-rows: 1

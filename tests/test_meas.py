@@ -102,7 +102,7 @@ def test_tx_at_ratio_08_on_the_deck_timeline():
     data = record("tx_ratio08.dat", "tx")
     timeline = tones.Timeline(data, FLO, 0.8, wakeup=True, tail=True)
     assert (timeline.a[1] - timeline.a[0]) == pytest.approx(3 * timeline.period)
-    assert (timeline.b[1] - timeline.b[0]) == pytest.approx(4 * timeline.period)
+    assert (timeline.b[1] - timeline.b[0]) == pytest.approx(2 * timeline.period)
     figures = tones.tx(data, FLO, 0.8)
     assert figures["loss13_db"] == pytest.approx(-20 * np.log10(0.70), abs=0.01)
     assert figures["iso12_db"] == pytest.approx(-20 * np.log10(0.20), abs=0.01)

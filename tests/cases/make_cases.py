@@ -19,7 +19,7 @@ SHORT = {"enable": 10e-9, "switch": 80e-9, "end": 190e-9, "step": STEP}
 TX_SHORT = {**SHORT, "off": 190e-9, "end": 230e-9}
 
 # Timeline of the tone decks, with EN at 50 ns in tx and 20 ns in ant and circ
-TX_DECK = {"enable": 50e-9, "switch": 200e-9, "off": 350e-9, "end": 400e-9, "step": 200e-12}
+TX_DECK = {"enable": 50e-9, "switch": 200e-9, "off": 295e-9, "end": 335e-9, "step": 200e-12}
 CIRC_DECK = {"enable": 20e-9, "switch": 200e-9, "end": 350e-9, "step": 200e-12}
 
 # Clock feedthrough in the tail, as peak volts at each harmonic k of f_LO. Harmonic 8 lies

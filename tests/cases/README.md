@@ -9,8 +9,9 @@ After a change to `make_cases.py`, run it to write the records again.
 
 The tone records use one of two timelines. The short one has EN at 10 ns,
 the stimulus change at 80 ns and the end at 190 ns. The deck timeline follows
-the tone testbenches, with the stimulus change at 200 ns and the end at 350 ns,
-and EN at 50 ns for `tx` or 20 ns for `circ`. Every record except the `drv`
+the tone testbenches, with the stimulus change at 200 ns, and EN at 20 ns and
+the end at 350 ns for `circ`, or EN at 50 ns, the tone stopped at 295 ns and
+the end at 335 ns for `tx`. Every record except the `drv`
 records carries the `v(tstop)` column that the decks write.
 
 The `blocks_*.txt` tables are laid out as the model's switch and caps decks
@@ -20,8 +21,8 @@ branch (`RON`, `VTH`, `C_OFF`, `C_PATH`, `C_NODE` and the bank's values in
 EN at 10 ns, gates switching from 13 ns, a 40 ps gap, 60 ps edges and gate
 B3 10 ps late.
 
-The `tx` records stop the tone at the old end (190 or 350 ns, marked by
-`off`) and run on for 40 or 50 ns, as the `tx` testbench does. In that tail
+The `tx` records stop the tone (at 190 or 295 ns, marked by `off`) and run
+on for 40 ns, as the `tx` testbench does. In that tail
 the tone dies away with a 2 ns time constant, and each port carries clock
 feedthrough of known harmonics of f_LO. P3 also holds a large eighth
 harmonic, which lies above the harmonics that the record's step allows and
