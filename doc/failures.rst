@@ -86,6 +86,15 @@ sizing at the corner named, which are not kept in the project.
      - The P1 trunk ran over the tuning capacitors' top plates. The tuning
        rows were moved off the buses, which cut the coupling to 19 fF and
        P1 to 1.27 pF.
+   * - Tuning bank
+     - The plan expected codes other than 000 to deepen the notch at the
+       top of the band. Every step of the bank instead worsens the match,
+       both losses and the isolation together, at both band ends on the
+       transistors (tt) and at every f_RF in the model at every corner.
+     - The bank sits from P3 to ground and only lowers the port 3
+       impedance, which the notch does not need in this band. No fix in
+       this release. Code 000 is used everywhere, rows ``code_low`` and
+       ``code_high`` hold the model to it, and the bank remains a trim.
 
 2. Testbenches and Measurement
 ==============================
@@ -142,3 +151,18 @@ sizing at the corner named, which are not kept in the project.
        failed row, so the planted driver fault would not count as caught.
      - A gate on the wrong phase now prints its true gap and overlap, and
        only a missing or extra pulse or a shifted bank raises an error.
+   * - Model bench
+     - The switch deck's capacitances differed from path to path by up to
+       30 fF at ss_hot, and at ff_cold every operating point fell back to
+       source stepping, which made the deck ten times slower.
+     - An off switch with exactly 0 V across it took its capacitances from
+       whichever side the solution left higher. P1 and P2 are held 1 mV
+       either side of 0 V, and the gate nets get an initial guess.
+   * - CI
+     - The first CI run of release 1.0 took about 290 CPU-minutes by the
+       runs' start and end times, against a budget of 240.
+     - With eight whole-circuit runs at once each took up to 1.5 times the
+       CPU time that it took alone. The whole circulator now runs six at a
+       time, the sampled row at 0.8 f_LO has its own short deck
+       (``circshort``), the ``tx`` tail is 40 ns, and the model's code
+       table moved to ``make plots``. The next CI run took 200 CPU-minutes.

@@ -42,7 +42,7 @@ def gates():
         axis.legend(loc="right", fontsize=7, ncol=4)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time before the end of the run (ns)")
-    figure.suptitle("Switch gates, tt, f_LO 200 MHz (schematic)", fontsize=10)
+    figure.suptitle("Switch gates, tt, f_LO 200 MHz (extracted core, clock path schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(HERE / "gates_tt.png")
 
@@ -66,7 +66,7 @@ def wakeup():
     axis.set_ylim(-40, 3)
     axis.legend(loc="lower right", fontsize=7)
     axis.grid(alpha=0.3)
-    figure.suptitle("Wake-up at f_RF = f_LO = 200 MHz, tt (schematic)", fontsize=10)
+    figure.suptitle("Wake-up at f_RF = f_LO = 200 MHz, tt (extracted core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(HERE / "wakeup_tt.png")
 
@@ -158,7 +158,7 @@ def isolation_band(tables, worst):
         rows = tables[corner]
         axis.plot([float(row["flo_hz"]) / 1e6 for row in rows], [float(row["iso12_db"]) for row in rows],
                   style, ms=4, fillstyle="none", label=f"{corner}")
-    codes = sorted({row["code"] for rows in tables.values() for row in rows})
+    codes = sorted({str(row["code"]) for rows in tables.values() for row in rows})
     axis.axhline(15, color="k", lw=0.8)
     axis.set_xlabel("f_LO of the chosen operating point (MHz)")
     axis.set_ylabel("isolation 1 to 2 (dB)")

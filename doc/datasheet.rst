@@ -1,0 +1,969 @@
+..  -------------------------------------------------------------------------
+..  datasheet.rst: Tumrin circulator datasheet
+..  -------------------------------------------------------------------------
+
+==========================================================
+Tumrin: Inductorless Four-Path Circulator, 85 to 250 MHz
+==========================================================
+
+1. Description
+==============
+
+Tumrin is a three-port, clock-tuned circulator for a duty-cycled full-duplex
+radio in SKY130. Port 1 (TX) passes to port 3 (antenna) and port 3 passes to
+port 2 (RX), with no coil on chip or board. It is a four-path Shekel
+circulator in the large-RC regime. Eight nfet switches connect P1 and P2 to
+four path capacitors, whose bottom plates join as P3. Bank B reaches each
+path one quarter of the switch period before bank A, and that fixed 90
+degree step makes the network non-reciprocal at an offset below the switch
+rate f_LO. The operating tone f_RF spans 85 to 250 MHz, reached with f_LO of
+about 113 to 300 MHz and a clock at 2 f_LO.
+
+The clock is received by a self-biased differential inverter pair, divided
+into quadrature by two static master-slave latches, decoded into four
+non-overlapping 25 % phases and buffered onto the switch gates. EN is
+synchronised to the clock as it rises. As it falls, it clears the
+synchroniser and every phase at once, so every switch opens with or without
+a clock. A 3-bit MIM bank at P3 trims the antenna port's impedance.
+
+::
+
+   CKP ─┐  ┌──────┐ CK   ┌───────────────┐ I IB Q QB ┌───────┐ PH1..4 ┌───────┐ GA1..4 GB1..4
+   CKN ─┴─►│  rx  ├─────►│ div, EN sync  ├──────────►│ phgen ├───────►│  drv  ├──────┐
+           └──────┘ CKB  └───────▲───────┘    ENS    └───▲───┘        └───────┘      │
+   EN ───────────────────────────┴───── EN, ENS ─────────┘                          ▼
+          ┌───────────────────────────────── core ─────────────────────────────────┐
+   P1 ────┤ last driver stages, 4 bank-A nfets ─► paths X1..X4 ◄─ 4 bank-B nfets    ├──── P2
+          │ 4 x cap_mim_m3_1 (18.4 pF), bottom plates joined as P3                 │
+   T2..T0 ┤ 3-bit binary MIM bank (1, 2, 4 pF) from P3 to ground through nfets     │
+          └───────────────────────────────────┬────────────────────────────────────┘
+                                              P3 (antenna)
+
+The core (switches, last driver stages, path capacitors and tuning bank) is
+drawn in Magic and every whole-circuit figure below is simulated on its
+extraction. The receiver, divider, phase generator and first driver stages
+are simulated as schematics with estimated wire loads.
+
+2. Pins
+=======
+
+The pins of the top cell ``tumrin`` are listed below in subcircuit order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD, VSS
+     - supply
+     - One supply, 1.62 to 1.98 V
+   * - CKP, CKN
+     - input
+     - Differential clock at 2 f_LO (170 to 600 MHz), 0.2 to 0.6 V peak a
+       side from 50 ohm, AC-coupled inside
+   * - EN
+     - input
+     - CMOS enable, asynchronous to the clock. Low opens every switch at
+       once, with or without a clock
+   * - T2, T1, T0
+     - input
+     - CMOS tuning code, static while EN is high. Nominal code 000
+   * - P1, P2, P3
+     - RF
+     - TX, RX and antenna ports at 0 V DC, 50 ohm
+
+3. Operating Conditions
+=======================
+
+The conditions under which the figures of this datasheet hold are listed
+below. The four sign-off corners span them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Process
+     - tt, ss and ff, with the resistors and MIM capacitors at their high
+       corner with ss and their low corner with ff
+   * - Clock frequency (2 f_LO)
+     - 170 to 600 MHz
+   * - Clock amplitude
+     - 0.2 to 0.6 V peak a side, 50 ohm source
+   * - Ratio f_RF / f_LO in use
+     - 0.7 to 0.85 (section 5)
+   * - Port DC level
+     - 0 V
+
+The sign-off corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and MIM
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+
+4. Electrical Characteristics
+============================
+
+The figures below are from the sign-off run ``signoff run
+signoff/tumrin.toml`` of 2026-12-20 on commit 862127e, made by ``.ci/run``
+on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
+extraction, with each transistor's fingers merged, and the receiver,
+divider, phase generator and first driver stages as schematics. Figures
+marked schematic are from block benches of the clock path alone, and
+figures marked model are from the harmonic transfer-matrix model fed with
+parameters that block benches measured on the extracted core at the same
+corner. Each range spans the four corners unless stated. Rows of the
+specification come first, then the project's own rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 12 18 14 14
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Value
+     - Source
+     - Row
+   * - Loss, P1 to P3
+     - f_RF = f_LO = 200 MHz
+     - at most 4.5 dB
+     - 3.81 to 4.08 dB
+     - extracted
+     - ``loss13``
+   * - Loss, P3 to P2
+     - f_RF = f_LO = 200 MHz
+     - at most 4.5 dB
+     - 3.92 to 4.20 dB
+     - extracted
+     - ``loss32``
+   * - Loss, P1 to P3
+     - f_RF = f_LO = 100 MHz, tt
+     - at most 4.5 dB
+     - 4.16 dB
+     - extracted
+     - ``loss13_100``
+   * - Loss, P3 to P2
+     - f_RF = f_LO = 100 MHz, tt
+     - at most 4.5 dB
+     - 4.24 dB
+     - extracted
+     - ``loss32_100``
+   * - Isolation, P1 to P2
+     - f_RF = f_LO = 200 MHz, code 0
+     - at least 15 dB
+     - 7.98 to 8.24 dB, not met (section 11)
+     - extracted
+     - ``iso12``
+   * - Isolation, P1 to P2, worst of 12 mismatch samples
+     - f_RF = f_LO = 200 MHz, tt
+     - at least 12 dB
+     - 8.00 to 8.12 dB, not met (section 11)
+     - extracted
+     - ``iso12_mm``
+   * - Match, P3
+     - f_RF = f_LO = 200 MHz, tt
+     - at most -10 dB
+     - -12.46 dB
+     - extracted
+     - ``match3``
+   * - Wake-up, EN to gain within 0.5 dB
+     - f_RF = f_LO = 200 MHz
+     - at most 150 ns
+     - 12.5 to 16.9 ns
+     - extracted
+     - ``wakeup``
+   * - Supply power
+     - f_LO 200 MHz, tt
+     - at most 10 mW
+     - 5.91 mW
+     - extracted
+     - ``power``
+   * - Model loss P1 to P3 against the transistors
+     - f_RF = f_LO = 200 MHz
+     - at most 0.5 dB
+     - 0.042 to 0.082 dB
+     - model and extracted
+     - ``model_loss``
+   * - Band of 20 dB isolation (stretch)
+     - f_LO 200 MHz, code 0
+     - at least 10 %
+     - 13.1 to 16.3 %
+     - model
+     - ``iso_band``
+   * - P1dB, P1 to P3 (stretch)
+     - f_RF = f_LO = 200 MHz, tt
+     - at least 0 dBm
+     - 2.34 dBm
+     - extracted
+     - ``p1db``
+   * - Circulation margin
+     - f_RF = 0.8 f_LO, f_LO 200 MHz, tt
+     - at least 0 dB
+     - 2.55 dB
+     - extracted
+     - ``circ_tt``
+   * - Circulation margin
+     - f_RF = 0.8 f_LO, f_LO 200 MHz
+     - at least 0 dB
+     - 2.51 to 2.60 dB
+     - extracted
+     - ``circ``
+   * - Circulation margin, low band end
+     - f_LO 125 MHz, ratio 0.7, code 0
+     - at least 0 dB
+     - 0.94 to 2.29 dB
+     - extracted
+     - ``circ_low``
+   * - Circulation margin, high band end
+     - f_LO 300 MHz, ratio 0.85, code 0
+     - at least 0 dB
+     - 2.40 to 2.58 dB
+     - extracted
+     - ``circ_high``
+   * - Isolation, P1 to P2, worst of 12 mismatch samples
+     - f_RF = 0.8 f_LO, 200 MHz, tt
+     - at least 12 dB
+     - 28.3 to 28.9 dB
+     - extracted
+     - ``iso12_op_mm``
+   * - Gap between adjacent switch gates at 50 %
+     - f_LO 200 MHz
+     - at most 60 ps
+     - 34.7 to 50.6 ps
+     - extracted core, schematic drivers
+     - ``drv_gap``
+   * - Clearance between adjacent gates below 0.55 V
+     - f_LO 200 MHz
+     - at least 0 ps
+     - 15.3 to 28.3 ps
+     - extracted core, schematic drivers
+     - ``drv_clear``
+   * - Clearance, worst of 12 mismatch samples
+     - f_LO 200 MHz, ff_cold
+     - at least 0 ps
+     - 9.9 to 15.6 ps
+     - extracted core, schematic drivers
+     - ``drv_clear_mm``
+   * - Switch gate edge, 10 to 90 %
+     - f_LO 200 MHz
+     - at most 80 ps
+     - 45.1 to 70.4 ps
+     - extracted core, schematic drivers
+     - ``drv_edge``
+   * - Clock duty at the divider
+     - 400 MHz, 0.2 V peak a side
+     - 49.5 to 50.5 %
+     - 49.99 to 50.20 %
+     - schematic
+     - ``rx_duty``
+   * - Clock duty, worst of 12 mismatch samples
+     - 400 MHz, 0.2 V peak, tt
+     - 49.5 to 50.5 %
+     - 49.72 to 50.49 %
+     - schematic
+     - ``rx_duty_mm``
+   * - Receiver start-up
+     - 10 ns supply ramp, 0.2 V peak
+     - at most 1000 ns
+     - 37.9 to 58.3 ns
+     - schematic
+     - ``rx_start``
+   * - Receiver loop phase margin
+     - common and differential mode
+     - at least 60 deg
+     - 84.4 to 95.9 deg
+     - schematic
+     - ``rx_pm``
+   * - Divider I/Q error
+     - f_LO 200 MHz
+     - at most 1 deg
+     - 0.0014 to 0.0022 deg
+     - schematic
+     - ``div_iq``
+   * - Switch gates with EN low
+     - at power-up and after the clock stops
+     - at most 0.1 V
+     - below 1 uV
+     - extracted core, schematic drivers
+     - ``idle_gates``
+
+The circulation figures behind the margins at f_RF = 0.8 f_LO (rows
+``circ_tt`` and ``circ``) are listed below for each corner (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 16 18
+
+   * - Corner
+     - Loss 1 to 3 (dB)
+     - Loss 3 to 2 (dB)
+     - Isolation 1 to 2 (dB)
+     - Match P3 (dB)
+     - Margin (dB)
+   * - tt
+     - 1.88
+     - 1.95
+     - 28.5
+     - -13.95
+     - 2.55
+   * - ss_hot
+     - 1.93
+     - 1.99
+     - 23.9
+     - -14.29
+     - 2.51
+   * - ss_cold
+     - 1.87
+     - 1.92
+     - 23.9
+     - -14.12
+     - 2.58
+   * - ff_cold
+     - 1.84
+     - 1.90
+     - 28.6
+     - -13.43
+     - 2.60
+
+The model is held to the transistors at each corner by the bench ``model``.
+Its block benches measure the switches' Ron, threshold and off capacitance,
+the path, node and bank capacitances on the extracted core, and each switch
+gate's timing on the whole circuit. The model's port 1 to 3 loss at
+f_RF = f_LO = 200 MHz is then compared with the ``tx`` deck's, run in the
+same bench. The figures are listed below (model and extracted, sign-off
+run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 13 13 13 13 13 13
+
+   * - Corner
+     - Loss 1 to 3, model (dB)
+     - Loss 1 to 3, transistors (dB)
+     - Difference (dB, at most 0.5)
+     - Isolation 1 to 2, model (dB)
+     - Isolation 1 to 2, transistors (dB)
+     - 20 dB isolation band, model (%)
+     - Model's code at the low and high band ends
+   * - tt
+     - 3.983
+     - 3.938
+     - 0.045
+     - 8.13
+     - 8.09
+     - 14.7
+     - 0 and 0
+   * - ss_hot
+     - 4.160
+     - 4.078
+     - 0.082
+     - 8.24
+     - 8.24
+     - 13.2
+     - 0 and 0
+   * - ss_cold
+     - 4.047
+     - 3.980
+     - 0.067
+     - 8.11
+     - 8.11
+     - 13.1
+     - 0 and 0
+   * - ff_cold
+     - 3.848
+     - 3.806
+     - 0.042
+     - 8.01
+     - 7.98
+     - 16.3
+     - 0 and 0
+
+5. Operating Band and Tuning Code
+=================================
+
+The circulator isolates below its clock. For a given f_LO the 20 dB
+isolation notch sits at a ratio f_RF / f_LO set by the path time constant,
+from about 0.72 at f_LO 125 MHz to 0.8 at 200 MHz and 0.85 to 0.9 at
+300 MHz. A receiver tunes by choosing f_LO for its f_RF at the ratio of the
+notch. The rows ``circ_low`` and ``circ_high`` hold the band's two ends at
+every corner with the nominal code, and their figures are listed below
+(extracted, from the sign-off run). The margin is the least of 4.5 dB less
+each loss, the isolation less 15 dB, and -10 dB less the port 3 match.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 15 15 16 15 15
+
+   * - End
+     - Corner
+     - Loss 1 to 3 (dB)
+     - Loss 3 to 2 (dB)
+     - Isolation 1 to 2 (dB)
+     - Match P3 (dB)
+     - Margin (dB)
+   * - low
+     - tt
+     - 2.02
+     - 2.07
+     - 21.8
+     - -11.68
+     - 1.68
+   * - low
+     - ss_hot
+     - 2.02
+     - 2.07
+     - 22.1
+     - -12.29
+     - 2.29
+   * - low
+     - ss_cold
+     - 1.95
+     - 1.98
+     - 22.3
+     - -12.16
+     - 2.16
+   * - low
+     - ff_cold
+     - 2.06
+     - 2.13
+     - 20.2
+     - -10.94
+     - 0.94
+   * - high
+     - tt
+     - 1.91
+     - 1.99
+     - 23.3
+     - -13.72
+     - 2.51
+   * - high
+     - ss_hot
+     - 2.02
+     - 2.10
+     - 19.7
+     - -13.87
+     - 2.40
+   * - high
+     - ss_cold
+     - 1.94
+     - 2.03
+     - 19.6
+     - -13.74
+     - 2.47
+   * - high
+     - ff_cold
+     - 1.81
+     - 1.92
+     - 29.3
+     - -13.56
+     - 2.58
+
+The model chooses a tuning code per frequency. For each f_RF from 85 to
+250 MHz it searches f_LO from 85 to 300 MHz, ratios from 0.6 to 0.95 whose
+common period is 80 ns or less, and the eight codes, and keeps the point of
+best margin. At every corner it keeps code 0, because every step of the P3
+bank lowers the port 3 impedance and worsens the match, both losses and the
+isolation together. The same holds on the transistors at both band ends
+(codes 1, 2 and 4 at the low end and 1, 2, 4 and 7 at the high end, at tt).
+The rows ``code_low`` and ``code_high`` hold the model to code 0 at the
+band-end rows' operating points at every corner, so the rows run the code
+that the model picks. An extract of the table at tt and at ff_cold, the
+corner of least margin, is listed below. The whole tables are
+``doc/tuning_tt.csv`` and ``doc/tuning_ff_cold.csv``, written by ``make
+plots`` from the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 8 8 8 8 8 8 8 8 8 8
+
+   * - f_RF (MHz)
+     - f_LO, tt (MHz)
+     - Ratio, tt
+     - Code, tt
+     - Loss 1 to 3, tt (dB)
+     - Isolation, tt (dB)
+     - Match, tt (dB)
+     - Margin, tt (dB)
+     - f_LO, ff_cold (MHz)
+     - Ratio, ff_cold
+     - Code, ff_cold
+     - Margin, ff_cold (dB)
+   * - 85
+     - 113.3
+     - 3/4
+     - 0
+     - 2.23
+     - 19.4
+     - -12.1
+     - 2.11
+     - 113.3
+     - 3/4
+     - 0
+     - 1.26
+   * - 100
+     - 133.3
+     - 3/4
+     - 0
+     - 2.06
+     - 22.8
+     - -12.7
+     - 2.44
+     - 128.6
+     - 7/9
+     - 0
+     - 2.23
+   * - 115
+     - 153.3
+     - 3/4
+     - 0
+     - 1.95
+     - 25.3
+     - -13.0
+     - 2.55
+     - 147.9
+     - 7/9
+     - 0
+     - 2.44
+   * - 130
+     - 173.3
+     - 3/4
+     - 0
+     - 1.88
+     - 23.8
+     - -13.1
+     - 2.61
+     - 173.3
+     - 3/4
+     - 0
+     - 2.56
+   * - 145
+     - 193.3
+     - 3/4
+     - 0
+     - 1.85
+     - 20.8
+     - -13.0
+     - 2.65
+     - 186.4
+     - 7/9
+     - 0
+     - 2.63
+   * - 160
+     - 213.3
+     - 3/4
+     - 0
+     - 1.84
+     - 18.4
+     - -12.9
+     - 2.66
+     - 205.7
+     - 7/9
+     - 0
+     - 2.68
+   * - 175
+     - 225.0
+     - 7/9
+     - 0
+     - 1.85
+     - 19.9
+     - -13.3
+     - 2.65
+     - 225.0
+     - 7/9
+     - 0
+     - 2.72
+   * - 190
+     - 237.5
+     - 4/5
+     - 0
+     - 1.87
+     - 21.3
+     - -13.6
+     - 2.63
+     - 244.3
+     - 7/9
+     - 0
+     - 2.74
+   * - 205
+     - 256.2
+     - 4/5
+     - 0
+     - 1.86
+     - 19.1
+     - -13.4
+     - 2.64
+     - 256.2
+     - 4/5
+     - 0
+     - 2.72
+   * - 220
+     - 264.0
+     - 5/6
+     - 0
+     - 1.90
+     - 23.9
+     - -14.0
+     - 2.59
+     - 275.0
+     - 4/5
+     - 0
+     - 2.73
+   * - 235
+     - 282.0
+     - 5/6
+     - 0
+     - 1.90
+     - 21.4
+     - -13.8
+     - 2.60
+     - 293.8
+     - 4/5
+     - 0
+     - 2.73
+   * - 250
+     - 300.0
+     - 5/6
+     - 0
+     - 1.90
+     - 19.5
+     - -13.5
+     - 2.60
+     - 300.0
+     - 5/6
+     - 0
+     - 2.69
+
+Note that the best margin is set by the losses wherever the isolation
+passes about 17.5 dB, so the table keeps the ratio of least loss there,
+beside the notch rather than on it. A receiver that wants the deepest
+isolation runs at the notch ratio of the band sweep below, for about
+0.1 dB more loss.
+
+The band sweep of ``make sweep`` ran ``circ`` on the transistors at tt with
+code 0 (extracted core, run recorded in ``doc/band_sweep.csv``). The model
+with the sign-off run's tt parameters is compared with it below
+(``doc/band_sweep_model.csv``, written by ``make plots``). The margin is
+listed in dB, transistors first and model second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - f_LO
+     - ratio 0.6
+     - ratio 0.7
+     - ratio 0.75
+     - ratio 0.8
+     - ratio 0.85
+     - ratio 0.9
+   * - 125 MHz
+     - -0.00 / -0.03
+     - 1.68 / 1.66
+     - 2.34 / 2.38
+     - 2.21 / 2.24
+     - not read
+     - -2.82 / -2.78
+   * - 200 MHz
+     - -2.60 / -2.65
+     - 1.25 / 1.15
+     - 2.62 / 2.65
+     - 2.55 / 2.59
+     - 2.38 / 2.42
+     - 0.78 / 0.88
+   * - 300 MHz
+     - -5.77 / -5.82
+     - -3.86 / -3.93
+     - -2.12 / -2.22
+     - 0.94 / 0.77
+     - 2.51 / 2.57
+     - 2.26 / 2.33
+
+Over the 17 points that were read, the model's losses are within
+0.06 dB of the transistors' and its isolation within
+0.5 dB. The point at f_LO 125 MHz and ratio 0.85 has a common
+period of 160 ns, which no ``circ`` window holds, and it is written in the
+table as failed. The model's widest band of 20 dB isolation at f_LO
+200 MHz with code 0 is 13.1 to 16.3 % of its centre frequency (stretch row
+``iso_band``, at least 10 %).
+
+6. Typical Curves
+=================
+
+The curves below are drawn by ``make plots`` from the sign-off run and the
+band sweep.
+
+.. figure:: sparams_tt.png
+
+   S-parameters against f_RF at f_LO 200 MHz, code 0, tt. Lines are the
+   model with the sign-off run's tt parameters, and points are the
+   transistor band sweep (extracted core).
+
+.. figure:: isolation_band.png
+
+   Port 1 to 2 isolation at the f_LO, ratio and code that the model's
+   tuning table chooses for each f_RF from 85 to 250 MHz, at tt and at
+   ff_cold (model).
+
+.. figure:: wakeup_tt.png
+
+   Wake-up at f_RF = f_LO = 200 MHz, tt: port 1 to 3 gain in one-period
+   windows against the settled gain (extracted core).
+
+.. figure:: gates_tt.png
+
+   The eight switch gates over one and a half periods at f_LO 200 MHz, tt
+   (extracted core, clock path as schematics).
+
+.. figure:: core_layout.png
+
+   The drawn core, 392.5 by 359.2 um.
+
+7. Noise Figure Estimate
+========================
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the port 3 to 2 noise figure is an estimate from the model,
+not a simulation of the transistors. Each switch is a noise current of
+4kT g(t) across its conductance, and each tuning-bit switch and each port
+resistor is a thermal source. The model folds every source through the
+harmonic transfer matrices to P2, and the estimate is the spot
+single-sideband noise figure at f_RF, with the port resistors at 290 K, the
+switches at the corner's temperature and the P2 load noiseless. It leaves
+out the clock path's noise and jitter, flicker noise and the noise of the
+switches' substrate. The estimates at f_RF = 0.8 f_LO, f_LO 200 MHz and
+code 0 are listed below (model, from the sign-off run's ``model`` bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Noise figure estimate, P3 to P2 (dB)
+     - Loss P3 to P2, model (dB)
+   * - tt
+     - 1.26
+     - 1.91
+   * - ss_hot
+     - 1.56
+     - 1.99
+   * - ss_cold
+     - 1.13
+     - 1.90
+   * - ff_cold
+     - 1.02
+     - 1.88
+
+The estimate lies below the 3 to 2 loss (about 1.9 dB). The network
+converts noise between the harmonics of f_LO, and part of the noise that
+reaches P2 at f_RF is the P2 load's own noise from other bands, which the
+definition leaves out with the load, so the figure is not bounded by the
+loss as it would be for a time-invariant passive network. At tt the noise
+at P2 and f_RF is 64 % the P2 load's own, 27 % the P3 source's band, 6 %
+the switches, 3 % P1 and 1 % P3's other bands (model estimate, the sign-off
+run's tt parameters). The 65 nm reference measured 2.6 to 4.2 dB on its
+large-RC chip, which includes what this estimate leaves out.
+
+8. Clock Feedthrough
+====================
+
+Every switch edge puts a short spike on all three ports. The ``tx``
+testbench stops its tone at 295 ns and reads each port from 315 to 335 ns
+over whole f_LO periods, and prints the power into the port's 50 ohm of
+every f_LO harmonic up to 4 GHz (20 harmonics at f_LO 200 MHz, 40 at
+100 MHz). The figures at f_LO 200 MHz are listed below
+for each corner (extracted, sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - P1 (dBm)
+     - P2 (dBm)
+     - P3 (dBm)
+   * - tt
+     - -21.1
+     - -21.1
+     - -21.1
+   * - ss_hot
+     - -22.1
+     - -22.1
+     - -21.9
+   * - ss_cold
+     - -22.0
+     - -22.0
+     - -21.8
+   * - ff_cold
+     - -21.8
+     - -21.8
+     - -22.1
+   * - tt, f_LO 100 MHz
+     - -24.1
+     - -24.1
+     - -24.0
+
+Nearly all of the power lies at multiples of 4 f_LO, the rate of the
+switch edges. At tt each of 4, 8, 12, 16 and 20 f_LO carries -27 to
+-33 dBm at every port, and every other harmonic is 20 dB or more below.
+The spectrum stays flat up to 4 GHz, so the total grows with the upper
+limit of the sum. While the tail was designed, a copy of ``tx`` with steps
+of 20 ps in place of 100 ps gave -21.4 dBm at tt against -20.9 dBm with
+100 ps steps (a 30 ns reading window, not kept), so these figures read
+about 0.5 dB high. The harmonics named above are from those runs.
+A receiver after P2 sees these tones at 4 f_LO and above (500 MHz or more
+over the band), and a transmitter at P1 sees the same level.
+
+9. Compression
+==============
+
+The port 1 to 3 input 1 dB compression point at f_RF = f_LO = 200 MHz is
+2.34 dBm at tt (extracted, stretch row ``p1db``, at least 0 dBm). The ports
+sit at 0 V and the switch bodies at ground, so compression starts when a
+path node swings below about -0.5 V and an off switch begins to conduct.
+The 65 nm reference measured +0.8 to +3.4 dBm. Transmit power beyond this
+needs bootstrapped switch clocks, which are left to a later differential
+version.
+
+10. Power, Wake-up and Area
+===========================
+
+The supply power at f_LO 200 MHz, tt, is 5.91 mW (extracted, row ``power``,
+at most 10 mW). Most of it charges the eight switch gates, so the power
+scales with f_LO. The wake-up from EN rising to port 1 to 3 gain within
+0.5 dB of steady is at most 16.9 ns over the corners (row ``wakeup``, at
+most 150 ns). With EN low every switch gate stays below 0.1 V with or
+without a clock (row ``idle_gates``).
+
+The core is drawn in Magic as four path quadrants mirrored about the
+central P3 node, each with its 4 x 4 MIM array, its two switches and their
+last driver stages, and the tuning bank at the centre. It measures 392.5
+by 359.2 um (0.141 mm2), has no DRC error in the PDK's KLayout deck or in
+Magic's full rules, and matches its schematic in LVS (``signoff run
+signoff/core.toml`` of the same CI run). Extraction is capacitance only,
+and the drawn wiring is estimated at 0.39 ohm a path from its squares. The
+clock path is not drawn.
+
+11. Isolation with the Tone at f_LO
+===================================
+
+The specification places its loss, isolation, match and wake-up rows at
+f_LO 200 MHz with the tone at f_LO, and those rows are judged as written.
+The losses, match and wake-up are met there. The port 1 to 2 isolation is
+not. It is about 8 dB at every corner (rows ``iso12``, at least 15 dB, and
+``iso12_mm``, at least 12 dB at the worst mismatch sample), and both rows
+are out of reach.
+
+With the tone at f_LO, each path sees its signal at DC, where the path
+capacitors give no phase, so the non-reciprocal part of the port 1 to 2
+transfer cannot cancel the reciprocal one. The plan's ideal-switch
+calculation keeps the isolation below 9.5 dB wherever both losses are
+within 4.5 dB, over path capacitances of 3 to 150 pF, tuning capacitance of
+0 to 30 pF, Ron of 0 to 8 ohm, unequal banks, non-overlap gaps of up to
+50 %, a series capacitor at P3 and resistors across the path capacitors.
+The model agrees (8.0 to 8.2 dB at the four corners, section 4).
+
+Three attempts were made on the transistors and are recorded in
+*Attempts*, section 1, each with a record of its own. The first cut
+gave 7.99 dB at tt. The largest tuning capacitance (code 111) gave 8.68 dB
+with 4.43 dB of loss. Path capacitors quartered to 4.6 pF gave 10.0 dB with
+6.02 dB of loss, past the loss limit. Isolation rises only where loss rises
+with it. Both rows stay printed as unmet in every sign-off run, with their
+best figures, and are listed as pending. The circulator isolates below its
+clock, where the rows ``circ_tt``, ``circ``, ``circ_low`` and ``circ_high``
+judge it.
+
+12. Changes from the 65 nm Reference
+====================================
+
+Tumrin carries the large-RC circulator of *Inductorless, Widely-Tunable
+N-Path Shekel Circulators Based on Harmonic Engineering* (sections II and
+III) from 65 nm CMOS to SKY130. The changes are listed below with their
+reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 26 30
+
+   * - Item
+     - 65 nm reference
+     - Tumrin
+     - Reason
+   * - Band
+     - 0.11 to 1.1 GHz of operation, ratio 0.75 to 0.95
+     - f_RF of 85 to 250 MHz, f_LO of about 115 to 300 MHz, ratio 0.7 to
+       0.85
+     - A static 1.8 V divider in this kit tops out near a 600 MHz input,
+       so f_LO stops at 300 MHz. Below about 115 MHz of f_LO the path time
+       constant no longer puts a 20 dB notch in the band, and the P3 bank
+       cannot restore it.
+   * - Divider limit
+     - not a limit in the band used
+     - divide-by-two of two static master-slave latches from a clock at
+       2 f_LO, held to toggle at 700 MHz at ss_hot
+     - Static latches in this kit at 1.8 V toggle up to about 700 MHz at
+       the slow hot corner, so the clock is held to 600 MHz with margin.
+   * - Switch width
+     - sized for loss in 65 nm
+     - 270 um nfet_01v8 in ten 27 um fingers, gates contacted at both ends
+     - Ron of 4.5 ohm or less at the slow hot corner (3.9 ohm measured on
+       the extracted core), since every switch is open during the
+       non-overlap gaps and the f_RF = f_LO loss rows are the tightest.
+   * - Path capacitance
+     - 17.5 pF, 4 paths
+     - 18.4 pF of cap_mim_m3_1 a path, 4 paths
+     - The large-RC regime is kept. The notch sits at 0.8 f_LO at 200 MHz
+       with the nominal code.
+   * - Phase shift
+     - fixed 90 degrees, non-overlapping clocks
+     - fixed 90 degrees, non-overlapping 25 % phases
+     - Kept, so the clocks stay quadrature phases from the divider and no
+       phase shifter is needed.
+   * - P3 tuning bank
+     - 3 bits, 0.2 to 1 pF
+     - 3 bits, 1, 2 and 4 pF
+     - Scaled to the lower band. The model finds the nominal code best
+       everywhere in the band (section 5), so the bank is a trim, not a
+       band selector.
+   * - Coils
+     - none
+     - none
+     - Kept. Every capacitor is MIM and every resistor is poly.
+   * - Area and power
+     - 0.176 mm2, 9.6 mW at 500 MHz
+     - core 0.141 mm2, 5.9 mW at f_LO 200 MHz
+     - The area is set by the MIM, which scales with the lower band. The
+       power is mostly the gate drive, which scales with f_LO.
