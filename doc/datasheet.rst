@@ -135,7 +135,7 @@ The sign-off corners are listed below.
      - low
 
 4. Electrical Characteristics
-============================
+=============================
 
 The figures below are from the sign-off run ``signoff run
 signoff/tumrin.toml`` of 2026-12-20 on commit 862127e, made by ``.ci/run``
@@ -924,18 +924,20 @@ reasons.
      - Reason
    * - Band
      - 0.11 to 1.1 GHz of operation, ratio 0.75 to 0.95
-     - f_RF of 85 to 250 MHz, f_LO of about 115 to 300 MHz, ratio 0.7 to
+     - f_RF of 85 to 250 MHz, f_LO of about 113 to 300 MHz, ratio 0.7 to
        0.85
      - A static 1.8 V divider in this kit tops out near a 600 MHz input,
        so f_LO stops at 300 MHz. Below about 115 MHz of f_LO the path time
        constant no longer puts a 20 dB notch in the band, and the P3 bank
        cannot restore it.
-   * - Divider limit
-     - not a limit in the band used
+   * - Clock and divider
+     - operation up to 1.1 GHz
      - divide-by-two of two static master-slave latches from a clock at
-       2 f_LO, held to toggle at 700 MHz at ss_hot
-     - Static latches in this kit at 1.8 V toggle up to about 700 MHz at
-       the slow hot corner, so the clock is held to 600 MHz with margin.
+       2 f_LO of at most 600 MHz, shown to toggle at 700 MHz at ss_hot
+       (row ``div_toggle``)
+     - A 1.8 V divider in this kit tops out near a 600 MHz input, which
+       sets the top of the band, and the 700 MHz row keeps a margin above
+       it at the slow hot corner.
    * - Switch width
      - sized for loss in 65 nm
      - 270 um nfet_01v8 in ten 27 um fingers, gates contacted at both ends
@@ -965,5 +967,6 @@ reasons.
    * - Area and power
      - 0.176 mm2, 9.6 mW at 500 MHz
      - core 0.141 mm2, 5.9 mW at f_LO 200 MHz
-     - The area is set by the MIM, which scales with the lower band. The
-       power is mostly the gate drive, which scales with f_LO.
+     - The area is mostly the four 18.4 pF MIM arrays, 74 pF in all against
+       the reference's 70 pF. The power is mostly the gate drive, which
+       scales with f_LO.
