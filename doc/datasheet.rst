@@ -896,9 +896,9 @@ within 4.5 dB, over path capacitances of 3 to 150 pF, tuning capacitance of
 50 %, a series capacitor at P3 and resistors across the path capacitors.
 The model agrees (8.0 to 8.2 dB at the four corners, section 4).
 
-Three attempts were made on the transistors and are recorded in
-*Attempts*, section 1, each with a record of its own. The first cut
-gave 7.99 dB at tt. The largest tuning capacitance (code 111) gave 8.68 dB
+Three attempts were made on the transistors in release 0.1 (schematic)
+and are recorded in *Attempts*, section 1, each with a record of its own.
+The first cut gave 7.99 dB at tt. The largest tuning capacitance (code 111) gave 8.68 dB
 with 4.43 dB of loss. Path capacitors quartered to 4.6 pF gave 10.0 dB with
 6.02 dB of loss, past the loss limit. Isolation rises only where loss rises
 with it. Both rows stay printed as unmet in every sign-off run, with their

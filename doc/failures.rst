@@ -96,6 +96,15 @@ sizing at the corner named, which are not kept in the project.
        this release. Code 000 is used everywhere, rows ``code_low`` and
        ``code_high`` hold the model to it, and the bank remains a trim.
 
+   * - Model
+     - Under the planted driver fault ``drv_a3_small_middle`` the model's
+       port 1 to 3 loss at f_RF = f_LO rose by 0.66 dB at tt while the
+       transistors' rose by 1.38 dB (model bench on a patched copy).
+     - Not found. One edge time for every gate is not the cause (A3's own
+       edge moves the model by less than 0.01 dB), and the figure is
+       converged in harmonic count. No fix. On the clean design the model
+       agrees within 0.1 dB at every corner.
+
 2. Testbenches and Measurement
 ==============================
 

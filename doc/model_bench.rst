@@ -126,7 +126,10 @@ The parameters measured at each corner are listed below. Each comes from
 --samples 0``, on the extracted core (fingers merged) with the clock path as
 schematics. Ron and c_off are the means of bank A and of bank B, whose four
 switches agree within 0.01 ohm and 0.1 fF. The gap is the widest at 50 %
-between adjacent gates of one bank, from the measured rise and fall times.
+between adjacent gates of one bank, from the measured rise and fall times. It is a second reading of the gap that the
+``drv`` bench prints as ``gap_ps``, taken from the model's own timing
+parameters rather than by pairing edges through the phase map, and the two
+agree within 0.2 ps at every corner of the CI run.
 
 .. list-table::
    :header-rows: 1
