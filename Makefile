@@ -16,7 +16,7 @@ MERGED     := build/layout/tumrin_core_merged.spice
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout merged typical sweep test check plots clean
+.PHONY: all netlists layout merged typical sweep crossed test check plots clean
 
 # Build, then the whole circuit at tt
 all: typical
@@ -51,16 +51,32 @@ sweep: netlists layout merged
 	rm -rf build/sweep build/sweep.log build/sweep.time
 	$(PYTHON) doc/band_sweep.py --run build/sweep --table doc/band_sweep.csv
 
+# Each block's shortest bench once at the corners crossed inside the
+# specification's ranges (signoff/include/ss_cold_rclow.toml and
+# corners/crossed.toml), outside CI. signoff's two tables are written to
+# doc/crossed_corners.md, failures too.
+CROSSED         := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/include/ss_cold_rclow.toml corners/crossed.toml | paste -sd, -)
+CROSSED_BENCHES := rxloop rxduty div drv idle circ model
+crossed: netlists layout merged
+	rm -rf build/crossed
+	@mkdir -p build/crossed
+	( signoff sim corners/tumrin.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j 6 \
+	    --out build/crossed/tumrin > build/crossed/tumrin.log 2>&1; echo $$? > build/crossed/tumrin.status ) & \
+	( signoff sim corners/core.toml core --corner $(CROSSED) -j 1 \
+	    --out build/crossed/core > build/crossed/core.log 2>&1; echo $$? > build/crossed/core.status ) & \
+	wait
+	$(PYTHON) doc/crossed.py build/crossed doc/crossed_corners.md
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Everything from source, the tests, then every configuration whole.
 # The configurations run side by side, and their logs are printed in turn,
 # the whole circulator's last. The whole circulator takes six cores and the
-# rest two, because a whole-circuit run took about 1.5 times the CPU time
-# with eight running at once as it did alone.
+# core and the crossed-corner row one each, because a whole-circuit run took
+# about 1.5 times the CPU time with eight running at once as it did alone.
 JOBS_MAIN ?= 6
-JOBS_SIDE ?= 2
+JOBS_SIDE ?= 1
 check:
 	rm -rf build
 	$(MAKE) netlists

@@ -65,6 +65,24 @@ sizing at the corner named, which are not kept in the project.
        0.587 V during start-up at tt (``div``, schematic).
      - Part of the gap had moved from the phase generator into the driver
        chain. The resistor was lengthened to 4 um, which gives 0.514 V.
+   * - Phase generator
+     - At a crossed corner (ss, 1.62 V, -40 C, resistors and MIM low), the
+       least clearance between adjacent switch gates was 11.7 ps nominal
+       and -3.85 ps at the worst of 12 mismatch samples, 7 of them below
+       0 (``drv``, whole circuit with the extracted core and the clock path
+       as schematics, a run outside CI). The locked corners had shown
+       9.9 ps at worst (ff_cold).
+     - The end of each phase waited on the buffer's first pull-down, a
+       0.75/0.15 um nfet discharging the node ahead of the second stage
+       in about 84 ps. Its mismatch moved that edge by up to 12.6 ps
+       (per-stage timing of the worst sample against the nominal run).
+       The nfet became 1.15/0.3 um, with three times the area: the spread
+       of the clearance fell from 4.2 to 1.9 ps (sigma) there, and its
+       worst sample rose to 13.1 ps. The widest nominal gap is 56.3 ps at
+       ss_hot against 60 ps, and the least nominal clearance 14.6 ps at
+       ff_cold. Wider or longer devices gave gaps of 65 to 104 ps at
+       ss_hot, and 1.65/0.6 um left 9.1 ps at fast, hot and low supply.
+       The crossed case is kept as row ``drv_clear_mm_rclow``.
    * - Core layout
      - The device generators drew every device at the cell origin, which
        gave hundreds of DRC errors.

@@ -15,9 +15,10 @@ T {R1 L 4: about 4.6 kohm, slows only the rise that starts a phase} 190 -220 0 0
 T {R1 adds to the non-overlap with less spread over the corners than a
 gate delay, because the poly resistor varies far less than the transistors.
 The interlock in tumrin_ph_dec still keeps the phases in order.} 190 -300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.75 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 0.75: small, keeps the decode node fast} 340 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.3 W=1.15 nf=1 mult=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+nrd=0.2522 nrs=0.2522 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 1.15 L 0.3: three times the area of a minimum device, so mismatch
+moves the end of a phase half as much; W sets the gap} 340 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=3.7 nf=1 mult=1 ad=1.073 as=1.073 pd=7.98 ps=7.98
 nrd=0.0784 nrs=0.0784 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 3.7: fan-out of 3} 640 -70 0 0 0.15 0.15 {}
