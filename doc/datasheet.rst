@@ -78,7 +78,8 @@ The pins of the top cell ``tumrin`` are listed below in subcircuit order.
 =======================
 
 The conditions under which the figures of this datasheet hold are listed
-below. The four sign-off corners span them.
+below. The four sign-off corners span them, and six crossed corners check
+their crossings with each block's shortest bench (below).
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +93,8 @@ below. The four sign-off corners span them.
      - -40 to 85 C
    * - Process
      - tt, ss and ff, with the resistors and MIM capacitors at their high
-       corner with ss and their low corner with ff
+       or low corner (the sign-off corners pair high with ss and low with
+       ff, and the crossed corners below the reverse)
    * - Clock frequency (2 f_LO)
      - 170 to 600 MHz
    * - Clock amplitude
@@ -134,12 +136,119 @@ The sign-off corners are listed below.
      - -40 C
      - low
 
+The sign-off corners pair slow transistors with high passives and fast
+ones with low passives. The corners below cross them inside the same
+ranges. Each block's shortest bench (``rxloop``, ``rxduty``, ``div``,
+``drv``, ``idle``, ``circ`` at its three operating points, ``model``, and
+``core`` for the core alone) was run once at each of them by
+``make crossed``, outside CI, on the sources committed as 7a6dc50, and
+every row of those benches was met (Crossed corners, the tables that the
+run writes). One case is held in CI, as row ``drv_clear_mm_rclow`` of the
+crossed configuration: the clearance between adjacent switch gates over 12
+mismatch samples at ss_cold_rclow. There the gates overlapped by up to
+3.85 ps until the phase buffer's first pull-down was enlarged (Design
+Failures, section 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and MIM
+   * - ss_cold_rclow
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ss_cold_hv
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - ss_hot_rclow
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_hot_lv
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_hot_lv_rchigh
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_cold_rchigh
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+
+The least margins found at the crossed corners are listed below
+(``make crossed``: the whole-circuit rows on the extracted core with the
+clock path as schematics, the receiver rows on the schematic, and
+``core_loss13`` on the core alone, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Limit
+     - Worst at the crossed corners
+     - Where
+   * - ``circ`` margin, f_RF = 0.8 f_LO
+     - at least 0 dB
+     - 2.36 dB
+     - ss_hot_rclow
+   * - ``circ_low`` margin
+     - at least 0 dB
+     - 1.12 dB
+     - ss_cold_rclow
+   * - ``circ_high`` margin
+     - at least 0 dB
+     - 2.31 dB
+     - ss_hot_rclow
+   * - ``core_loss13``
+     - at most 4.5 dB
+     - 4.13 dB
+     - ss_hot_rclow
+   * - ``drv_gap``
+     - at most 60 ps
+     - 52.0 ps
+     - ff_hot_lv_rchigh
+   * - ``drv_clear``
+     - at least 0 ps
+     - 18.6 ps
+     - ff_hot_lv
+   * - ``drv_edge``
+     - at most 80 ps
+     - 70.5 ps
+     - ss_cold_rclow
+   * - ``rx_duty_rate``
+     - 49.5 to 50.5 %
+     - 50.21 %
+     - ss_cold_hv, 600 MHz
+   * - ``rx_pm``
+     - at least 60 deg
+     - 84.0 deg
+     - ss_cold_rclow
+   * - ``model_loss``
+     - at most 0.5 dB
+     - 0.088 dB
+     - ss_cold_rclow
+
 4. Electrical Characteristics
 =============================
 
-The figures below are from the sign-off run ``signoff run
-signoff/tumrin.toml`` of 2026-12-20 on commit 862127e, made by ``.ci/run``
-on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
+The figures below are from the sign-off runs ``signoff run
+signoff/tumrin.toml`` and ``signoff run signoff/crossed.toml`` of
+2026-12-20 on commit 7a6dc50, made by ``.ci/run`` on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
 extraction, with each transistor's fingers merged, and the receiver,
 divider, phase generator and first driver stages as schematics. Figures
 marked schematic are from block benches of the clock path alone, and
@@ -161,31 +270,31 @@ specification come first, then the project's own rows.
    * - Loss, P1 to P3
      - f_RF = f_LO = 200 MHz
      - at most 4.5 dB
-     - 3.81 to 4.08 dB
+     - 3.80 to 4.10 dB
      - extracted
      - ``loss13``
    * - Loss, P3 to P2
      - f_RF = f_LO = 200 MHz
      - at most 4.5 dB
-     - 3.92 to 4.20 dB
+     - 3.94 to 4.21 dB
      - extracted
      - ``loss32``
    * - Loss, P1 to P3
      - f_RF = f_LO = 100 MHz, tt
      - at most 4.5 dB
-     - 4.16 dB
+     - 4.18 dB
      - extracted
      - ``loss13_100``
    * - Loss, P3 to P2
      - f_RF = f_LO = 100 MHz, tt
      - at most 4.5 dB
-     - 4.24 dB
+     - 4.26 dB
      - extracted
      - ``loss32_100``
    * - Isolation, P1 to P2
      - f_RF = f_LO = 200 MHz, code 0
      - at least 15 dB
-     - 7.98 to 8.24 dB, not met (section 11)
+     - 7.99 to 8.25 dB, not met (section 11)
      - extracted
      - ``iso12``
    * - Isolation, P1 to P2, worst of 12 mismatch samples
@@ -197,7 +306,7 @@ specification come first, then the project's own rows.
    * - Match, P3
      - f_RF = f_LO = 200 MHz, tt
      - at most -10 dB
-     - -12.46 dB
+     - -12.45 dB
      - extracted
      - ``match3``
    * - Wake-up, EN to gain within 0.5 dB
@@ -209,13 +318,13 @@ specification come first, then the project's own rows.
    * - Supply power
      - f_LO 200 MHz, tt
      - at most 10 mW
-     - 5.91 mW
+     - 5.88 mW
      - extracted
      - ``power``
    * - Model loss P1 to P3 against the transistors
      - f_RF = f_LO = 200 MHz
      - at most 0.5 dB
-     - 0.042 to 0.082 dB
+     - 0.040 to 0.092 dB
      - model and extracted
      - ``model_loss``
    * - Band of 20 dB isolation (stretch)
@@ -227,25 +336,25 @@ specification come first, then the project's own rows.
    * - P1dB, P1 to P3 (stretch)
      - f_RF = f_LO = 200 MHz, tt
      - at least 0 dBm
-     - 2.34 dBm
+     - 2.76 dBm
      - extracted
      - ``p1db``
    * - Circulation margin
      - f_RF = 0.8 f_LO, f_LO 200 MHz, tt
      - at least 0 dB
-     - 2.55 dB
+     - 2.54 dB
      - extracted
      - ``circ_tt``
    * - Circulation margin
      - f_RF = 0.8 f_LO, f_LO 200 MHz
      - at least 0 dB
-     - 2.51 to 2.60 dB
+     - 2.49 to 2.58 dB
      - extracted
      - ``circ``
    * - Circulation margin, low band end
      - f_LO 125 MHz, ratio 0.7, code 0
      - at least 0 dB
-     - 0.94 to 2.29 dB
+     - 0.95 to 2.35 dB
      - extracted
      - ``circ_low``
    * - Circulation margin, high band end
@@ -257,31 +366,37 @@ specification come first, then the project's own rows.
    * - Isolation, P1 to P2, worst of 12 mismatch samples
      - f_RF = 0.8 f_LO, 200 MHz, tt
      - at least 12 dB
-     - 28.3 to 28.9 dB
+     - 28.3 to 28.6 dB
      - extracted
      - ``iso12_op_mm``
    * - Gap between adjacent switch gates at 50 %
      - f_LO 200 MHz
      - at most 60 ps
-     - 34.7 to 50.6 ps
+     - 33.8 to 56.3 ps
      - extracted core, schematic drivers
      - ``drv_gap``
    * - Clearance between adjacent gates below 0.55 V
      - f_LO 200 MHz
      - at least 0 ps
-     - 15.3 to 28.3 ps
+     - 14.6 to 34.1 ps
      - extracted core, schematic drivers
      - ``drv_clear``
    * - Clearance, worst of 12 mismatch samples
      - f_LO 200 MHz, ff_cold
      - at least 0 ps
-     - 9.9 to 15.6 ps
+     - 11.2 to 14.7 ps
      - extracted core, schematic drivers
      - ``drv_clear_mm``
+   * - Clearance, worst of 12 mismatch samples
+     - f_LO 200 MHz, ss_cold_rclow (section 3)
+     - at least 0 ps
+     - 13.1 to 19.0 ps
+     - extracted core, schematic drivers
+     - ``drv_clear_mm_rclow``
    * - Switch gate edge, 10 to 90 %
      - f_LO 200 MHz
      - at most 80 ps
-     - 45.1 to 70.4 ps
+     - 45.1 to 70.7 ps
      - extracted core, schematic drivers
      - ``drv_edge``
    * - Clock duty at the divider
@@ -311,7 +426,7 @@ specification come first, then the project's own rows.
    * - Divider I/Q error
      - f_LO 200 MHz
      - at most 1 deg
-     - 0.0014 to 0.0022 deg
+     - 0.0007 to 0.0022 deg
      - schematic
      - ``div_iq``
    * - Switch gates with EN low
@@ -335,29 +450,29 @@ The circulation figures behind the margins at f_RF = 0.8 f_LO (rows
      - Match P3 (dB)
      - Margin (dB)
    * - tt
-     - 1.88
-     - 1.95
+     - 1.89
+     - 1.96
      - 28.5
-     - -13.95
-     - 2.55
+     - -13.94
+     - 2.54
    * - ss_hot
-     - 1.93
+     - 1.95
+     - 2.01
+     - 24.0
+     - -14.34
+     - 2.49
+   * - ss_cold
+     - 1.92
      - 1.99
      - 23.9
      - -14.29
      - 2.51
-   * - ss_cold
-     - 1.87
-     - 1.92
-     - 23.9
-     - -14.12
-     - 2.58
    * - ff_cold
      - 1.84
-     - 1.90
+     - 1.92
      - 28.6
-     - -13.43
-     - 2.60
+     - -13.46
+     - 2.58
 
 The model is held to the transistors at each corner by the bench ``model``.
 Its block benches measure the switches' Ron, threshold and off capacitance,
@@ -380,35 +495,35 @@ run).
      - 20 dB isolation band, model (%)
      - Model's code at the low and high band ends
    * - tt
-     - 3.983
-     - 3.938
-     - 0.045
-     - 8.13
-     - 8.09
+     - 3.993
+     - 3.952
+     - 0.041
+     - 8.12
+     - 8.10
      - 14.7
      - 0 and 0
    * - ss_hot
-     - 4.160
-     - 4.078
-     - 0.082
-     - 8.24
-     - 8.24
-     - 13.2
+     - 4.189
+     - 4.097
+     - 0.092
+     - 8.25
+     - 8.25
+     - 13.3
      - 0 and 0
    * - ss_cold
-     - 4.047
-     - 3.980
-     - 0.067
-     - 8.11
-     - 8.11
+     - 4.099
+     - 4.054
+     - 0.046
+     - 8.12
+     - 8.10
      - 13.1
      - 0 and 0
    * - ff_cold
-     - 3.848
-     - 3.806
-     - 0.042
+     - 3.842
+     - 3.802
+     - 0.040
      - 8.01
-     - 7.98
+     - 7.99
      - 16.3
      - 0 and 0
 
@@ -437,59 +552,59 @@ each loss, the isolation less 15 dB, and -10 dB less the port 3 match.
      - Margin (dB)
    * - low
      - tt
-     - 2.02
-     - 2.07
+     - 2.03
+     - 2.08
      - 21.8
-     - -11.68
-     - 1.68
+     - -11.69
+     - 1.69
    * - low
      - ss_hot
-     - 2.02
-     - 2.07
+     - 2.03
+     - 2.08
      - 22.1
-     - -12.29
-     - 2.29
+     - -12.35
+     - 2.35
    * - low
      - ss_cold
-     - 1.95
      - 1.98
-     - 22.3
-     - -12.16
-     - 2.16
+     - 2.04
+     - 22.2
+     - -12.26
+     - 2.26
    * - low
      - ff_cold
      - 2.06
      - 2.13
-     - 20.2
-     - -10.94
-     - 0.94
+     - 20.3
+     - -10.95
+     - 0.95
    * - high
      - tt
-     - 1.91
-     - 1.99
-     - 23.3
-     - -13.72
-     - 2.51
+     - 1.92
+     - 2.01
+     - 23.1
+     - -13.75
+     - 2.49
    * - high
      - ss_hot
-     - 2.02
+     - 2.03
      - 2.10
      - 19.7
-     - -13.87
+     - -13.90
      - 2.40
    * - high
      - ss_cold
-     - 1.94
-     - 2.03
-     - 19.6
-     - -13.74
-     - 2.47
+     - 2.00
+     - 2.08
+     - 19.7
+     - -13.93
+     - 2.42
    * - high
      - ff_cold
      - 1.81
      - 1.92
-     - 29.3
-     - -13.56
+     - 29.7
+     - -13.54
      - 2.58
 
 The model chooses a tuning code per frequency. For each f_RF from 85 to
@@ -529,7 +644,7 @@ plots`` from the sign-off run.
      - 2.23
      - 19.4
      - -12.1
-     - 2.11
+     - 2.12
      - 113.3
      - 3/4
      - 0
@@ -551,7 +666,7 @@ plots`` from the sign-off run.
      - 3/4
      - 0
      - 1.95
-     - 25.3
+     - 25.2
      - -13.0
      - 2.55
      - 147.9
@@ -562,46 +677,46 @@ plots`` from the sign-off run.
      - 173.3
      - 3/4
      - 0
-     - 1.88
-     - 23.8
+     - 1.89
+     - 23.7
      - -13.1
      - 2.61
-     - 173.3
-     - 3/4
+     - 167.1
+     - 7/9
      - 0
      - 2.56
    * - 145
      - 193.3
      - 3/4
      - 0
-     - 1.85
+     - 1.86
      - 20.8
      - -13.0
-     - 2.65
+     - 2.64
      - 186.4
      - 7/9
      - 0
-     - 2.63
+     - 2.64
    * - 160
      - 213.3
      - 3/4
      - 0
-     - 1.84
+     - 1.85
      - 18.4
      - -12.9
-     - 2.66
+     - 2.65
      - 205.7
      - 7/9
      - 0
-     - 2.68
+     - 2.69
    * - 175
      - 225.0
      - 7/9
      - 0
-     - 1.85
+     - 1.86
      - 19.9
      - -13.3
-     - 2.65
+     - 2.64
      - 225.0
      - 7/9
      - 0
@@ -611,61 +726,61 @@ plots`` from the sign-off run.
      - 4/5
      - 0
      - 1.87
-     - 21.3
+     - 21.4
      - -13.6
      - 2.63
      - 244.3
      - 7/9
      - 0
-     - 2.74
+     - 2.75
    * - 205
      - 256.2
      - 4/5
      - 0
-     - 1.86
-     - 19.1
+     - 1.87
+     - 19.2
      - -13.4
-     - 2.64
+     - 2.63
      - 256.2
      - 4/5
      - 0
-     - 2.72
+     - 2.73
    * - 220
      - 264.0
      - 5/6
      - 0
-     - 1.90
+     - 1.91
      - 23.9
      - -14.0
      - 2.59
      - 275.0
      - 4/5
      - 0
-     - 2.73
+     - 2.74
    * - 235
      - 282.0
      - 5/6
      - 0
-     - 1.90
+     - 1.91
      - 21.4
      - -13.8
-     - 2.60
+     - 2.59
      - 293.8
      - 4/5
      - 0
-     - 2.73
+     - 2.72
    * - 250
      - 300.0
      - 5/6
      - 0
-     - 1.90
+     - 1.91
      - 19.5
-     - -13.5
-     - 2.60
+     - -13.6
+     - 2.59
      - 300.0
      - 5/6
      - 0
-     - 2.69
+     - 2.70
 
 Note that the best margin is set by the losses wherever the isolation
 passes about 17.5 dB, so the table keeps the ratio of least loss there,
@@ -674,7 +789,8 @@ isolation runs at the notch ratio of the band sweep below, for about
 0.1 dB more loss.
 
 The band sweep of ``make sweep`` ran ``circ`` on the transistors at tt with
-code 0 (extracted core, run recorded in ``doc/band_sweep.csv``). The model
+code 0 (extracted core, run recorded in ``doc/band_sweep.csv``) on the
+sources of 7a6dc50. The model
 with the sign-off run's tt parameters is compared with it below
 (``doc/band_sweep_model.csv``, written by ``make plots``). The margin is
 listed in dB, transistors first and model second.
@@ -691,30 +807,32 @@ listed in dB, transistors first and model second.
      - ratio 0.85
      - ratio 0.9
    * - 125 MHz
-     - -0.00 / -0.03
-     - 1.68 / 1.66
-     - 2.34 / 2.38
-     - 2.21 / 2.24
+     - 0.02 / -0.02
+     - 1.69 / 1.67
+     - 2.36 / 2.38
+     - 2.19 / 2.24
      - not read
-     - -2.82 / -2.78
+     - -2.83 / -2.78
    * - 200 MHz
-     - -2.60 / -2.65
-     - 1.25 / 1.15
-     - 2.62 / 2.65
-     - 2.55 / 2.59
-     - 2.38 / 2.42
+     - -2.57 / -2.65
+     - 1.27 / 1.16
+     - 2.61 / 2.65
+     - 2.54 / 2.59
+     - 2.37 / 2.42
      - 0.78 / 0.88
    * - 300 MHz
-     - -5.77 / -5.82
-     - -3.86 / -3.93
-     - -2.12 / -2.22
-     - 0.94 / 0.77
-     - 2.51 / 2.57
-     - 2.26 / 2.33
+     - -5.75 / -5.80
+     - -3.82 / -3.91
+     - -2.11 / -2.20
+     - 0.91 / 0.78
+     - 2.49 / 2.56
+     - 2.23 / 2.32
 
 Over the 17 points that were read, the model's losses are within
-0.06 dB of the transistors' and its isolation within
-0.5 dB. The point at f_LO 125 MHz and ratio 0.85 has a common
+0.09 dB of the transistors' and its isolation within 0.5 dB. The model
+reads the port 3 to 2 loss lower than the transistors, most at f_LO
+300 MHz (0.085 dB at ratio 0.9); in the sweep of release 1.0, before the
+phase buffer change, the losses agreed within 0.06 dB. The point at f_LO 125 MHz and ratio 0.85 has a common
 period of 160 ns, which no ``circ`` window holds, and it is written in the
 table as failed. The model's widest band of 20 dB isolation at f_LO
 200 MHz with code 0 is 13.1 to 16.3 % of its centre frequency (stretch row
@@ -778,14 +896,14 @@ code 0 are listed below (model, from the sign-off run's ``model`` bench).
      - 1.26
      - 1.91
    * - ss_hot
-     - 1.56
-     - 1.99
+     - 1.58
+     - 2.01
    * - ss_cold
-     - 1.13
-     - 1.90
+     - 1.14
+     - 1.93
    * - ff_cold
      - 1.02
-     - 1.88
+     - 1.87
 
 The estimate lies below the 3 to 2 loss (about 1.9 dB). The network
 converts noise between the harmonics of f_LO, and part of the noise that
@@ -820,21 +938,21 @@ for each corner (extracted, sign-off run).
      - -21.1
      - -21.1
    * - ss_hot
-     - -22.1
-     - -22.1
-     - -21.9
+     - -21.6
+     - -21.6
+     - -21.4
    * - ss_cold
-     - -22.0
-     - -22.0
-     - -21.8
+     - -20.3
+     - -20.2
+     - -19.7
    * - ff_cold
-     - -21.8
-     - -21.8
-     - -22.1
+     - -21.3
+     - -21.3
+     - -21.4
    * - tt, f_LO 100 MHz
-     - -24.1
-     - -24.1
-     - -24.0
+     - -23.8
+     - -23.8
+     - -23.7
 
 Nearly all of the power lies at multiples of 4 f_LO, the rate of the
 switch edges. At tt each of 4, 8, 12, 16 and 20 f_LO carries -27 to
@@ -843,7 +961,12 @@ The spectrum stays flat up to 4 GHz, so the total grows with the upper
 limit of the sum. While the tail was designed, a copy of ``tx`` with steps
 of 20 ps in place of 100 ps gave -21.4 dBm at tt against -20.9 dBm with
 100 ps steps (a 30 ns reading window, not kept), so these figures read
-about 0.5 dB high. The harmonics named above are from those runs.
+about 0.5 dB high. The harmonics named above are from those runs, made in
+release 1.0. Between the CI runs of 862127e and 7a6dc50 the feedthrough at
+ss_cold rose by about 1.7 dB (from -22.0 to -20.3 dBm at P1). The phase
+buffer change of 7a6dc50 widened the gap between adjacent switch gates
+there from 43.8 to 54.4 ps (``drv`` at ss_cold on both sources); whether
+the gap causes the rise was not studied.
 A receiver after P2 sees these tones at 4 f_LO and above (500 MHz or more
 over the band), and a transmitter at P1 sees the same level.
 
@@ -851,7 +974,7 @@ over the band), and a transmitter at P1 sees the same level.
 ==============
 
 The port 1 to 3 input 1 dB compression point at f_RF = f_LO = 200 MHz is
-2.34 dBm at tt (extracted, stretch row ``p1db``, at least 0 dBm). The ports
+2.76 dBm at tt (extracted, stretch row ``p1db``, at least 0 dBm). The ports
 sit at 0 V and the switch bodies at ground, so compression starts when a
 path node swings below about -0.5 V and an off switch begins to conduct.
 The 65 nm reference measured +0.8 to +3.4 dBm. Transmit power beyond this
@@ -861,7 +984,7 @@ version.
 10. Power, Wake-up and Area
 ===========================
 
-The supply power at f_LO 200 MHz, tt, is 5.91 mW (extracted, row ``power``,
+The supply power at f_LO 200 MHz, tt, is 5.88 mW (extracted, row ``power``,
 at most 10 mW). Most of it charges the eight switch gates, so the power
 scales with f_LO. The wake-up from EN rising to port 1 to 3 gain within
 0.5 dB of steady is at most 16.9 ns over the corners (row ``wakeup``, at

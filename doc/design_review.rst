@@ -208,9 +208,9 @@ records are written by the generator in ``tests/cases``.
        about 120 to 300 MHz.
      - Rows ``circ_low`` (f_LO 125 MHz, ratio 0.7, f_RF 87.5 MHz) and
        ``circ_high`` (f_LO 300 MHz, ratio 0.85, f_RF 255 MHz) with code 0 at
-       every corner on the extracted core. The least margins are 0.94 dB
+       every corner on the extracted core. The least margins are 0.95 dB
        (low end, ff_cold, port 3 match) and 2.40 dB (high end, ss_hot, port
-       3 to 2 loss). The band sweep of ``make sweep`` at tt.
+       3 to 2 loss) in the CI run of 7a6dc50. The band sweep of ``make sweep`` at tt.
    * - R7
      - medium
      - Nothing measures the spikes that every switch edge puts on the ports,
@@ -284,7 +284,7 @@ began. Each finding is listed below with the test or run that covers it.
      - The sampled rows, faults, band rows, model and extracted core would
        take CI to about 350 CPU-minutes.
      - Sampled rows and faults use short decks, the whole-circuit rows use
-       the merged extraction, and the two configurations run side by side.
+       the merged extraction, and the configurations run side by side.
      - The CI run's CPU time, recorded in the README with each bench's time.
    * - P2
      - high
@@ -340,11 +340,13 @@ measures. The faults are listed below with the check that catches them.
      - The middle stage of driver chain A3 is the small first-stage cell,
        so gate A3 rises about 90 ps and falls about 70 ps late at tt.
      - Row ``drv_gap`` at every corner (101 to 191 ps against 60 ps, on
-       patched copies of the ``drv`` bench).
+       patched copies of the ``drv`` bench in release 1.0; 99.8 to
+       201.3 ps in the CI run of 7a6dc50).
 
 The fourth fault moves the model's figures as listed below. The bench
 ``model`` was run at tt on a patched copy and on the clean design (model
-parameters from the extracted core and the schematic clock path).
+parameters from the extracted core and the schematic clock path), in
+release 1.0, before the phase buffer's first pull-down was enlarged.
 
 .. list-table::
    :header-rows: 1

@@ -80,9 +80,12 @@ sizing at the corner named, which are not kept in the project.
        of the clearance fell from 4.2 to 1.9 ps (sigma) there, and its
        worst sample rose to 13.1 ps. The widest nominal gap is 56.3 ps at
        ss_hot against 60 ps, and the least nominal clearance 14.6 ps at
-       ff_cold. Wider or longer devices gave gaps of 65 to 104 ps at
-       ss_hot, and 1.65/0.6 um left 9.1 ps at fast, hot and low supply.
-       The crossed case is kept as row ``drv_clear_mm_rclow``.
+       ff_cold. Fifteen other sizes were run on ``drv`` at three to ten
+       corners: those with more drive widened the gap to 62 to 104 ps at
+       ss_hot or ss_cold, those with less left under 10 ps of nominal
+       clearance at ff_cold or at ff, 85 C and 1.62 V, and 1.10/0.3 um left
+       9.0 ps at ff_cold under mismatch. The crossed case is kept as row
+       ``drv_clear_mm_rclow``.
    * - Core layout
      - The device generators drew every device at the cell origin, which
        gave hundreds of DRC errors.
@@ -117,7 +120,8 @@ sizing at the corner named, which are not kept in the project.
    * - Model
      - Under the planted driver fault ``drv_a3_small_middle`` the model's
        port 1 to 3 loss at f_RF = f_LO rose by 0.66 dB at tt while the
-       transistors' rose by 1.38 dB (model bench on a patched copy).
+       transistors' rose by 1.38 dB (model bench on a patched copy of
+       release 1.0).
      - Not found. One edge time for every gate is not the cause (A3's own
        edge moves the model by less than 0.01 dB), and the figure is
        converged in harmonic count. No fix. On the clean design the model

@@ -124,12 +124,15 @@ holds capacitance only, so no parameter carries wiring resistance.
 The parameters measured at each corner are listed below. Each comes from
 ``params.json`` of the run ``signoff sim signoff/tumrin.toml model --corner C
 --samples 0``, on the extracted core (fingers merged) with the clock path as
-schematics. Ron and c_off are the means of bank A and of bank B, whose four
+schematics, in release 1.0. The gap and edge rows are from the model bench
+of the CI run of 7a6dc50 instead, after the phase buffer's first pull-down
+was enlarged; the switch, capacitance and bank parameters do not depend on
+it (Ron, vth and c_path printed by that run equal those below). Ron and c_off are the means of bank A and of bank B, whose four
 switches agree within 0.01 ohm and 0.1 fF. The gap is the widest at 50 %
 between adjacent gates of one bank, from the measured rise and fall times. It is a second reading of the gap that the
 ``drv`` bench prints as ``gap_ps``, taken from the model's own timing
 parameters rather than by pairing edges through the phase map, and the two
-agree within 0.2 ps at every corner of the CI run.
+agree within 0.2 ps at every corner of the CI runs of 862127e and 7a6dc50.
 
 .. list-table::
    :header-rows: 1
@@ -156,15 +159,15 @@ agree within 0.2 ps at every corner of the CI run.
      - 54.8, 53.9
      - 54.7, 54.1
    * - Widest gap at 50 % (ps)
-     - 40.6
-     - 50.6
-     - 43.8
-     - 34.5
+     - 42.7
+     - 56.3
+     - 54.5
+     - 33.8
    * - Mean edge, 10 to 90 % (ps)
-     - 53.3
-     - 66.7
+     - 52.9
+     - 66.6
      - 62.9
-     - 40.9
+     - 41.3
    * - c_path (pF)
      - 19.29
      - 21.56
@@ -196,7 +199,8 @@ agree within 0.2 ps at every corner of the CI run.
      - 37, 65, 148
      - 35, 61, 140
 
-The model is compared with the transistors below, from the same runs. The
+The model is compared with the transistors below, from the model bench of
+the CI run of 7a6dc50. The
 transistor figure is that of the ``tx`` deck, whose core is extracted and
 whose clock path is schematic. Row ``model_loss`` is met at every corner.
 
@@ -210,34 +214,34 @@ whose clock path is schematic. Row ``model_loss`` is met at every corner.
      - ss_cold
      - ff_cold
    * - Port 1 to 3 loss, model (dB)
-     - 3.983
-     - 4.160
-     - 4.047
-     - 3.848
+     - 3.993
+     - 4.189
+     - 4.099
+     - 3.842
    * - Port 1 to 3 loss, transistors (dB)
-     - 3.943
-     - 4.076
-     - 3.980
-     - 3.807
+     - 3.952
+     - 4.097
+     - 4.054
+     - 3.802
    * - ``loss_err_db`` (at most 0.5)
-     - 0.040
-     - 0.084
-     - 0.067
      - 0.041
+     - 0.092
+     - 0.046
+     - 0.040
    * - ``iso20_band_pct``, model (stretch, at least 10)
      - 14.7
-     - 13.2
+     - 13.3
      - 13.1
      - 16.3
    * - Port 1 to 2 isolation at ratio 0.8, model (dB)
-     - 28.1
+     - 28.0
      - 23.6
      - 23.7
      - 28.5
    * - ``nf32_est_db`` at ratio 0.8, model estimate (dB)
      - 1.26
-     - 1.56
-     - 1.13
+     - 1.58
+     - 1.14
      - 1.02
 
 The CPU time of each run, taken by ``/usr/bin/time`` around ``signoff sim``
@@ -278,7 +282,11 @@ driver chain 3 as the first-stage cell ``tumrin_drv_inv1``. Gate A3 then
 rises about 90 ps and falls about 70 ps late at tt, which opens the gap
 before it and makes it overlap A4. Row ``drv_gap`` catches it at every
 corner, as listed below (``drv`` on a patched copy, ``signoff sim
-signoff/tumrin.toml drv --corner C --samples 0``).
+signoff/tumrin.toml drv --corner C --samples 0``). These runs, and the model
+runs below, were made on release 1.0, before the phase buffer's first
+pull-down was enlarged (commit 7a6dc50). The CI run of 7a6dc50 catches the
+fault at every corner with gaps of 99.8 to 201.3 ps, and the model runs
+below were not repeated.
 
 .. list-table::
    :header-rows: 1

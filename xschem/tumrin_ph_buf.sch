@@ -17,8 +17,8 @@ gate delay, because the poly resistor varies far less than the transistors.
 The interlock in tumrin_ph_dec still keeps the phases in order.} 190 -300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.3 W=1.15 nf=1 mult=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 nrd=0.2522 nrs=0.2522 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 1.15 L 0.3: three times the area of a minimum device, so mismatch
-moves the end of a phase half as much; W sets the gap} 340 -90 0 0 0.15 0.15 {}
+T {W 1.15 L 0.3: area for matching, so mismatch moves the end of a
+phase half as much as at 0.75/0.15; W sets the gap} 340 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=3.7 nf=1 mult=1 ad=1.073 as=1.073 pd=7.98 ps=7.98
 nrd=0.0784 nrs=0.0784 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 3.7: fan-out of 3} 640 -70 0 0 0.15 0.15 {}
