@@ -14,8 +14,8 @@ import sys
 from pathlib import Path
 
 RUNS = {
-    "tumrin": "corners/tumrin.toml: rxloop, rxduty, div, drv and idle (clock path as schematics), "
-              "circ and model (extracted core with fingers merged, clock path as schematics)",
+    "tumrin": "corners/tumrin.toml: rxloop, rxduty and div (schematics), drv, idle, circ and model "
+              "(whole circuit: extracted core with fingers merged, clock path as schematics)",
     "core": "corners/core.toml: core (the extracted core alone)",
 }
 

@@ -74,7 +74,7 @@ sizing at the corner named, which are not kept in the project.
        9.9 ps at worst (ff_cold).
      - The end of each phase waited on the buffer's first pull-down, a
        0.75/0.15 um nfet discharging the node ahead of the second stage
-       in about 84 ps. Its mismatch moved that edge by up to 12.6 ps
+       in about 84 ps at that corner. Its mismatch moved that edge by up to 12.6 ps
        (per-stage timing of the worst sample against the nominal run).
        The nfet became 1.15/0.3 um, with three times the area: the spread
        of the clearance fell from 4.2 to 1.9 ps (sigma) there, and its
@@ -86,6 +86,20 @@ sizing at the corner named, which are not kept in the project.
        clearance at ff_cold or at ff, 85 C and 1.62 V, and 1.10/0.3 um left
        9.0 ps at ff_cold under mismatch. The crossed case is kept as row
        ``drv_clear_mm_rclow``.
+   * - Phase generator
+     - The ``div`` bench's flag ``first_ok`` (first phase whole, and no two
+       adjacent phase-generator outputs above 0.55 V together in the first
+       two periods after EN) reads 0 at two crossed corners: ff, 1.62 V,
+       85 C, passives low (0.561 V) and ss, 1.62 V, 85 C, passives low
+       (0.604 V) (``make crossed`` on 7a6dc50's sources). It read 0 at
+       ss_cold_rclow and ss_hot_rclow before the pull-down change. No row
+       holds the flag; it is 1 at every locked corner.
+     - The outputs' own non-overlap shrinks to about 17 ps at 50 % where
+       the buffer's resistor is low, so adjacent outputs cross above
+       0.55 V. Not fixed: the 0.55 V level belongs to the switch gates,
+       which keep 18.6 ps of clearance or more at every crossed corner
+       (``drv_clear``), and widening the outputs' gap is expected to widen the gate
+       gap at ss_hot, 56.3 ps against 60 ps.
    * - Core layout
      - The device generators drew every device at the cell origin, which
        gave hundreds of DRC errors.
