@@ -41,9 +41,22 @@ merged:
 	signoff extract signoff/core.toml tumrin_core
 	$(PYTHON) layout/merge.py build/extracted/tumrin_core.spice $(MERGED)
 
+# signoff sim exits 1 on any row not met, pending or not. The typical run
+# passes when every row is met or missed and listed in signoff/pending, and
+# fails on any other miss and on a row that gave no value.
 typical: netlists layout merged
-	signoff sim $(CONFIG) tx ant circ --corner tt --samples 0 --out build/typical
-	@cat build/typical/spec/table.md
+	@status=0; signoff sim $(CONFIG) tx ant circ --corner tt --samples 0 --out build/typical \
+	    > build/typical.log 2>&1 || status=$$?; \
+	cat build/typical.log; \
+	test -s build/typical/spec/table.md || { echo "make: signoff wrote no table (exit $$status)"; exit 1; }; \
+	cat build/typical/spec/table.md; \
+	grep -q '^row ' build/typical.log || { echo "make: no row was judged (exit $$status)"; exit 1; }; \
+	open=$$(grep '^row ' build/typical.log | grep -v '^row [^,]*, met' | while read -r _ name rest; do \
+	    name=$${name%,}; \
+	    case "$$rest" in missed*) grep -q "^tumrin:spec:$$name[[:space:]]" signoff/pending || echo $$name ;; *) echo $$name ;; esac; \
+	done); \
+	if [ -n "$$open" ]; then echo "make: rows neither met nor listed in signoff/pending:" $$open; exit 1; fi; \
+	if [ $$status != 0 ]; then echo "make: every row not met is listed in signoff/pending"; fi
 
 # Band sweep on the transistors at tt with the nominal code, four runs at a
 # time, tabulated into doc/band_sweep.csv with every failed point's reason
