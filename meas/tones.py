@@ -8,7 +8,8 @@ image can be split where it falls on the tone. circ moves the tone from P1 to P3
 tx stops its tone when the mark off rises, and its window B ends just before that. The record runs
 on with the tone off, and the clock feedthrough is read in that tail over whole f_LO periods, once
 the tone left in the paths has died away. It counts every harmonic of f_LO up to 4 GHz, or up to
-the highest that the record's step holds with 8 samples a period.
+the highest that the record's step holds with 8 samples a period. Each harmonic is printed at each
+port with the port's sum, and ft_port_dbm and ft_harm_dbm hold the worst sum and the worst harmonic.
 
 Each window holds as many whole common periods as fit between its settling time and its end. Where
 wake-up is read, window A leaves one common period free before it, so that its gain can be compared
@@ -32,6 +33,7 @@ TAIL_SETTLE_S = 20e-9   # after the tone stops, before the feedthrough window op
 FEEDTHROUGH_TOP_HZ = 4e9
 TONE_OFF_V = 1e-6       # largest EMF in the feedthrough window
 PORT_OHM = 50.0
+FLOOR_MW = 1e-30        # a harmonic with no power at all prints as -300 dBm
 
 LOSS_MAX_DB = 4.5       # limits that make up the circulation margin
 ISOLATION_MIN_DB = 15.0
@@ -136,11 +138,26 @@ def feedthrough_mw(record, timeline, flo, port):
     return np.abs(voltages) ** 2 / (2 * PORT_OHM) * 1e3
 
 
-def feedthrough_dbm(record, timeline, flo, port):
-    total = float(np.sum(feedthrough_mw(record, timeline, flo, port)))
-    if total <= 0:
-        raise RecordError(f"{record.path}: {port} holds no clock feedthrough at all")
-    return 10 * np.log10(total)
+def dbm(milliwatts):
+    return 10 * np.log10(np.maximum(milliwatts, FLOOR_MW))
+
+
+def feedthrough(record, timeline, flo):
+    """Each port's sum and each harmonic at each port, in dBm, with the worst port and harmonic."""
+    figures, sums, singles = {}, [], []
+    for port in (1, 2, 3):
+        powers = feedthrough_mw(record, timeline, flo, f"v(p{port})")
+        total = float(np.sum(powers))
+        if total <= 0:
+            raise RecordError(f"{record.path}: v(p{port}) holds no clock feedthrough at all")
+        figures[f"ft_p{port}_dbm"] = float(dbm(total))
+        for order, power in enumerate(powers, start=1):
+            figures[f"ft_p{port}_h{order}_dbm"] = float(dbm(power))
+        sums.append(total)
+        singles.append(float(powers.max()))
+    figures["ft_port_dbm"] = float(dbm(max(sums)))
+    figures["ft_harm_dbm"] = float(dbm(max(singles)))
+    return figures
 
 
 def transmission(record, timeline):
@@ -161,8 +178,7 @@ def core(record, flo, ratio):
 def tx(record, flo, ratio):
     timeline = Timeline(record, flo, ratio, wakeup=True, tail=True)
     figures = transmission(record, timeline)
-    for port in (1, 2, 3):
-        figures[f"ft_p{port}_dbm"] = feedthrough_dbm(record, timeline, flo, f"v(p{port})")
+    figures |= feedthrough(record, timeline, flo)
     figures["ft_harmonics"] = harmonic_count(record, flo)
     return figures
 

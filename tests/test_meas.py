@@ -150,6 +150,45 @@ def test_tx_feedthrough_follows_a_harmonic_to_its_port():
     assert figures["ft_p2_dbm"] == pytest.approx(10 * np.log10(p2), abs=0.05)
     assert figures["ft_p3_dbm"] == pytest.approx(10 * np.log10(p3), abs=0.05)
     assert figures["ft_p1_dbm"] == pytest.approx(cases.feedthrough_dbm("v(p1)"), abs=0.05)
+    assert figures["ft_p2_h3_dbm"] == pytest.approx(10 * np.log10(0.009 ** 2 / 100 * 1e3), abs=0.05)
+    assert figures["ft_p3_h3_dbm"] < -100
+    assert figures["ft_harm_dbm"] == pytest.approx(figures["ft_p2_h3_dbm"], abs=1e-9)
+
+
+def test_tx_feedthrough_each_harmonic_known():
+    figures = tones.tx(record("tx_ratio1.dat", "tx"), FLO, 1.0)
+    for port in (1, 2, 3):
+        known = cases.FEEDTHROUGH[f"v(p{port})"]
+        for order in range(1, 7):
+            level = figures[f"ft_p{port}_h{order}_dbm"]
+            if order in known:
+                assert level == pytest.approx(10 * np.log10(abs(known[order]) ** 2 / 100 * 1e3), abs=0.05)
+            else:
+                assert level < -100
+    assert "ft_p3_h7_dbm" not in figures and "ft_p3_h8_dbm" not in figures
+
+
+def test_tx_feedthrough_worst_port_and_harmonic():
+    # P3 has the largest sum (5 and 9 mV) and the largest harmonic (9 mV at 3 f_LO)
+    figures = tones.tx(record("tx_ratio1.dat", "tx"), FLO, 1.0)
+    assert figures["ft_port_dbm"] == pytest.approx(cases.feedthrough_dbm("v(p3)"), abs=0.05)
+    assert figures["ft_harm_dbm"] == pytest.approx(10 * np.log10(0.009 ** 2 / 100 * 1e3), abs=0.05)
+
+
+@pytest.mark.parametrize("port, volts, worst_port, worst_volts", [
+    # 9.5 mV at 4 f_LO on P2 tops P3's 9 mV, while P2's sum stays below P3's
+    ("v(p2)", 0.0095, "v(p3)", 0.0095),
+    # 8.5 mV on P1 lifts its sum above P3's, while P3 keeps the largest harmonic
+    ("v(p1)", 0.0085, "v(p1)", 0.009),
+])
+def test_tx_feedthrough_worst_sum_and_harmonic_on_different_ports(port, volts, worst_port, worst_volts):
+    data = record("tx_ratio1.dat", "tx")
+    tail = data.time >= cases.TX_SHORT["off"]
+    data.columns[port][tail] += cases.tone(data.time[tail], volts, 4 * FLO)
+    figures = tones.tx(data, FLO, 1.0)
+    extra = volts ** 2 / 100 * 1e3 if port == worst_port else 0.0
+    assert figures["ft_port_dbm"] == pytest.approx(10 * np.log10(10 ** (cases.feedthrough_dbm(worst_port) / 10) + extra), abs=0.05)
+    assert figures["ft_harm_dbm"] == pytest.approx(10 * np.log10(worst_volts ** 2 / 100 * 1e3), abs=0.05)
 
 
 @pytest.mark.parametrize("step, flo, count", [(20e-12, 2e8, 20), (20e-12, 1e8, 40), (20e-12, 3e8, 13), (100e-12, 2e8, 6)])
