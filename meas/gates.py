@@ -107,7 +107,13 @@ def drv(record, flo):
     if len(widths) < 16 * (periods - 1):
         raise RecordError(f"{record.path}: {len(widths)} whole edges in {periods} periods: a gate does not switch fully")
     offsets = _offsets(record, 0.5 * vdd, start, stop, period)
+
+    # Overshoot above VDD and below VSS, from EN on
+    running = record.time >= first_edge(record, "v(en)", 0.5 * vdd)
+    highest = max(float(record[name][running].max()) for name in GATES)
+    lowest = min(float(record[name][running].min()) for name in GATES)
     return {
+        "overshoot_mv": max(highest - vdd, -lowest, 0.0) * 1e3 + 0.0,
         "gap_ps": max(gaps) * 1e12,
         "clear_ps": min(clearances) * 1e12,
         "edge_ps": max(widths) * 1e12,

@@ -408,6 +408,18 @@ def test_drv_swapped_gates_print_gap_and_overlap():
     assert figures["clear_ps"] == pytest.approx(-2460 - 2 * (0.5 - 0.55 / 1.8) * 75, abs=1)
 
 
+def test_drv_overshoot_above_and_below():
+    data = record("drv_known.dat", "drv")
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    late = (data.time > 15e-9) & (data.time < 20e-9)
+    high = late & (data.columns["gate_b2"] > 1.8 - 1e-9)
+    low = late & (data.columns["gate_a4"] < 1e-9)
+    data.columns["gate_b2"] = np.where(high, data.columns["gate_b2"] + 0.03, data.columns["gate_b2"])
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(30, abs=0.01)
+    data.columns["gate_a4"] = np.where(low, data.columns["gate_a4"] - 0.045, data.columns["gate_a4"])
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(45, abs=0.01)
+
+
 def test_drv_bank_b_on_bank_a_phases_fails():
     data = record("drv_known.dat", "drv")
     for k in range(1, 5):
