@@ -413,6 +413,58 @@ proc tune_switch {bit nf} {
     lassign [dict get $d source] sx1 sy1 sx2 sy2
     R metal2 $sx1 [lindex $VSS_RAIL 1] $sx2 $sy2
     L T$bit metal1 [expr {$TUNE_FET_X + $ring + 0.45}] $TUNE_Y 1
+    tune_bias $d
+}
+
+# Off-bit bias above the bit switch: pfet on T from VDD to M, nfet diode
+# from M to the bottom plate
+set BIAS_Y     65.0
+set BIAS_D_X   83.2
+set BIAS_P_X   87.3
+
+proc tune_bias {sw} {
+    global TUNE_Y TUNE_FET_X VDD_RAIL BIAS_Y BIAS_D_X BIAS_P_X
+    set ring [dict get $sw ring]
+    set gx1 [expr {$TUNE_FET_X + $ring + 0.3}]
+    set gx2 [expr {$TUNE_FET_X + $ring + 0.6}]
+    set top [dict get $sw topbar]
+
+    set dn [mos nfet_01v8 $BIAS_D_X $BIAS_Y 2 2 2 1 1 0.5 metal2]
+    set pp [mos pfet_01v8 $BIAS_P_X $BIAS_Y 2 2 2 -1 1 0.5 metal2]
+    bodytie $BIAS_P_X $BIAS_Y 2 [dict get $pp ring] 1 1
+    set low [expr {$BIAS_Y - 1.39}]
+
+    # diode source to the bit switch's drain spine
+    lassign [dict get $dn source] x1 y1 x2 y2
+    lassign [dict get $sw drain] tx1 ty1 tx2 ty2
+    R metal2 $x1 62.2 $x2 $y2
+    R metal2 [expr {min($tx1, $x1)}] 62.2 [expr {max($tx2, $x2)}] 62.7
+    R metal2 $tx1 $ty2 $tx2 62.7
+
+    # diode gate to its drain, M, and M to the pfet's drain
+    lassign [dict get $dn drain] mx1 my1 mx2 my2
+    set lx [expr {$BIAS_D_X + [dict get $dn ring] + 0.45}]
+    R metal2 $mx1 [expr {$BIAS_Y + 1.1}] [expr {$lx + 0.15}] [expr {$BIAS_Y + 1.45}]
+    R via1 [expr {$lx - 0.13}] [expr {$BIAS_Y + 1.14}] [expr {$lx + 0.13}] [expr {$BIAS_Y + 1.4}]
+    R metal1 [expr {$lx - 0.15}] [expr {$BIAS_Y + 1.1}] [expr {$lx + 0.15}] [expr {$BIAS_Y + 1.45}]
+    lassign [dict get $pp drain] px1 py1 px2 py2
+    R metal2 $mx2 [expr {$BIAS_Y - 0.4}] $px1 [expr {$BIAS_Y + 0.4}]
+
+    # diode body to VSS at the bit switch's source spine
+    set bx [expr {$BIAS_D_X + 0.7}]
+    ringtap $bx [expr {$BIAS_Y - 1.785}] 0
+    lassign [dict get $sw source] sx1 sy1 sx2 sy2
+    R metal2 [expr {$bx - 0.2}] 61.3 [expr {$bx + 0.2}] [expr {$BIAS_Y - 1.585}]
+    R metal2 [expr {$bx - 0.2}] 61.3 $sx2 61.7
+    R metal2 $sx1 $sy2 $sx2 61.7
+
+    # pfet source to VDD
+    lassign [dict get $pp source] vx1 vy1 vx2 vy2
+    R metal2 $vx1 $vy2 $vx2 [lindex $VDD_RAIL 0]
+
+    # pfet gate to the bit switch's gate loop, on T
+    R metal1 $gx1 $top $gx2 [expr {$low + 0.23}]
+    R metal1 $gx1 $low [expr {$BIAS_P_X - 0.24}] [expr {$low + 0.23}]
 }
 
 # bit 1 and bit 0 on the right, bit 2 in two rows on the left

@@ -49,7 +49,7 @@ xc3 X3 P3 sky130_fd_pr__cap_mim_m3_1 W=23.8 L=23.8 MF=16 m=16
 xc4 X4 P3 sky130_fd_pr__cap_mim_m3_1 W=23.8 L=23.8 MF=16 m=16
 
 * ---- Tuning bank ----
-xtune VSS P3 T2 T1 T0 tumrin_tune
+xtune VDD VSS P3 T2 T1 T0 tumrin_tune
 
 * Wire loads come from the extracted layout, which the testbenches simulate
 * in place of this netlist.
