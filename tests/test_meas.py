@@ -408,17 +408,25 @@ def test_drv_swapped_gates_print_gap_and_overlap():
     assert figures["clear_ps"] == pytest.approx(-2460 - 2 * (0.5 - 0.55 / 1.8) * 75, abs=1)
 
 
-def test_drv_overshoot_above_and_below():
+@pytest.mark.parametrize("above, below", [(0.03, 0.045), (0.06, 0.045)])
+def test_drv_overshoot_above_and_below(above, below):
+    # One gate 30 or 60 mV above VDD and another 45 mV below VSS, so either side can be the worst
     data = record("drv_known.dat", "drv")
     assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(0, abs=1e-6)
     late = (data.time > 15e-9) & (data.time < 20e-9)
     high = late & (data.columns["gate_b2"] > 1.8 - 1e-9)
     low = late & (data.columns["gate_a4"] < 1e-9)
-    data.columns["gate_b2"] = np.where(high, data.columns["gate_b2"] + 0.03, data.columns["gate_b2"])
-    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(30, abs=0.01)
-    data.columns["gate_a4"] = np.where(low, data.columns["gate_a4"] - 0.045, data.columns["gate_a4"])
-    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(45, abs=0.01)
+    data.columns["gate_b2"] = np.where(high, data.columns["gate_b2"] + above, data.columns["gate_b2"])
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(above * 1e3, abs=0.01)
+    data.columns["gate_a4"] = np.where(low, data.columns["gate_a4"] - below, data.columns["gate_a4"])
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(max(above, below) * 1e3, abs=0.01)
 
+
+def test_drv_overshoot_before_enable_is_not_counted():
+    data = record("drv_known.dat", "drv")
+    early = data.time < 1e-9
+    data.columns["gate_b1"] = np.where(early, -0.2, data.columns["gate_b1"])
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(0, abs=1e-6)
 
 def test_drv_bank_b_on_bank_a_phases_fails():
     data = record("drv_known.dat", "drv")
