@@ -150,6 +150,45 @@ def test_tx_feedthrough_follows_a_harmonic_to_its_port():
     assert figures["ft_p2_dbm"] == pytest.approx(10 * np.log10(p2), abs=0.05)
     assert figures["ft_p3_dbm"] == pytest.approx(10 * np.log10(p3), abs=0.05)
     assert figures["ft_p1_dbm"] == pytest.approx(cases.feedthrough_dbm("v(p1)"), abs=0.05)
+    assert figures["ft_p2_h3_dbm"] == pytest.approx(10 * np.log10(0.009 ** 2 / 100 * 1e3), abs=0.05)
+    assert figures["ft_p3_h3_dbm"] < -100
+    assert figures["ft_harm_dbm"] == pytest.approx(figures["ft_p2_h3_dbm"], abs=1e-9)
+
+
+def test_tx_feedthrough_each_harmonic_known():
+    figures = tones.tx(record("tx_ratio1.dat", "tx"), FLO, 1.0)
+    for port in (1, 2, 3):
+        known = cases.FEEDTHROUGH[f"v(p{port})"]
+        for order in range(1, 7):
+            level = figures[f"ft_p{port}_h{order}_dbm"]
+            if order in known:
+                assert level == pytest.approx(10 * np.log10(abs(known[order]) ** 2 / 100 * 1e3), abs=0.05)
+            else:
+                assert level < -100
+    assert "ft_p3_h7_dbm" not in figures and "ft_p3_h8_dbm" not in figures
+
+
+def test_tx_feedthrough_worst_port_and_harmonic():
+    # P3 has the largest sum (5 and 9 mV) and the largest harmonic (9 mV at 3 f_LO)
+    figures = tones.tx(record("tx_ratio1.dat", "tx"), FLO, 1.0)
+    assert figures["ft_port_dbm"] == pytest.approx(cases.feedthrough_dbm("v(p3)"), abs=0.05)
+    assert figures["ft_harm_dbm"] == pytest.approx(10 * np.log10(0.009 ** 2 / 100 * 1e3), abs=0.05)
+
+
+@pytest.mark.parametrize("port, volts, worst_port, worst_volts", [
+    # 9.5 mV at 4 f_LO on P2 tops P3's 9 mV, while P2's sum stays below P3's
+    ("v(p2)", 0.0095, "v(p3)", 0.0095),
+    # 8.5 mV on P1 lifts its sum above P3's, while P3 keeps the largest harmonic
+    ("v(p1)", 0.0085, "v(p1)", 0.009),
+])
+def test_tx_feedthrough_worst_sum_and_harmonic_on_different_ports(port, volts, worst_port, worst_volts):
+    data = record("tx_ratio1.dat", "tx")
+    tail = data.time >= cases.TX_SHORT["off"]
+    data.columns[port][tail] += cases.tone(data.time[tail], volts, 4 * FLO)
+    figures = tones.tx(data, FLO, 1.0)
+    extra = volts ** 2 / 100 * 1e3 if port == worst_port else 0.0
+    assert figures["ft_port_dbm"] == pytest.approx(10 * np.log10(10 ** (cases.feedthrough_dbm(worst_port) / 10) + extra), abs=0.05)
+    assert figures["ft_harm_dbm"] == pytest.approx(10 * np.log10(worst_volts ** 2 / 100 * 1e3), abs=0.05)
 
 
 @pytest.mark.parametrize("step, flo, count", [(20e-12, 2e8, 20), (20e-12, 1e8, 40), (20e-12, 3e8, 13), (100e-12, 2e8, 6)])
@@ -368,6 +407,26 @@ def test_drv_swapped_gates_print_gap_and_overlap():
     assert figures["gap_ps"] == pytest.approx(1290, abs=1)
     assert figures["clear_ps"] == pytest.approx(-2460 - 2 * (0.5 - 0.55 / 1.8) * 75, abs=1)
 
+
+@pytest.mark.parametrize("above, below", [(0.03, 0.045), (0.06, 0.045)])
+def test_drv_overshoot_above_and_below(above, below):
+    # One gate 30 or 60 mV above VDD and another 45 mV below VSS, so either side can be the worst
+    data = record("drv_known.dat", "drv")
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    late = (data.time > 15e-9) & (data.time < 20e-9)
+    high = late & (data.columns["gate_b2"] > 1.8 - 1e-9)
+    low = late & (data.columns["gate_a4"] < 1e-9)
+    data.columns["gate_b2"] = np.where(high, data.columns["gate_b2"] + above, data.columns["gate_b2"])
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(above * 1e3, abs=0.01)
+    data.columns["gate_a4"] = np.where(low, data.columns["gate_a4"] - below, data.columns["gate_a4"])
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(max(above, below) * 1e3, abs=0.01)
+
+
+def test_drv_overshoot_before_enable_is_not_counted():
+    data = record("drv_known.dat", "drv")
+    early = data.time < 1e-9
+    data.columns["gate_b1"] = np.where(early, -0.2, data.columns["gate_b1"])
+    assert gates.drv(data, FLO)["overshoot_mv"] == pytest.approx(0, abs=1e-6)
 
 def test_drv_bank_b_on_bank_a_phases_fails():
     data = record("drv_known.dat", "drv")
