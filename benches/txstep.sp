@@ -23,7 +23,8 @@ vtstop tstop 0 {t_stop}
 .tran 20p {t_stop} 0 100p
 
 * Core nodes by the names that the extracted core keeps: switch gates sa and
-* sb, path nodes x, last-stage inputs ga and gb, tuning-bit nodes n.
+* sb, path nodes x, last-stage inputs ga and gb, tuning-bit plates n and
+* their bias nodes m.
 .control
 set num_threads=1
 save v(en) v(step) v(vdd) v(e1) v(p1) v(p2) v(p3) v(t0) v(t1) v(t2) v(tstop)
@@ -32,6 +33,7 @@ save v(en) v(step) v(vdd) v(e1) v(p1) v(p2) v(p3) v(t0) v(t1) v(t2) v(tstop)
 + v(xdut.xcore.sb1) v(xdut.xcore.sb2) v(xdut.xcore.sb3) v(xdut.xcore.sb4)
 + v(xdut.xcore.x1) v(xdut.xcore.x2) v(xdut.xcore.x3) v(xdut.xcore.x4)
 + v(xdut.xcore.xtune_n0) v(xdut.xcore.xtune_n1) v(xdut.xcore.xtune_n2)
++ v(xdut.xcore.xtune_m0) v(xdut.xcore.xtune_m1) v(xdut.xcore.xtune_m2)
 run
 linearize
 let ga1 = v(xdut.ga1)
@@ -57,11 +59,14 @@ let x4 = v(xdut.xcore.x4)
 let n0 = v(xdut.xcore.xtune_n0)
 let n1 = v(xdut.xcore.xtune_n1)
 let n2 = v(xdut.xcore.xtune_n2)
+let m0 = v(xdut.xcore.xtune_m0)
+let m1 = v(xdut.xcore.xtune_m1)
+let m2 = v(xdut.xcore.xtune_m2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata txstep.dat v(en) v(step) v(vdd) v(e1) v(p1) v(p2) v(p3) v(t0) v(t1) v(t2)
-+ ga1 ga2 ga3 ga4 gb1 gb2 gb3 gb4 sa1 sa2 sa3 sa4 sb1 sb2 sb3 sb4 x1 x2 x3 x4 n0 n1 n2 v(tstop)
++ ga1 ga2 ga3 ga4 gb1 gb2 gb3 gb4 sa1 sa2 sa3 sa4 sb1 sb2 sb3 sb4 x1 x2 x3 x4 n0 n1 n2 m0 m1 m2 v(tstop)
 .endc
 
 .end

@@ -5,7 +5,8 @@
 the last common period before the next step, where the circulator has settled.
 
 Every core device is read as its four terminals: the eight switches, the sixteen transistors of
-the last driver stages and the three tuning-bank switches. Bodies sit at VSS (0 V) for the nfets
+the last driver stages, and the three tuning-bank switches with the pfet and nfet diode that bias
+each open bit. Bodies sit at VSS (0 V) for the nfets
 and at VDD for the pfets. A junction is forward biased where a drain or source passes its body,
 below VSS for an nfet or above VDD for a pfet.
 """
@@ -30,7 +31,7 @@ BITS = (0, 1, 2)
 VECTORS = ["v(en)", "v(step)", "v(vdd)", "v(e1)", "v(p1)", "v(p2)", "v(p3)", "v(t0)", "v(t1)", "v(t2)",
            *[f"g{bank}{k}" for bank in BANK for k in PATHS],
            *[f"s{bank}{k}" for bank in BANK for k in PATHS],
-           *[f"x{k}" for k in PATHS], *[f"n{bit}" for bit in BITS], STOP]
+           *[f"x{k}" for k in PATHS], *[f"n{bit}" for bit in BITS], *[f"m{bit}" for bit in BITS], STOP]
 
 
 def devices():
@@ -43,6 +44,8 @@ def devices():
             found.append((f"last stage {bank.upper()}{k} p", "p", f"s{bank}{k}", f"g{bank}{k}", "v(vdd)"))
     for bit in BITS:
         found.append((f"bit {bit}", "n", f"n{bit}", f"v(t{bit})", None))
+        found.append((f"bit {bit} bias p", "p", f"m{bit}", f"v(t{bit})", "v(vdd)"))
+        found.append((f"bit {bit} bias diode", "n", f"m{bit}", f"m{bit}", f"n{bit}"))
     return found
 
 

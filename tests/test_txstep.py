@@ -47,6 +47,7 @@ def synthetic(iso_db=(30, 29, 28, 27), loss_db=(2.0, 2.0, 2.1, 2.2), gate_top=1.
             columns[f"x{k}"] = node_peak * np.sin(phase)
     for bit in txstep.BITS:
         columns[f"n{bit}"] = node_peak * np.sin(phase)
+        columns[f"m{bit}"] = np.full_like(time, vdd)
     if gate_top_step:
         number, value = gate_top_step
         columns["sa1"] = np.where(step == number, value * clock, columns["sa1"])
