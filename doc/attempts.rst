@@ -101,3 +101,97 @@ sampled clearance with ``--samples 12`` at ff_cold.
 
 The row is met from attempt 2 on, and attempt 3 is kept. The gap now grows
 1.47 times from ff_cold to ss_hot, against 2.43 times in the first cut.
+
+3. Clock Feedthrough
+====================
+
+The project rows ``ft_port`` and ``ft_harm`` hold the clock feedthrough
+into each port's 50 ohm to -31 dBm as the highest port's sum of f_LO
+harmonics up to 4 GHz, and to -37 dBm in any one harmonic, at every corner,
+10 dB below release 1.0. The feedthrough is a common-mode spike of about
+60 ps on every port at each switch edge, as the switches turning off let
+their channel charge go in the non-overlap gap. Each attempt added dummy
+switches, a device with drain and source tied to the switch's port, to
+take up that charge. Each ran ``tx`` at tt with the core as a schematic
+(``signoff sim signoff/tumrin.toml tx --corner tt --schematic --samples 0
+--at flo=2e8 --at ratio=1.0``), against -18.67 dBm (sum) and -24.20 dBm
+(harmonic) for the same command without dummies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 20 30
+
+   * - No.
+     - What changed
+     - Figure
+     - Run
+   * - 1
+     - A half-size dummy (135 um) on the port of each switch, driven by a
+       two-inverter buffer from the last stage's input.
+     - -20.11 and -24.57 dBm. The dummies' edges were 77 and 128 ps late.
+       Power 6.94 mW.
+     - Schematic core, ``tx`` and ``drv`` at tt.
+   * - 2
+     - The buffers removed and each half-size dummy's gate tied to its last
+       stage's input (GA k or GB k), the complement of the switch gate.
+     - -21.42 and -27.09 dBm. Power 6.36 mW, loss 1 to 3 3.87 dB (3.77 dB
+       without dummies).
+     - Schematic core, ``tx`` at tt.
+   * - 3
+     - Full-size dummies (270 um) on GA k and GB k.
+     - -22.65 and -28.27 dBm. Power 7.26 mW, loss 1 to 3 3.91 dB.
+     - Schematic core, ``tx`` at tt.
+
+Both rows stay missed by more than 8 dB, and the dummies were taken out.
+To cut the harmonics near 4 GHz by 10 dB the cancelling charge would have
+to arrive within a few picoseconds of the switch's at every corner, which
+neither a buffered dummy nor one on the last stage's input does. Each
+attempt has a record under ``doc/attempts/`` (``ft_port_1.rst`` to
+``ft_port_3.rst``), and both rows are listed in ``signoff/pending`` with
+their best figures on the extracted core.
+
+4. Switch Gate Overshoot
+========================
+
+The project row ``gate_overshoot`` holds every switch gate to 20 mV or less
+above VDD or below VSS at every corner (``drv.overshoot_mv``). It is
+65 to 87 mV on the extracted core. The overshoot comes from the last
+driver stage itself. While its input starts to rise and its nfet is not yet
+on, the pfet's channel charge and gate to drain capacitance push the output
+above VDD, and the falling edge does the same below VSS through the nfet.
+The switch channel plays no part, because the path node and port are still
+flat at the peak. Each attempt ran ``drv`` on hand-edited copies of the
+netlist with the extracted core (fingers merged), which were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 20 30
+
+   * - No.
+     - What changed
+     - Figure
+     - Run
+   * - 1
+     - A smaller third stage, for a slower input edge at the last stage
+       (two thirds, half, and 27/14 um).
+     - 53.9, 49.5 and 51.4 mV at ff_cold (65.1 mV before), with clearance
+       of 4.2, -3.8 and -14.7 ps.
+     - ``drv`` at ff_cold.
+   * - 2
+     - The last stage resized: nfet doubled, pfet cut to 80 um, and the
+       stage scaled by 0.6 to 2.
+     - 65.8 and 48.5 mV at ff_cold. At ss_cold 71 to 95 mV, with edges of
+       101 ps (0.6) to 56 ps (2).
+     - ``drv`` at ff_cold and ss_cold.
+   * - 3
+     - The last stage's pfet and nfet gates split, each driven by its own
+       skewed third stage.
+     - 21 to 56 mV at ss_cold, with edges of 73 to 117 ps.
+     - ``drv`` at ss_cold.
+
+The row stays missed, and the drivers are those of release 1.0. Only split
+gates came near 20 mV, with edges near or past their 80 ps limit and a
+second set of gate inputs on the core. The records are
+``gate_overshoot_1.rst`` to ``gate_overshoot_3.rst`` under
+``doc/attempts/``, and the row is listed in ``signoff/pending`` with its
+best figure.
