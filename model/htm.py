@@ -30,7 +30,7 @@ from .params import ADVANCE, SWITCHES, ParameterError, boundaries, offsets
 PORTS = ["p1", "p2", "p3"]
 NODES = ["p1", "p2", "x1", "x2", "x3", "x4", "p3"]
 FULL_SCALE = 0.8        # 10 to 90 % of a linear ramp
-F_CUT = 40e9            # highest harmonic kept
+F_CUT = 40e9            # highest harmonic kept at first (network.py doubles it)
 F_LOW = 2.4e9           # harmonics solved exactly in the preconditioner
 TOLERANCE = 1e-6        # GMRES residual, relative; moves a figure by about 1e-5 dB
 CYCLE = 150             # Arnoldi steps before a restart

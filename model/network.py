@@ -7,6 +7,13 @@ A real tone E at f_RF drives harmonic 0, and its conjugate half at -f_RF reaches
 harmonic -2 f_RF / f_LO whenever that is whole. With v_n the response at harmonic n to a unit
 EMF, a port voltage is V = a E + b conj(E) with a = v_0 and b = conj(v_(-2 f_RF / f_LO)).
 S_ij = 2 a_ij - delta_ij is the direct term and 2 b_ij the image term.
+
+Unless a truncation is given, the harmonic count K is doubled until no figure (S31, S23, S33 and
+S21 in dB, with the image term added and taken away) moves by more than SETTLED_DB. Gate edges of
+some tens of ps settle within a doubling or two. Sharp edges put steps on the port voltages, so
+the error falls only as 1/K, and each doubling is then also extrapolated over the last three
+counts (Richardson, error terms in 1/K and 1/K^2 removed), which settles where the plain count
+cannot. A figure that settles neither way by the last doubling is refused.
 """
 
 import math
@@ -18,6 +25,10 @@ from meas import tones
 
 from . import htm
 from .params import ADVANCE, ParameterError, check
+
+SETTLED_DB = 0.01       # largest move of a figure between two truncations
+DOUBLINGS = 3           # doublings of the harmonic count before a figure is refused
+FIGURES = [("p3", "p1"), ("p2", "p3"), ("p3", "p3"), ("p2", "p1")]      # S31, S23, S33, S21
 
 
 def number(value, name, low=0.0):
@@ -31,8 +42,8 @@ def image_harmonic(ratio):
     return -round(2 * ratio) if tones.image_on_tone(ratio) else None
 
 
-def terms(params, flo, f_rf, codes=(0,), K=None, advance=ADVANCE["b"], sources=htm.PORTS):
-    """Direct and image V/E terms [code, port, source] from checked parameters."""
+def truncated(params, flo, f_rf, codes, K, advance, sources):
+    """Direct and image V/E terms [code, port, source] at one truncation K."""
     ratio = f_rf / flo
     harmonic = htm.system(params, flo, f_rf, K, codes, advance)
     image = image_harmonic(ratio)
@@ -45,6 +56,53 @@ def terms(params, flo, f_rf, codes=(0,), K=None, advance=ADVANCE["b"], sources=h
     if image is None:
         return direct, np.zeros_like(direct)
     return direct, np.conj(voltages[:, :, rows, harmonic.K + image]).transpose(0, 2, 1)
+
+
+def levels_db(found, sources):
+    """The settling figures of terms (direct, image) in dB, every code, as one array."""
+    direct, image = found
+    values = []
+    for port, source in FIGURES:
+        if source not in sources:
+            continue
+        i, j = htm.PORTS.index(port), sources.index(source)
+        s = np.abs(2 * direct[:, i, j] - (port == source))
+        values += [s + 2 * np.abs(image[:, i, j]), np.maximum(s - 2 * np.abs(image[:, i, j]), 1e-12 * s)]
+    return 20 * np.log10(np.maximum(values, 1e-300))
+
+
+def moved_db(before, after, sources):
+    return float(np.max(np.abs(levels_db(after, sources) - levels_db(before, sources))))
+
+
+def extrapolated(coarse, middle, fine):
+    """Richardson over K, 2K and 4K, exact for an error of a / K + b / K^2."""
+    return tuple((8 * f - 6 * m + c) / 3 for c, m, f in zip(coarse, middle, fine))
+
+
+def terms(params, flo, f_rf, codes=(0,), K=None, advance=ADVANCE["b"], sources=htm.PORTS):
+    """Direct and image V/E terms [code, port, source] from checked parameters, at K or settled by doubling."""
+    if K is not None:
+        return truncated(params, flo, f_rf, codes, K, advance, sources)
+
+    K = htm.harmonics(flo)
+    found = [truncated(params, flo, f_rf, codes, K, advance, sources)]
+    estimates = []
+    for _ in range(DOUBLINGS):
+        K *= 2
+        found.append(truncated(params, flo, f_rf, codes, K, advance, sources))
+        plain = moved_db(found[-2], found[-1], sources)
+        if plain <= SETTLED_DB:
+            return found[-1]
+        if len(found) >= 3:
+            estimates.append(extrapolated(*found[-3:]))
+        if len(estimates) >= 2 and moved_db(estimates[-2], estimates[-1], sources) <= SETTLED_DB:
+            return estimates[-1]
+
+    ramp = params["gates"]["edge"] / htm.FULL_SCALE
+    raise ParameterError(f"the figures at f_LO {flo / 1e6:g} MHz and f_RF {f_rf / 1e6:g} MHz still move by {plain:.3g} dB "
+                         f"from {K // 2} to {K} harmonics: gate edges of {ramp * 1e12:.3g} ps (0 to 100 %) are too "
+                         f"sharp for the model's harmonics")
 
 
 def sparams(params, flo, f_rf, code=0, K=None, advance=ADVANCE["b"]):

@@ -242,8 +242,8 @@ def test_typical_set_against_the_time_domain_with_a_code():
     assert np.abs(np.abs(image[0]) - np.abs(expected_image)).max() < 1e-4
 
 
-def ideal(ron):
-    """Near-ideal switches and paths of the plan's ideal calculation: 20 pF a path, 1 pF at P3."""
+def ideal(ron, c_path=20e-12):
+    """Near-ideal switches and paths of the plan's ideal calculation: 20 pF a path, and 1 pF at P3 with code 1."""
     params = case("model_unequal.json")
     quarter = 0.25 / FLO
     params["gates"]["rise"] = {f"{bank}{k}": ((k - 1 - (bank == "b")) * quarter) % (4 * quarter) for bank in "ab" for k in range(1, 5)}
@@ -251,7 +251,7 @@ def ideal(ron):
     params["gates"]["edge"] = 1e-15
     params["switch"]["ron"] = {name: ron for name in params["switch"]["ron"]}
     params["switch"]["c_off"] = 1e-18
-    params["c_path"] = [20e-12] * 4
+    params["c_path"] = [c_path] * 4
     params["c_node"] = {name: 1e-16 for name in params["c_node"]}
     params["bank"]["ron_bit"] = [1e-3] * 3
     params["bank"]["c_off_bit"] = [1e-18] * 3
@@ -289,6 +289,26 @@ def test_ideal_time_domain_reproduces_the_plan():
 # Truncation
 # ---------------------------------------------------------------------------
 
+@pytest.mark.parametrize("ratio", [0.7, 0.75, 0.8, 0.85, 0.9, 1.0])
+def test_step_edges_against_the_exact_steady_state(ratio):
+    # Step edges, Ron 5 ohm, 18.4 pF a path and 50 ohm ports, bank B one quarter ahead. The
+    # reference holds every switch constant between its instants, so it is exact there, and the
+    # model's harmonics converge only as 1/K. At 200 harmonics S21 in the notch was 10 dB off.
+    params = model.params.check(ideal(5.0, c_path=18.4e-12))
+    direct, image = network.terms(params, FLO, ratio * FLO)
+    figures = network.circulation(direct[0], image[0])
+    expected = network.circulation(*reference_terms(params, ratio * FLO))
+    for name in ("loss13_db", "loss32_db", "match3_db"):
+        assert figures[name] == pytest.approx(expected[name], abs=0.1), name
+    assert figures["iso12_db"] == pytest.approx(expected["iso12_db"], abs=1.0)
+
+
+def test_edges_too_sharp_for_the_harmonics_are_refused(monkeypatch):
+    monkeypatch.setattr(network, "DOUBLINGS", 1)
+    with pytest.raises(ParameterError, match="too sharp"):
+        model.figures(ideal(5.0, c_path=18.4e-12), FLO, 0.8)
+
+
 @pytest.mark.parametrize("flo, ratio, code", [(8.5e7, 0.8, 0), (1.25e8, 0.7, 0), (2e8, 0.8, 0), (2e8, 1.0, 0),
                                              (3e8, 0.85, 0), (3e8, 0.9, 7)])
 def test_one_more_harmonic_moves_no_figure(flo, ratio, code):
@@ -308,8 +328,9 @@ def test_one_more_harmonic_moves_no_figure(flo, ratio, code):
 
 def notch_ratio(params, low, high, advance=1):
     """f_RF / f_LO of the deepest isolation, by golden section to 0.002."""
+    # One truncation is enough to place the notch, and the search makes many calls
     def isolation(ratio):
-        return model.figures(params, FLO, ratio, advance=advance)["iso12_db"]
+        return model.figures(params, FLO, ratio, K=htm.harmonics(FLO), advance=advance)["iso12_db"]
 
     golden = (np.sqrt(5) - 1) / 2
     inner, outer = high - golden * (high - low), low + golden * (high - low)
@@ -361,10 +382,11 @@ def test_image_term_follows_the_clock_harmonics():
 def test_figures_follow_meas_and_margin():
     figures = model.figures(case("model_tt.json"), FLO, 0.8)
     direct, _ = model.sparams(case("model_tt.json"), FLO, 0.8 * FLO)
-    assert figures["loss13_db"] == pytest.approx(-db(direct[2, 0]), abs=1e-6)
-    assert figures["loss32_db"] == pytest.approx(-db(direct[1, 2]), abs=1e-6)
-    assert figures["iso12_db"] == pytest.approx(-db(direct[1, 0]), abs=1e-6)
-    assert figures["match3_db"] == pytest.approx(db(direct[2, 2]), abs=1e-6)
+    # The two calls solve different right-hand sides, so GMRES's tolerance sets their agreement
+    assert figures["loss13_db"] == pytest.approx(-db(direct[2, 0]), abs=1e-4)
+    assert figures["loss32_db"] == pytest.approx(-db(direct[1, 2]), abs=1e-4)
+    assert figures["iso12_db"] == pytest.approx(-db(direct[1, 0]), abs=1e-4)
+    assert figures["match3_db"] == pytest.approx(db(direct[2, 2]), abs=1e-4)
     assert figures["margin_db"] == pytest.approx(min(4.5 - figures["loss13_db"], 4.5 - figures["loss32_db"],
                                                      figures["iso12_db"] - 15, -10 - figures["match3_db"]))
 
