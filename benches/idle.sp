@@ -4,9 +4,9 @@ idle: switches open with EN low, and no clock edges from a static input
 * ---------------------------------------------------------------------------
 
 * Power-up with EN low and no clock, a run from 100 ns, the clock stopped
-* at 250 ns before EN falls at 270 ns, then 1 us of static clock
-.param t_en=100n t_dis=270n t_ckon=100n t_ckoff=250n
-.param t_stop=1300n
+* at 150 ns before EN falls at 170 ns, then 1 us of static clock
+.param t_en=100n t_dis=170n t_ckon=100n t_ckoff=150n
+.param t_stop=1200n
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 10n {vdd})
