@@ -30,8 +30,8 @@ CODES = tuple(range(8))
 # Isolation band
 # ---------------------------------------------------------------------------
 
-def isolation_db(params, flo, f_rf, code):
-    direct, image = terms(params, flo, f_rf, (code,), sources=("p1",))
+def isolation_db(params, flo, f_rf, code, K=None):
+    direct, image = terms(params, flo, f_rf, (code,), K, sources=("p1",))
     return -20 * np.log10(2 * abs(direct[0, 1, 0]) + 2 * abs(image[0, 1, 0]))
 
 
@@ -48,9 +48,13 @@ def edge(params, flo, code, inside, outside):
 
 def iso20_band(params, flo, code=0):
     """(f_low, f_high) of the widest run of f_RF with iso12 of 20 dB or more, or None. Checked parameters."""
+    # The scan only brackets the edges, at the first harmonic count, and the edges are bisected
+    # on settled figures. A scanned point within the count's error (0.02 dB) of 20 dB can move
+    # an edge's bracket by one step.
     start, stop, step = SCAN
     ratios = np.arange(start, stop + step / 2, step)
-    passing = [isolation_db(params, flo, ratio * flo, code) >= ISOLATION_DB for ratio in ratios]
+    K = htm.harmonics(flo)
+    passing = [isolation_db(params, flo, ratio * flo, code, K) >= ISOLATION_DB for ratio in ratios]
 
     widest, best = None, 0.0
     index = 0
