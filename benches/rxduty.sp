@@ -10,10 +10,12 @@ tumrin_rx clock duty at the divider, supply already up
 .param tedge = 100p
 .param ten   = 5n
 
-* The bias nodes start from the operating point without a clock and settle
-* with R_f C_t (near 90 ns). A larger input moves them further, so the run
-* grows with vck, from 300 ns at 0.2 V to 800 ns at 0.6 V.
-.param tstop = {300n + 1250n*(vck - 0.2)}
+* The clock starts halfway up an edge, so that the operating point sees
+* both inputs at their mean and the coupling capacitors start at their
+* clocked charge. The bias nodes then settle from their small rectified
+* shift alone (time constants near 45 ns at 0.2 V and 75 ns at 0.6 V), and
+* the run grows with vck, from 300 ns at 0.2 V to 400 ns at 0.6 V.
+.param tstop = {300n + 250n*(vck - 0.2)}
 
 .csparam vdd_cs   = {vdd}
 .csparam fck_cs   = {fck}
@@ -28,8 +30,8 @@ vdiv  vddd  0  {vdd}
 ven   en    0  pwl(0 0 {ten} 0 {ten+tedge} {vdd})
 
 * clock, 50 ohm a side
-vckp  srcp  0  pulse({-vck} {vck} 0 {tedge} {tedge} {0.5/fck-tedge} {1/fck})
-vckn  srcn  0  pulse({vck} {-vck} 0 {tedge} {tedge} {0.5/fck-tedge} {1/fck})
+vckp  srcp  0  pulse({-vck} {vck} {-tedge/2} {tedge} {tedge} {0.5/fck-tedge} {1/fck})
+vckn  srcn  0  pulse({vck} {-vck} {-tedge/2} {tedge} {tedge} {0.5/fck-tedge} {1/fck})
 rsp   srcp  ckp  50
 rsn   srcn  ckn  50
 
