@@ -9,7 +9,7 @@ EMF, a port voltage is V = a E + b conj(E) with a = v_0 and b = conj(v_(-2 f_RF 
 S_ij = 2 a_ij - delta_ij is the direct term and 2 b_ij the image term.
 
 Unless a truncation is given, the harmonic count K is doubled until no figure (S31, S23, S33 and
-S21 in dB, with the image term added and taken away) moves by more than SETTLED_DB. Gate edges of
+S21 in dB, each with its image term as meas reads it) moves by more than SETTLED_DB. Gate edges of
 some tens of ps settle within a doubling or two. Sharp edges put steps on the port voltages, so
 the error falls only as 1/K, and each doubling is then also extrapolated over the last three
 counts (Richardson, error terms in 1/K and 1/K^2 removed), which settles where the plain count
@@ -28,7 +28,8 @@ from .params import ADVANCE, ParameterError, check
 
 SETTLED_DB = 0.01       # largest move of a figure between two truncations
 DOUBLINGS = 3           # doublings of the harmonic count before a figure is refused
-FIGURES = [("p3", "p1"), ("p2", "p3"), ("p3", "p3"), ("p2", "p1")]      # S31, S23, S33, S21
+# Port, source and the sign of the image term, as meas reads them: S31, S23, S33, S21
+FIGURES = [("p3", "p1", -1), ("p2", "p3", -1), ("p3", "p3", 1), ("p2", "p1", 1)]
 
 
 def number(value, name, low=0.0):
@@ -62,12 +63,11 @@ def levels_db(found, sources):
     """The settling figures of terms (direct, image) in dB, every code, as one array."""
     direct, image = found
     values = []
-    for port, source in FIGURES:
+    for port, source, sign in FIGURES:
         if source not in sources:
             continue
         i, j = htm.PORTS.index(port), sources.index(source)
-        s = np.abs(2 * direct[:, i, j] - (port == source))
-        values += [s + 2 * np.abs(image[:, i, j]), np.maximum(s - 2 * np.abs(image[:, i, j]), 1e-12 * s)]
+        values.append(np.abs(2 * direct[:, i, j] - (port == source)) + sign * 2 * np.abs(image[:, i, j]))
     return 20 * np.log10(np.maximum(values, 1e-300))
 
 
