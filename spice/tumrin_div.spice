@@ -7,9 +7,11 @@
 * ------------------------------------------------------------
 * Enable synchroniser
 * ------------------------------------------------------------
-* EN low clears both flops at once. Release is on the CK rise.
-xsync1  VDD VSS EN   CK CKB EN s1   tumrin_div_dffr
-xsync2  VDD VSS s1   CK CKB EN ENS  tumrin_div_dffr
+* EN low, or a clock stopped for about 30 ns, clears both flops at once.
+* Release is on the CK rise, so a returning clock starts as EN does.
+xguard  VDD VSS CK CKB EN rb        tumrin_div_guard
+xsync1  VDD VSS EN   CK CKB rb s1   tumrin_div_dffr
+xsync2  VDD VSS s1   CK CKB rb ENS  tumrin_div_dffr
 
 * clear lines for the latches
 xclr    VDD VSS ENS  clr   tumrin_div_invs
@@ -35,6 +37,7 @@ xbufqb  VDD VSS xq   QB  tumrin_div_inv
 cwck    CK   VSS  10f   $ est. wire, clock spine 150 um
 cwckb   CKB  VSS  10f   $ est. wire, clock spine 150 um
 cwen    EN   VSS  3f    $ est. wire, 40 um
+cwrb    rb   VSS  3f    $ est. wire, 40 um
 cws1    s1   VSS  1f    $ est. wire, 15 um
 cwens   ENS  VSS  10f   $ est. wire, 150 um to the phases
 cwclr   clr  VSS  4f    $ est. wire, 60 um
