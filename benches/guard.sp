@@ -62,15 +62,23 @@ let fails = 0
 * ------------------------------------------------------------------
 * Hold with the clock running
 * ------------------------------------------------------------------
-* ENS is high two CK rises after EN. Any trip before the first stop
-* shows as a low ENS.
-let thold_from = ten_cs + 4*tper
-let ens_min = -1
+* From ENS's first rise, which the receiver's start from its operating
+* point can delay, to the first stop. The window must hold ten periods,
+* and any trip in it shows as a low ENS.
+let t_up = -1
+meas tran t_up when v(ens)=$&vh rise=1 td=$&ten_cs
+let thold_from = t_up + 0.5n
+let thold_last = tstop1_cs - 10*tper
+if t_up < 0 | thold_from > thold_last
+  let fails = fails + 1
+  let thold_from = ten_cs
+end
+let ens_min = -100
 meas tran ens_min min v(ens) from=$&thold_from to=$&tstop1_cs
 let timer = (v(xdiv.xguard.ta) + v(xdiv.xguard.tb) + abs(v(xdiv.xguard.ta) - v(xdiv.xguard.tb)))/2
-let timer_max = -1
+let timer_max = -100
 meas tran timer_max max timer from=$&thold_from to=$&tstop1_cs
-if ens_min < 0 | timer_max < 0
+if ens_min < -50 | timer_max < -50
   let fails = fails + 1
 end
 
@@ -98,13 +106,16 @@ while k < 2
   let t_search = t_from - tper
   let t_edge = -1
   meas tran t_edge when v(ck)=$&vh cross=last from=$&t_search to=$&t_low
-  if t_edge < 0
+  if t_edge < t_search
     let fails = fails + 1
   end
   let trip[k] = t_low - t_edge
   let t_level = t_low - 1n
-  let ck_level = -1
+  let ck_level = -100
   meas tran ck_level find v(ck) at=$&t_level
+  if ck_level < -50
+    let fails = fails + 1
+  end
   let level[k] = ck_level
   let k = k + 1
 end
@@ -112,10 +123,12 @@ end
 * ------------------------------------------------------------------
 * Restart after the first stop
 * ------------------------------------------------------------------
+* Read only where ENS fell in the first stop
 let t_ens = -1
 meas tran t_ens when v(ens)=$&vh rise=1 td=$&tback_cs
-if t_ens < 0 | t_ens > tstop2_cs
-  let fails = fails + 1
+let rearmed = 0
+if t_ens > tback_cs & t_ens < tstop2_cs
+  let rearmed = 1
 end
 
 * ------------------------------------------------------------------
@@ -136,6 +149,8 @@ if fails = 0
   echo "trip_ck_low_ns = $&trip_low_ns"
   echo "stop_ck_high_v = $&ck_high_v"
   echo "stop_ck_low_v = $&ck_low_v"
+end
+if rearmed = 1
   echo "rearm_ns = $&rearm_ns"
 end
 .endc

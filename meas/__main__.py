@@ -11,7 +11,7 @@ import argparse
 import os
 import sys
 
-from . import compression, gates, tones
+from . import clockstop, compression, gates, tones
 from .records import STOP, RecordError, read
 
 TONE = ["v(en)", "v(sw)", "v(vdd)", "i(vdd)", "v(e1)", "v(e3)", "v(p1)", "v(p2)", "v(p3)", STOP]
@@ -24,6 +24,7 @@ VECTORS = {
     "p1db": ["v(en)", "v(step)", "v(e1)", "v(p3)", STOP],
     "drv": ["v(en)", "v(vdd)", *gates.GATES, STOP],
     "idle": ["v(en)", "v(vdd)", "v(ckon)", "ck", "ens", *gates.GATES, STOP],
+    "ckstop": ["v(en)", "v(ckon)", "ck", "v(e1)", "v(p2)", "v(p3)", *gates.GATES, STOP],
 }
 
 
@@ -35,6 +36,8 @@ def figures(bench, path, flo, ratio):
         return compression.p1db_dbm(record, flo, ratio)
     if bench == "drv":
         return gates.drv(record, flo)
+    if bench == "ckstop":
+        return clockstop.ckstop(record, flo, ratio)
     return gates.idle(record)
 
 

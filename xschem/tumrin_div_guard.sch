@@ -24,17 +24,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=1
 T {C1 10 x 10: about 0.2 pF, R1 C1 near 40 ns} 40 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {C2 10 x 10: matches C1} 340 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 1: threshold near VDD/2} 640 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 0.42: threshold near VDD/2} 940 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M3 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 3 L 1: threshold near VDD/2, long for matching, since ta crosses it slowly} 640 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M4 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 1 L 1: threshold near VDD/2, long for matching} 940 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 1: matches M3} 40 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 0.42: matches M4} 340 330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -60,6 +60,12 @@ T {W 2: drives both synchroniser clears} 40 730 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 1: drives both synchroniser clears} 340 730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 0.42 L 1: weak pull-up that snaps ta once na falls; M1 overrides it} 640 730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=M16 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 0.42 L 1: matches M15} 940 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ta}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
@@ -126,6 +132,14 @@ C {lab_pin.sym} 320 770 0 0 {name=l63 lab=RB}
 C {lab_pin.sym} 280 800 0 0 {name=l64 lab=rbn}
 C {lab_pin.sym} 320 830 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 320 800 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 620 830 0 0 {name=l67 lab=ta}
+C {lab_pin.sym} 580 800 0 0 {name=l68 lab=na}
+C {lab_pin.sym} 620 770 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 620 800 0 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 920 830 0 0 {name=l71 lab=tb}
+C {lab_pin.sym} 880 800 0 0 {name=l72 lab=nb}
+C {lab_pin.sym} 920 770 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 920 800 0 0 {name=l74 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -210 0 0 {name=p3 lab=CK}

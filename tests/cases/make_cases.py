@@ -206,6 +206,68 @@ def idle_case(name, ens_cleared=True):
 
 
 # ---------------------------------------------------------------------------
+# Clock stop
+# ---------------------------------------------------------------------------
+# The ckstop deck's timeline at f_LO 200 MHz and ratio 0.8. CK runs at
+# 2 f_LO, and its last edge is the rise at 100 ns. ckon falls at 100.625 ns
+# and rises at 300.625 ns, and CK's first edge after that is a fall at
+# 306.25 ns, as if the receiver took a few nanoseconds to start.
+
+CKSTOP = {"enable": 20e-9, "last": 100e-9, "stop": 100.625e-9, "back": 300.625e-9, "first": 306.25e-9,
+          "end": 410.625e-9, "step": 100e-12}
+CKSTOP_TRIP_S = 35e-9       # stuck gates start to fall this long after the last edge
+CKSTOP_GAIN = 0.35          # V/E at P3 while circulating
+CKSTOP_LEAK = 0.002         # V/E at P2 once the guard has tripped, isolation 47.96 dB
+CKSTOP_WAKE_S = 20e-9       # P3's gain steps back this long after the first returning edge
+CKSTOP_EARLY = 0.003        # P3's gain against steady while stopped
+
+
+def ckstop_case(name, bumps=None, returns=True, trips=True):
+    """bumps: {gate: (time after the last edge, volts)}, each a 2 ns plateau while stopped.
+
+    With trips false, SA1 and SB2 stay on and P3 keeps its gain through the stop. With returns
+    false, the clock never comes back.
+    """
+    t = CKSTOP
+    time = np.arange(0, t["end"] + t["step"] / 2, t["step"])
+    last, first = t["last"], t["first"]
+    freq = 0.8 * FLO
+    source = AMPLITUDE + 0j
+    running = (time >= 1e-9) & (time < t["stop"])
+    if returns:
+        running |= time >= first - 0.625e-9
+    clock = np.where(running, trapezoid(time, 0.0, 1.25e-9, 2.5e-9, 100e-12), 0.0)
+    clock = np.where((time >= t["stop"]) & ~running, VDD, clock)
+    ckon = ramp(time, 1e-9, high=1.0) - ramp(time, t["stop"], high=1.0) + (ramp(time, t["back"], high=1.0) if returns else 0)
+
+    # Gates: quarters while running, SA1 and SB2 stuck on until the trip
+    on = (time > t["enable"]) & (time < last + 3e-9)
+    if returns:
+        on |= time > first + 10e-9
+    trip = last + CKSTOP_TRIP_S if trips else np.inf
+    gates = {}
+    for bank, shift in (("a", 0), ("b", -1)):
+        for k in range(1, 5):
+            gate = f"gate_{bank}{k}"
+            quarters = VDD * (np.mod(time * FLO * 4 - (k - 1 + shift), 4) < 1)
+            level = np.full_like(time, 0.02)
+            if gate in ("gate_a1", "gate_b2"):
+                level = np.where(time < trip, VDD, VDD * np.exp(-(time - trip) / 1e-9))
+            gates[gate] = np.where(on, quarters, np.where(time >= last, level, 0.02))
+    for gate, (after, volts) in (bumps or {}).items():
+        plateau = (time >= last + after) & (time < last + after + 2e-9)
+        gates[gate] = np.where(plateau, volts, gates[gate])
+
+    # P2 leaks 8 dB until the trip, then CKSTOP_LEAK; P3 falls 50 dB at the trip and steps back
+    stopped = (time >= trip + 5e-9) & (time < (first + CKSTOP_WAKE_S if returns else np.inf))
+    leak = np.where((time >= last) & (time < trip + 5e-9), 0.2, np.where(stopped, CKSTOP_LEAK, 0.01))
+    gain = CKSTOP_GAIN * np.where(stopped, CKSTOP_EARLY, 1.0)
+    write(name, time, {"v(en)": ramp(time, t["enable"]), "v(ckon)": ckon, "ck": clock,
+                       "v(e1)": tone(time, source, freq), "v(p2)": tone(time, leak * source, freq),
+                       "v(p3)": tone(time, gain * source, freq), **gates}, stop=t["end"])
+
+
+# ---------------------------------------------------------------------------
 # Model block tables
 # ---------------------------------------------------------------------------
 # A linear network with the model's branches, in the row layout of the
@@ -394,3 +456,7 @@ if __name__ == "__main__":
 
     idle_case("idle_known.dat")
     idle_case("idle_ens_high.dat", ens_cleared=False)
+
+    ckstop_case("ckstop_known.dat", bumps={"gate_a3": (80e-9, 0.06), "gate_b4": (150e-9, 0.04), "gate_a2": (45e-9, 0.5)})
+    ckstop_case("ckstop_no_trip.dat", trips=False)
+    ckstop_case("ckstop_no_return.dat", returns=False)
