@@ -85,8 +85,9 @@ end
 * ------------------------------------------------------------------
 * Trip after each stop
 * ------------------------------------------------------------------
-* From the last CK edge to ENS below 0.1 V. A stop with no trip reads
-* as the time to the end of that stop, past the limit.
+* From the last CK edge to ENS below 0.1 V, read from the samples so that
+* a guard that never trips reads as the whole stop, past the limit, in
+* place of a failed measure.
 let trip = vector(2)
 let level = vector(2)
 let k = 0
@@ -98,9 +99,9 @@ while k < 2
     let t_from = tstop2_cs
     let t_to = tend_cs
   end
-  let t_low = -1
-  meas tran t_low when v(ens)=0.1 fall=1 td=$&t_from
-  if t_low < 0 | t_low > t_to
+  let low = (time gt t_from) * (v(ens) lt 0.1)
+  let t_low = vecmin(time + 1e3*(1 - low))
+  if t_low > t_to
     let t_low = t_to
   end
   let t_search = t_from - tper
@@ -124,10 +125,12 @@ end
 * Restart after the first stop
 * ------------------------------------------------------------------
 * Read only where ENS fell in the first stop
-let t_ens = -1
-meas tran t_ens when v(ens)=$&vh rise=1 td=$&tback_cs
+let high = (time gt tback_cs) * (v(ens) gt vh)
+let t_ens = vecmin(time + 1e3*(1 - high))
+let ens_back = 1e3
+meas tran ens_back find v(ens) at=$&tback_cs
 let rearmed = 0
-if t_ens > tback_cs & t_ens < tstop2_cs
+if ens_back < 0.1 & t_ens < tstop2_cs
   let rearmed = 1
 end
 

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------
 * Enable synchroniser
 * ------------------------------------------------------------
-* EN low, or a clock stopped for about 30 ns, clears both flops at once.
+* EN low, or no CK edge for about 25 ns, clears both flops at once.
 * Release is on the CK rise, so a returning clock starts as EN does.
 xguard  VDD VSS CK CKB EN rb        tumrin_div_guard
 xsync1  VDD VSS EN   CK CKB rb s1   tumrin_div_dffr
