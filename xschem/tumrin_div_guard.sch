@@ -12,18 +12,18 @@ its resistor while the clock is low, so a clock stopped at either
 level trips one of them. RB is EN while both timers are low.} -400 -520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 1: clears C1 well inside half a 600 MHz period} 40 -70 0 0 0.15 0.15 {}
+T {W 1: holds ta near VSS against R1, and clears a tripped C1 in a few CK periods} 40 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 1: matches M1, so CK and CKB carry equal loads} 340 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R1 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {R1 L 180: about 200 kohm, 16 uW with C1 held} 640 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=R2 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {R2 L 180: matches R1} 940 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {C1 10 x 10: about 0.2 pF, R1 C1 near 40 ns} 40 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {C2 10 x 10: matches C1} 340 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R1 L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R1 L 300: about 330 kohm, 10 uW, since ta stays near VSS while CK runs} 640 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=R2 L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R2 L 300: matches R1} 940 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {C1 8 x 8: about 0.13 pF, with the inverter gates near 0.16 pF and R1 C1 near 50 ns} 40 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {C2 8 x 8: matches C1} 340 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M3 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 3 L 1: threshold near VDD/2, long for matching, since ta crosses it slowly} 640 130 0 0 0.15 0.15 {}
@@ -32,10 +32,10 @@ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 1 L 1: threshold near VDD/2, long for matching} 940 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 1: matches M3} 40 330 0 0 0.15 0.15 {}
+T {W 3 L 1: matches M3} 40 330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 0.42: matches M4} 340 330 0 0 0.15 0.15 {}
+T {W 1 L 1: matches M4} 340 330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 0.84: NAND3, light load} 640 330 0 0 0.15 0.15 {}
@@ -62,7 +62,7 @@ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 1: drives both synchroniser clears} 340 730 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 0.42 L 1: weak pull-up that snaps ta once na falls; M1 overrides it} 640 730 0 0 0.15 0.15 {}
+T {W 0.42 L 1: weak pull-up that snaps ta once na falls, overridden by M1} 640 730 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=M16 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 0.42 L 1: matches M15} 940 730 0 0 0.15 0.15 {}
