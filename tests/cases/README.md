@@ -28,6 +28,17 @@ feedthrough of known harmonics of f_LO. P3 also holds a large eighth
 harmonic, which lies above the harmonics that the record's step allows and
 must not be counted.
 
+The `ckstop` records follow that deck's timeline at f_LO 200 MHz and ratio
+0.8. EN rises at 20 ns, CK's last edge is at 100 ns and ckon falls at
+100.625 ns. ckon rises again at 300.625 ns, and CK's first edge after it
+comes at 306.25 ns. SA1 and SB2 stay on for 35 ns after the last edge and
+then fall with a 1 ns time constant. While stopped, P2 carries 0.002 of the
+EMF (isolation 47.96 dB), and P3's gain is 50 dB down until it steps back
+20 ns after the first returning edge. `ckstop_known.dat` adds plateaus of
+0.5 V on gate A2 from 45 to 47 ns after the last edge, 0.06 V on A3 at
+80 ns and 0.04 V on B4 at 150 ns, so that the highest gate from 50 ns on
+is 0.06 V.
+
 The records below hold a fault, and the measure must either fail on them or
 print the true figure.
 
@@ -40,6 +51,8 @@ print the true figure.
 | `drv_late700.dat` | Bank B gate 3 late by 700 ps | 740 ps gap and 660 ps overlap at 50 % |
 | `drv_a2_on_ph3.dat` | Bank A gate 2 driven from PH3 | 1290 ps gap and 1210 ps overlap at 50 % |
 | `drv_b2_on_ph2.dat` | Bank B gate 2 driven from PH2 | 1290 ps gap and 1210 ps overlap at 50 % |
+| `ckstop_no_trip.dat` | SA1 and SB2 stay on through the stop, so P3 keeps its gain | Fails, the gain before the restart is not 10 dB below steady |
+| `ckstop_no_return.dat` | The clock never returns | Fails |
 
 ## Model parameter sets
 
