@@ -10,12 +10,12 @@ tumrin_div_guard.sch: clock-loss guard on the synchroniser clear
 T {Each timer is held at VSS while its clock is high and charges through
 its resistor while the clock is low, so a clock stopped at either
 level trips one of them. RB is EN while both timers are low.} -400 -520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 1: holds ta near VSS against R1, and clears a tripped C1 in a few CK periods} 40 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 1: matches M1, so CK and CKB carry equal loads} 340 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 0.42: least load on CK, still holds ta near VSS against R1} 40 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 0.42: matches M1, so CK and CKB carry equal loads} 340 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R1 L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {R1 L 300: about 330 kohm, 10 uW, since ta stays near VSS while CK runs} 640 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=R2 L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -66,12 +66,16 @@ T {W 0.42 L 1: weak pull-up that snaps ta once na falls, overridden by M1} 640 7
 C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=M16 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 0.42 L 1: matches M15} 940 730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=R3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R3 L 20: about 22 kohm, so M1's gate charges after CK's edge and the receiver's duty stays put} 40 930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1000 0 0 {name=R4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R4 L 20: matches R3} 340 930 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ta}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ga}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tb}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=CKB}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gb}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=VDD}
@@ -140,6 +144,12 @@ C {lab_pin.sym} 920 830 0 0 {name=l71 lab=tb}
 C {lab_pin.sym} 880 800 0 0 {name=l72 lab=nb}
 C {lab_pin.sym} 920 770 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 920 800 0 0 {name=l74 lab=VDD}
+C {lab_pin.sym} 0 970 0 0 {name=l75 lab=CK}
+C {lab_pin.sym} 0 1030 0 0 {name=l76 lab=ga}
+C {lab_pin.sym} -20 1000 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 300 970 0 0 {name=l78 lab=CKB}
+C {lab_pin.sym} 300 1030 0 0 {name=l79 lab=gb}
+C {lab_pin.sym} 280 1000 0 0 {name=l80 lab=VSS}
 C {iopin.sym} -400 -270 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -210 0 0 {name=p3 lab=CK}
