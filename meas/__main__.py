@@ -11,7 +11,7 @@ import argparse
 import os
 import sys
 
-from . import compression, gates, tones, txstep
+from . import clockstop, compression, gates, tones, txstep
 from .records import STOP, RecordError, read
 
 TONE = ["v(en)", "v(sw)", "v(vdd)", "i(vdd)", "v(e1)", "v(e3)", "v(p1)", "v(p2)", "v(p3)", STOP]
@@ -25,6 +25,7 @@ VECTORS = {
     "drv": ["v(en)", "v(vdd)", *gates.GATES, STOP],
     "idle": ["v(en)", "v(vdd)", "v(ckon)", "ck", "ens", *gates.GATES, STOP],
     "txstep": txstep.VECTORS,
+    "ckstop": ["v(en)", "v(ckon)", "ck", "v(e1)", "v(p2)", "v(p3)", *gates.GATES, STOP],
 }
 
 
@@ -38,6 +39,8 @@ def figures(bench, path, flo, ratio):
         return gates.drv(record, flo)
     if bench == "txstep":
         return txstep.txstep(record, flo, ratio)
+    if bench == "ckstop":
+        return clockstop.ckstop(record, flo, ratio)
     return gates.idle(record)
 
 
