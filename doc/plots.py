@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model  # noqa: E402
-from meas import tones  # noqa: E402
+from meas import tones, txstep  # noqa: E402
 from meas.__main__ import VECTORS  # noqa: E402
 from meas.records import read  # noqa: E402
 
@@ -69,6 +69,35 @@ def wakeup():
     figure.suptitle("Wake-up at f_RF = f_LO = 200 MHz, tt (extracted core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(HERE / "wakeup_tt.png")
+
+
+def tx_level():
+    """Isolation, loss and the core's worst device voltages against the P1 level, from txstep at tt."""
+    record = read(RUN / "txstep/tt_flo_200000000.0_ratio_0.8/txstep.dat", VECTORS["txstep"])
+    figures = txstep.txstep(record, FLO, 0.8)
+    count = sum(1 for name in figures if name.endswith("_level_dbm"))
+    pick = lambda name: np.array([figures[f"s{step:02d}_{name}"] for step in range(count)])
+    level = pick("level_dbm")
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100)
+    upper.plot(level, pick("iso12_db"), "o-", label="isolation 1 to 2")
+    upper.plot(level, pick("loss13_db"), "s-", label="loss 1 to 3")
+    upper.axhline(txstep.ISOLATION_MIN_DB, color="tab:red", lw=0.8, ls="--")
+    upper.set_ylabel("dB")
+    upper.legend(loc="center left", fontsize=7)
+    lower.plot(level, pick("vmax_v"), "o-", label="largest voltage between terminals")
+    lower.plot(level, pick("fwd_v"), "s-", label="largest junction forward bias")
+    lower.axhline(txstep.TERMINAL_MAX_V, color="tab:red", lw=0.8, ls="--")
+    lower.axhline(txstep.FORWARD_MAX_V, color="tab:red", lw=0.8, ls=":")
+    lower.set_ylabel("V")
+    lower.set_xlabel("available power at P1 (dBm)")
+    lower.legend(loc="center left", fontsize=7)
+    for axis in (upper, lower):
+        axis.axvline(figures["rated_dbm"], color="k", lw=0.8)
+        axis.grid(alpha=0.3)
+    figure.suptitle("TX level at f_RF = 0.8 f_LO, f_LO 200 MHz, tt (extracted core)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(HERE / "txstep_tt.png")
 
 
 # ---------------------------------------------------------------------------
@@ -174,6 +203,7 @@ def isolation_band(tables, worst):
 if __name__ == "__main__":
     gates()
     wakeup()
+    tx_level()
     sparams()
     sweep_against_model()
     isolation_band(*tuning_tables())

@@ -14,8 +14,9 @@ below VSS for an nfet or above VDD for a pfet.
 import numpy as np
 
 from . import ports
+from .compression import steps
 from .phasor import common_period, phasor
-from .records import STOP, RecordError, first_edge
+from .records import STOP, RecordError
 
 SOURCE_OHM = 50.0
 GUARD_S = 0.5e-9        # window ends this long before the next step's level change
@@ -47,21 +48,6 @@ def devices():
         found.append((f"bit {bit} bias p", "p", f"m{bit}", f"v(t{bit})", "v(vdd)"))
         found.append((f"bit {bit} bias diode", "n", f"m{bit}", f"m{bit}", f"n{bit}"))
     return found
-
-
-def steps(record):
-    """(start, end) of each step after EN rises, from the index held in v(step)."""
-    enable = first_edge(record, "v(en)", 0.5 * record["v(en)"].max())
-    index = np.round(record["v(step)"]).astype(int)
-    if index.min() != 0 or np.any(np.diff(index) < 0):
-        raise RecordError(f"{record.path}: v(step) does not count up from 0")
-    spans = []
-    for step in range(index.max() + 1):
-        where = np.nonzero((index == step) & (record.time > enable))[0]
-        if not len(where):
-            raise RecordError(f"{record.path}: step {step} lies before EN rises or is missing")
-        spans.append((record.time[where[0]], record.time[where[-1]]))
-    return spans
 
 
 def terminals(record, device, inside):
