@@ -20,6 +20,7 @@ from .records import STOP, RecordError
 
 SOURCE_OHM = 50.0
 GUARD_S = 0.5e-9        # window ends this long before the next step's level change
+LEVEL_TOL_DB = 0.05     # tone read from the source against the level the deck sets
 
 TERMINAL_MAX_V = 2.0    # between any two terminals of a core device
 FORWARD_MAX_V = 0.3     # junction forward bias
@@ -29,7 +30,7 @@ OFF_VGS_MAX_V = 0.3     # gate over the lower of drain and source, for a tuning 
 BANK = ("a", "b")
 PATHS = (1, 2, 3, 4)
 BITS = (0, 1, 2)
-VECTORS = ["v(en)", "v(step)", "v(vdd)", "v(e1)", "v(p1)", "v(p2)", "v(p3)", "v(t0)", "v(t1)", "v(t2)",
+VECTORS = ["v(en)", "v(step)", "v(level)", "v(vdd)", "v(e1)", "v(p1)", "v(p2)", "v(p3)", "v(t0)", "v(t1)", "v(t2)",
            *[f"g{bank}{k}" for bank in BANK for k in PATHS],
            *[f"s{bank}{k}" for bank in BANK for k in PATHS],
            *[f"x{k}" for k in PATHS], *[f"n{bit}" for bit in BITS], *[f"m{bit}" for bit in BITS], STOP]
@@ -102,8 +103,12 @@ def txstep(record, flo, ratio):
         if begin < start:
             raise RecordError(f"{record.path}: step {number} holds no whole common period")
         inside = (record.time >= begin) & (record.time < stop)
+        # Level as the deck sets it, checked against the tone read from the source
         source = phasor(record, "v(e1)", freq, begin, stop)
-        level = 10 * np.log10(abs(source) ** 2 / (8 * SOURCE_OHM) / 1e-3)
+        level = float(np.mean(record["v(level)"][inside]))
+        read_dbm = 10 * np.log10(abs(source) ** 2 / (8 * SOURCE_OHM) / 1e-3)
+        if abs(read_dbm - level) > LEVEL_TOL_DB:
+            raise RecordError(f"{record.path}: step {number} reads {read_dbm:.3f} dBm at the source against {level:.3f} dBm set")
         isolation = ports.isolation_db(phasor(record, "v(p2)", freq, begin, stop) / source, 0)
         loss = ports.loss_db(phasor(record, "v(p3)", freq, begin, stop) / source, 0)
         worst, _ = stress(record, inside)

@@ -34,7 +34,8 @@ def synthetic(iso_db=(30, 29, 28, 27), loss_db=(2.0, 2.0, 2.1, 2.2), gate_top=1.
     gain = 10 ** (-np.array(loss_db)[step] / 20)
     clock = 0.5 * (1 + np.sign(np.sin(2 * np.pi * FLO * time)))
     columns = {
-        "v(en)": np.where(time > 20e-9, vdd, 0.0), "v(step)": index, "v(vdd)": np.full_like(time, vdd),
+        "v(en)": np.where(time > 20e-9, vdd, 0.0), "v(step)": index, "v(level)": np.array(LEVELS)[step],
+        "v(vdd)": np.full_like(time, vdd),
         "v(e1)": e1, "v(p1)": 0.5 * e1, "v(p2)": 0.5 * iso * amplitude * np.sin(phase + 1.0),
         "v(p3)": 0.5 * gain * amplitude * np.sin(phase - 0.4),
         "v(t0)": np.zeros_like(time), "v(t1)": np.zeros_like(time), "v(t2)": np.zeros_like(time),
@@ -126,7 +127,15 @@ def test_swapped_ports_move_isolation_to_loss():
 
 def test_steps_that_do_not_rise_fail():
     data = synthetic()
+    data.columns["v(level)"] = data.columns["v(level)"][::-1].copy()
     data.columns["v(e1)"] = data.columns["v(e1)"][::-1].copy()
+    with pytest.raises(RecordError):
+        txstep.txstep(data, FLO, RATIO)
+
+
+def test_source_off_its_set_level_fails():
+    data = synthetic()
+    data.columns["v(e1)"] = data.columns["v(e1)"] * 10 ** (0.5 / 20)
     with pytest.raises(RecordError):
         txstep.txstep(data, FLO, RATIO)
 
