@@ -24,14 +24,18 @@ into quadrature by two static master-slave latches, decoded into four
 non-overlapping 25 % phases and buffered onto the switch gates. EN is
 synchronised to the clock as it rises. As it falls, it clears the
 synchroniser and every phase at once, so every switch opens with or without
-a clock. A 3-bit MIM bank at P3 trims the antenna port's impedance.
+a clock. A clock-loss guard does the same when the clock stops while EN is
+high, and the returning clock restarts the circulator through the
+synchroniser. A 3-bit MIM bank at P3 trims the antenna port's impedance,
+and each open bit's bottom plate is biased near VDD - Vt so that its switch
+stays off.
 
 ::
 
-   CKP ─┐  ┌──────┐ CK   ┌───────────────┐ I IB Q QB ┌───────┐ PH1..4 ┌───────┐ GA1..4 GB1..4
-   CKN ─┴─►│  rx  ├─────►│ div, EN sync  ├──────────►│ phgen ├───────►│  drv  ├──────┐
-           └──────┘ CKB  └───────▲───────┘    ENS    └───▲───┘        └───────┘      │
-   EN ───────────────────────────┴───── EN, ENS ─────────┘                          ▼
+   CKP ─┐  ┌──────┐ CK   ┌─────────────────────┐ I IB Q QB ┌───────┐ PH1..4 ┌───────┐ GA1..4 GB1..4
+   CKN ─┴─►│  rx  ├─────►│ div, EN sync, guard ├──────────►│ phgen ├───────►│  drv  ├──────┐
+           └──────┘ CKB  └──────────▲──────────┘    ENS    └───▲───┘        └───────┘      │
+   EN ──────────────────────────────┴───────── EN, ENS ────────┘                          ▼
           ┌───────────────────────────────── core ─────────────────────────────────┐
    P1 ────┤ last driver stages, 4 bank-A nfets ─► paths X1..X4 ◄─ 4 bank-B nfets    ├──── P2
           │ 4 x cap_mim_m3_1 (18.4 pF), bottom plates joined as P3                 │
@@ -62,7 +66,8 @@ The pins of the top cell ``tumrin`` are listed below in subcircuit order.
    * - CKP, CKN
      - input
      - Differential clock at 2 f_LO (170 to 600 MHz), 0.2 to 0.6 V peak a
-       side from 50 ohm, AC-coupled inside
+       side from 50 ohm, AC-coupled inside. A clock that stops for 20 to
+       40 ns opens every switch (section 11)
    * - EN
      - input
      - CMOS enable, asynchronous to the clock. Low opens every switch at
@@ -72,9 +77,56 @@ The pins of the top cell ``tumrin`` are listed below in subcircuit order.
      - CMOS tuning code, static while EN is high. Nominal code 000
    * - P1, P2, P3
      - RF
-     - TX, RX and antenna ports at 0 V DC, 50 ohm
+     - TX, RX and antenna ports at 0 V DC, 50 ohm. Rated TX input at P1
+       -12 dBm at tt (section 10)
 
-3. Operating Conditions
+3. Absolute Maximum Ratings
+===========================
+
+Stresses beyond the ratings below may damage the device or move it outside
+the models' valid range. The core's devices are held to 2.0 V between any
+two terminals and 0.3 V of junction forward bias, just above the 1.95 V top
+of the 1.8 V devices' modelled range in the SkyWater SKY130 device
+documentation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Parameter
+     - Minimum
+     - Maximum
+     - Note
+   * - Supply VDD to VSS
+     - -0.3 V
+     - 1.98 V
+     - No margin is rated above the operating range, because at 1.98 V the
+       switch gates already stand 2.03 V over their channels with idle
+       ports (section 10).
+   * - EN, T2, T1, T0
+     - VSS - 0.3 V
+     - VDD + 0.3 V
+     - Junction forward bias.
+   * - CKP, CKN
+     -
+     - 0.6 V peak a side
+     - The operating maximum. The receiver's device voltages were not read
+       above it.
+   * - P1 available power, f_RF = 0.8 f_LO
+     -
+     - -12 dBm at tt, -9 dBm at ss_hot and ss_cold
+     - The rated TX input (section 10). No level is rated at ff_cold.
+   * - DC at P1, P2, P3
+     - 0 V
+     - 0 V
+     - The ports must be AC-coupled or held at 0 V, because a negative DC
+       level forward biases the switch junctions.
+   * - Temperature
+     - -40 C
+     - 85 C
+     - The characterised range.
+
+4. Operating Conditions
 =======================
 
 The conditions under which the figures of this datasheet hold are listed
@@ -100,7 +152,7 @@ their crossings with each block's shortest bench (below).
    * - Clock amplitude
      - 0.2 to 0.6 V peak a side, 50 ohm source
    * - Ratio f_RF / f_LO in use
-     - 0.7 to 0.85 (section 5)
+     - 0.7 to 0.85 (section 6)
    * - Port DC level
      - 0 V
 
@@ -147,7 +199,9 @@ run writes). One case is held in CI, as row ``drv_clear_mm_rclow`` of the
 crossed configuration: the clearance between adjacent switch gates over 12
 mismatch samples at ss_cold_rclow. There the gates overlapped by up to
 3.85 ps until the phase buffer's first pull-down was enlarged (Design
-Failures, section 1).
+Failures, section 1). The crossed corners were run on the sources of
+release 1.0 and not again for release 1.1, so the clock-loss guard, the
+tuning bits' bias and the changed ``rxduty`` deck have not been run there.
 
 .. list-table::
    :header-rows: 1
@@ -243,12 +297,12 @@ clock path as schematics, the receiver rows on the schematic, and
      - 0.088 dB
      - ss_cold_rclow
 
-4. Electrical Characteristics
+5. Electrical Characteristics
 =============================
 
 The figures below are from the sign-off runs ``signoff run
 signoff/tumrin.toml`` and ``signoff run signoff/crossed.toml`` of
-2026-12-20 on commit 7a6dc50, made by ``.ci/run`` on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
+2026-12-20 on commit 9762b52, made by ``.ci/run`` on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
 extraction, with each transistor's fingers merged, and the receiver,
 divider, phase generator and first driver stages as schematics. Figures
 marked schematic are from block benches of the clock path alone, and
@@ -270,7 +324,7 @@ specification come first, then the project's own rows.
    * - Loss, P1 to P3
      - f_RF = f_LO = 200 MHz
      - at most 4.5 dB
-     - 3.80 to 4.10 dB
+     - 3.80 to 4.08 dB
      - extracted
      - ``loss13``
    * - Loss, P3 to P2
@@ -294,19 +348,19 @@ specification come first, then the project's own rows.
    * - Isolation, P1 to P2
      - f_RF = f_LO = 200 MHz, code 0
      - at least 15 dB
-     - 7.99 to 8.25 dB, not met (section 11)
+     - 7.98 to 8.22 dB, not met (section 13)
      - extracted
      - ``iso12``
    * - Isolation, P1 to P2, worst of 12 mismatch samples
      - f_RF = f_LO = 200 MHz, tt
      - at least 12 dB
-     - 8.00 to 8.12 dB, not met (section 11)
+     - 8.06 to 8.14 dB, not met (section 13)
      - extracted
      - ``iso12_mm``
    * - Match, P3
      - f_RF = f_LO = 200 MHz, tt
      - at most -10 dB
-     - -12.45 dB
+     - -12.49 dB
      - extracted
      - ``match3``
    * - Wake-up, EN to gain within 0.5 dB
@@ -318,25 +372,25 @@ specification come first, then the project's own rows.
    * - Supply power
      - f_LO 200 MHz, tt
      - at most 10 mW
-     - 5.88 mW
+     - 5.91 mW
      - extracted
      - ``power``
    * - Model loss P1 to P3 against the transistors
      - f_RF = f_LO = 200 MHz
      - at most 0.5 dB
-     - 0.040 to 0.092 dB
+     - 0.038 to 0.111 dB
      - model and extracted
      - ``model_loss``
    * - Band of 20 dB isolation (stretch)
      - f_LO 200 MHz, code 0
      - at least 10 %
-     - 13.1 to 16.3 %
+     - 13.2 to 16.3 %
      - model
      - ``iso_band``
    * - P1dB, P1 to P3 (stretch)
      - f_RF = f_LO = 200 MHz, tt
      - at least 0 dBm
-     - 2.76 dBm
+     - 2.20 dBm
      - extracted
      - ``p1db``
    * - Circulation margin
@@ -348,31 +402,31 @@ specification come first, then the project's own rows.
    * - Circulation margin
      - f_RF = 0.8 f_LO, f_LO 200 MHz
      - at least 0 dB
-     - 2.49 to 2.58 dB
+     - 2.49 to 2.59 dB
      - extracted
      - ``circ``
    * - Circulation margin, low band end
      - f_LO 125 MHz, ratio 0.7, code 0
      - at least 0 dB
-     - 0.95 to 2.35 dB
+     - 0.94 to 2.34 dB
      - extracted
      - ``circ_low``
    * - Circulation margin, high band end
      - f_LO 300 MHz, ratio 0.85, code 0
      - at least 0 dB
-     - 2.40 to 2.58 dB
+     - 2.39 to 2.58 dB
      - extracted
      - ``circ_high``
    * - Isolation, P1 to P2, worst of 12 mismatch samples
      - f_RF = 0.8 f_LO, 200 MHz, tt
      - at least 12 dB
-     - 28.3 to 28.6 dB
+     - 28.2 to 28.7 dB
      - extracted
      - ``iso12_op_mm``
    * - Gap between adjacent switch gates at 50 %
      - f_LO 200 MHz
      - at most 60 ps
-     - 33.8 to 56.3 ps
+     - 33.8 to 56.4 ps
      - extracted core, schematic drivers
      - ``drv_gap``
    * - Clearance between adjacent gates below 0.55 V
@@ -384,31 +438,31 @@ specification come first, then the project's own rows.
    * - Clearance, worst of 12 mismatch samples
      - f_LO 200 MHz, ff_cold
      - at least 0 ps
-     - 11.2 to 14.7 ps
+     - 10.3 to 13.5 ps
      - extracted core, schematic drivers
      - ``drv_clear_mm``
    * - Clearance, worst of 12 mismatch samples
-     - f_LO 200 MHz, ss_cold_rclow (section 3)
+     - f_LO 200 MHz, ss_cold_rclow (section 4)
      - at least 0 ps
-     - 13.1 to 19.0 ps
+     - 11.2 to 20.4 ps
      - extracted core, schematic drivers
      - ``drv_clear_mm_rclow``
    * - Switch gate edge, 10 to 90 %
      - f_LO 200 MHz
      - at most 80 ps
-     - 45.1 to 70.7 ps
+     - 45.0 to 70.7 ps
      - extracted core, schematic drivers
      - ``drv_edge``
    * - Clock duty at the divider
      - 400 MHz, 0.2 V peak a side
      - 49.5 to 50.5 %
-     - 49.99 to 50.20 %
+     - 49.99 to 50.19 %
      - schematic
      - ``rx_duty``
    * - Clock duty, worst of 12 mismatch samples
      - 400 MHz, 0.2 V peak, tt
      - 49.5 to 50.5 %
-     - 49.72 to 50.49 %
+     - 49.70 to 50.46 %
      - schematic
      - ``rx_duty_mm``
    * - Receiver start-up
@@ -426,7 +480,7 @@ specification come first, then the project's own rows.
    * - Divider I/Q error
      - f_LO 200 MHz
      - at most 1 deg
-     - 0.0007 to 0.0022 deg
+     - 0.0014 to 0.0022 deg
      - schematic
      - ``div_iq``
    * - Switch gates with EN low
@@ -435,6 +489,60 @@ specification come first, then the project's own rows.
      - below 1 uV
      - extracted core, schematic drivers
      - ``idle_gates``
+   * - Rated TX input, P1
+     - f_RF = 0.8 f_LO, f_LO 200 MHz, tt
+     - at least -12 dBm
+     - -12 dBm
+     - extracted
+     - ``tx_rated``
+   * - Clock feedthrough, highest port's sum of f_LO harmonics
+     - f_LO 200 MHz, tone off
+     - at most -31 dBm
+     - -21.5 to -19.7 dBm, not met (section 9)
+     - extracted
+     - ``ft_port``
+   * - Clock feedthrough, highest single harmonic
+     - f_LO 200 MHz, tone off
+     - at most -37 dBm
+     - -27.4 to -25.7 dBm, not met (section 9)
+     - extracted
+     - ``ft_harm``
+   * - Switch gate above VDD or below VSS
+     - f_LO 200 MHz, idle ports
+     - at most 20 mV
+     - 65.4 to 86.6 mV, not met (section 10)
+     - extracted core, schematic drivers
+     - ``gate_overshoot``
+   * - Clock-loss guard trip
+     - clock stopped high or low
+     - at most 50 ns
+     - 20.6 to 37.8 ns
+     - schematic
+     - ``guard_trip``
+   * - Lowest ENS at the slowest clock
+     - 170 MHz, 0.2 V peak a side
+     - at least 1.2 V
+     - 1.62 to 1.98 V
+     - schematic
+     - ``guard_hold``
+   * - Lowest ENS, worst of 12 mismatch samples
+     - 170 MHz, 0.2 V peak, ss_cold
+     - at least 1.2 V
+     - 1.616 to 1.617 V
+     - schematic
+     - ``guard_hold_mm``
+   * - Highest switch gate with the clock stopped
+     - EN high, from 50 ns after the last edge
+     - at most 0.1 V
+     - 0.07 to 0.20 mV
+     - extracted core, schematic clock path
+     - ``ckstop_gates``
+   * - Restart after a 200 ns clock stop
+     - f_RF = 0.8 f_LO, f_LO 200 MHz
+     - at most 150 ns
+     - 31.3 to 39.1 ns
+     - extracted core, schematic clock path
+     - ``ckstop_restart``
 
 The circulation figures behind the margins at f_RF = 0.8 f_LO (rows
 ``circ_tt`` and ``circ``) are listed below for each corner (extracted).
@@ -452,27 +560,27 @@ The circulation figures behind the margins at f_RF = 0.8 f_LO (rows
    * - tt
      - 1.89
      - 1.96
-     - 28.5
-     - -13.94
+     - 28.6
+     - -13.98
      - 2.54
    * - ss_hot
      - 1.95
      - 2.01
-     - 24.0
-     - -14.34
+     - 24.1
+     - -14.31
      - 2.49
    * - ss_cold
-     - 1.92
-     - 1.99
-     - 23.9
-     - -14.29
-     - 2.51
+     - 1.91
+     - 2.00
+     - 24.0
+     - -14.31
+     - 2.50
    * - ff_cold
      - 1.84
-     - 1.92
-     - 28.6
-     - -13.46
-     - 2.58
+     - 1.91
+     - 28.7
+     - -13.48
+     - 2.59
 
 The model is held to the transistors at each corner by the bench ``model``.
 Its block benches measure the switches' Ron, threshold and off capacitance,
@@ -496,38 +604,48 @@ run).
      - Model's code at the low and high band ends
    * - tt
      - 3.993
-     - 3.952
-     - 0.041
+     - 3.955
+     - 0.038
      - 8.12
      - 8.10
-     - 14.7
+     - 14.8
      - 0 and 0
    * - ss_hot
-     - 4.189
-     - 4.097
-     - 0.092
-     - 8.25
-     - 8.25
+     - 4.188
+     - 4.077
+     - 0.111
+     - 8.24
+     - 8.22
      - 13.3
      - 0 and 0
    * - ss_cold
-     - 4.099
-     - 4.054
-     - 0.046
+     - 4.100
+     - 4.062
+     - 0.038
      - 8.12
-     - 8.10
-     - 13.1
+     - 8.11
+     - 13.2
      - 0 and 0
    * - ff_cold
-     - 3.842
-     - 3.802
-     - 0.040
+     - 3.841
+     - 3.797
+     - 0.043
      - 8.01
-     - 7.99
+     - 7.98
      - 16.3
      - 0 and 0
 
-5. Operating Band and Tuning Code
+The model settles its own truncation. Its harmonic count is doubled until
+no figure (S31, S23, S33 and S21 in dB, read as ``meas`` reads the
+transistors) moves by more than 0.01 dB, with an extrapolation over the
+last three counts for sharp edges, and a figure that settles neither way
+within three doublings is refused. Against an exact periodic steady state
+of the ideal circuit with step edges (Ron 5 ohm, 18.4 pF a path, 50 ohm
+ports, ratios 0.7 to 1.0), computed in the model's own test, the settled
+model agrees within 0.001 dB on every figure, where the single count of
+release 1.0 was off by 0.12 dB on S31 and by 10 dB on S21 in the notch.
+
+6. Operating Band and Tuning Code
 =================================
 
 The circulator isolates below its clock. For a given f_LO the 20 dB
@@ -838,7 +956,7 @@ table as failed. The model's widest band of 20 dB isolation at f_LO
 200 MHz with code 0 is 13.1 to 16.3 % of its centre frequency (stretch row
 ``iso_band``, at least 10 %).
 
-6. Typical Curves
+7. Typical Curves
 =================
 
 The curves below are drawn by ``make plots`` from the sign-off run and the
@@ -870,7 +988,7 @@ band sweep.
 
    The drawn core, 392.5 by 359.2 um.
 
-7. Noise Figure Estimate
+8. Noise Figure Estimate
 ========================
 
 ngspice has no periodic noise analysis and its devices make no noise in a
@@ -915,92 +1033,279 @@ the switches, 3 % P1 and 1 % P3's other bands (model estimate, the sign-off
 run's tt parameters). The 65 nm reference measured 2.6 to 4.2 dB on its
 large-RC chip, which includes what this estimate leaves out.
 
-8. Clock Feedthrough
+9. Clock Feedthrough
 ====================
 
-Every switch edge puts a short spike on all three ports. The ``tx``
-testbench stops its tone at 295 ns and reads each port from 315 to 335 ns
-over whole f_LO periods, and prints the power into the port's 50 ohm of
-every f_LO harmonic up to 4 GHz (20 harmonics at f_LO 200 MHz, 40 at
-100 MHz). The figures at f_LO 200 MHz are listed below
-for each corner (extracted, sign-off run).
+Every switch edge puts a short spike on all three ports. In the
+non-overlap gap the switches turning off let their channel charge go onto
+P1, the path nodes, P3 and P2 together, a common-mode spike of about 60 ps,
+so nearly all of the power lies at multiples of 4 f_LO. The ``tx``
+testbench stops its tone at 295 ns, reads each port from 315 to 335 ns over
+whole f_LO periods, and prints the power into the port's 50 ohm of every
+f_LO harmonic up to 4 GHz (20 harmonics at f_LO 200 MHz, 40 at 100 MHz),
+each port's sum, the highest port's sum (row ``ft_port``, at most -31 dBm)
+and the highest single harmonic (row ``ft_harm``, at most -37 dBm). The
+figures at f_LO 200 MHz are listed below for each corner (extracted,
+sign-off run). Every harmonic that is not a multiple of 4 f_LO lies below
+-54 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 13 13 13 13 13 11
+
+   * - Corner
+     - Port
+     - 4 f_LO (dBm)
+     - 8 f_LO (dBm)
+     - 12 f_LO (dBm)
+     - 16 f_LO (dBm)
+     - 20 f_LO (dBm)
+     - Sum (dBm)
+   * - tt
+     - P1
+     - -31.9
+     - -28.1
+     - -27.1
+     - -26.9
+     - -27.1
+     - -20.9
+   * - tt
+     - P2
+     - -31.9
+     - -28.1
+     - -27.0
+     - -26.9
+     - -27.1
+     - -20.9
+   * - tt
+     - P3
+     - -31.9
+     - -28.1
+     - -27.0
+     - -26.9
+     - -27.1
+     - -20.9
+   * - ss_hot
+     - P3
+     - -31.7
+     - -28.2
+     - -27.4
+     - -27.5
+     - -28.0
+     - -21.3
+   * - ss_cold
+     - P3
+     - -30.0
+     - -26.5
+     - -25.7
+     - -25.8
+     - -26.5
+     - -19.7
+   * - ff_cold
+     - P1
+     - -33.1
+     - -29.0
+     - -27.7
+     - -27.3
+     - -27.3
+     - -21.5
+
+The rows at ss_hot, ss_cold and ff_cold are each corner's highest port,
+and the other ports lie within 0.6 dB of it. At tt and f_LO 100 MHz the
+highest port's sum is -23.4 dBm. Both rows miss by about 10 dB at every
+corner. Dummy switches on the ports cut the feedthrough by at most 4 dB in
+three recorded attempts and were taken out (Attempts, section 3), so the
+feedthrough is that of release 1.0 within 0.5 dB. The spectrum stays flat
+up to 4 GHz, so the total grows with the upper limit of the sum. In
+release 1.0 a copy of ``tx`` with steps of 20 ps in place of 100 ps read
+-21.4 dBm at tt against -20.9 dBm, so these figures read about 0.5 dB high.
+A receiver
+after P2 sees these tones at 4 f_LO and above (500 MHz or more over the
+band), and a transmitter at P1 sees the same level.
+
+10. Rated TX Input and Compression
+==================================
+
+The rated TX input is -12 dBm of available power at P1 at tt, with the tone
+at 0.8 f_LO and f_LO 200 MHz (row ``tx_rated``). Up to that level every core
+device (the eight switches, the sixteen transistors of the last driver
+stages, and the tuning bank's switches and bias devices) stays within 2.0 V
+between any two terminals and within 0.3 V of junction forward bias, the
+off tuning bits stay off, and the port 1 to 2 isolation stays at 20 dB or
+more. The bench ``txstep`` steps the tone from -30 to +6 dBm in 3 dB steps
+in one run and reads each step over its last common period. Its figures at
+tt are plotted below (extracted core, sign-off run).
+
+.. image:: txstep_tt.png
+
+The level is set by the device voltages, not by the isolation. The on
+switch's gate stands at the supply plus its overshoot over a path node
+that swings below ground, so the largest voltage between two terminals
+passes 2.0 V one step above the rating, where the path nodes also forward
+bias their junctions by more than 0.3 V. At tt the isolation holds 28 dB up
+to 0 dBm and falls below 20 dB at +6 dBm. The level at each corner is listed
+below (extracted core, ``signoff sim signoff/tumrin.toml txstep --corner
+ss_hot,ss_cold,ff_cold`` on commit 40e6098, and tt from the sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 34 34
+
+   * - Corner
+     - Highest level within every limit
+     - Largest voltage between terminals at -30 dBm and at that level
+     - What ends it at the next step
+   * - tt
+     - -12 dBm
+     - 1.86 V, 1.96 V
+     - 2.01 V between terminals and 0.32 V of forward bias at -9 dBm
+   * - ss_hot
+     - -9 dBm
+     - 1.69 V, 1.83 V
+     - 0.33 V of forward bias at -6 dBm
+   * - ss_cold
+     - -9 dBm
+     - 1.71 V, 1.83 V
+     - 0.35 V of forward bias at -6 dBm
+   * - ff_cold
+     - none
+     - 2.03 V at -30 dBm
+     - 2.03 V between terminals at -30 dBm
+
+At ff_cold no step meets the limits. With idle ports the switch gates
+already stand 2.03 V over a path node that the switching spikes take
+below ground, because the supply is 1.98 V and the last stage overshoots
+(Design Failures, section 1). The single-ended core therefore carries no
+rated TX level at ff_cold. The differential mode with bootstrapped switch
+clocks planned for release 2.0 is meant to hold every corner.
+
+The port 1 to 3 input 1 dB compression point at f_RF = f_LO = 200 MHz is
+2.20 dBm at tt (extracted, stretch row ``p1db``, at least 0 dBm). It lies
+above the rated TX input, so the compression point is read with the core's
+devices outside their modelled range and is not a rating. The ports
+sit at 0 V and the switch bodies at ground, so compression starts when a
+path node swings below about -0.5 V and an off switch begins to conduct.
+The 65 nm reference measured +0.8 to +3.4 dBm.
+
+11. Clock-Loss Guard
+====================
+
+A clock that stops while EN is high would leave one switch of each bank
+closed, so P1 would reach P2 through about 8 dB. A guard beside the
+synchroniser (``tumrin_div_guard``) clears both synchroniser flops when no
+CK edge has come for 20 to 40 ns, so every switch opens as it does with EN
+low. Two timers, each a res_high_po resistor of about 330 kohm charging a
+MIM capacitor of about 0.13 pF, are reset by CK and by CKB through 22 kohm
+into minimum gates. A clock stopped at either level therefore lets one
+timer charge past a long inverter's threshold. When the clock returns, the
+timers reset within a cycle, and the synchroniser releases on CK as it does
+after EN rises, so the first phase is whole. The guard takes 24.6 uW at
+tt, within its 0.05 mW budget: 21.2 uW on its own supply and 3.4 uW more
+in the receiver for the reset load (a copy of the ``guard`` bench with the
+guard on a supply of its own and the clock at 400 MHz, run by hand and not
+kept). The figures are listed below (sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 16 14
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Value
+     - Row
+   * - Trip, from the last CK edge to ENS below 0.1 V
+     - 170 MHz, 0.2 V peak, stopped high or low
+     - at most 50 ns
+     - 20.6 (ff_cold) to 37.8 ns (ss_cold)
+     - ``guard_trip``
+   * - Lowest ENS while the clock runs
+     - 170 MHz, 0.2 V peak a side
+     - at least 1.2 V
+     - VDD, no trip (1.62 V at ss_cold)
+     - ``guard_hold``
+   * - Lowest ENS, 12 mismatch samples
+     - 170 MHz, 0.2 V peak, ss_cold
+     - at least 1.2 V
+     - 1.616 V, no trip
+     - ``guard_hold_mm``
+   * - Highest switch gate from 50 ns after the last edge
+     - EN high, P1 tone, clock stopped 200 ns
+     - at most 0.1 V
+     - 0.20 mV (all gates below 0.1 V 21 to 39 ns after the last edge)
+     - ``ckstop_gates``
+   * - Port 1 to 2 isolation while stopped
+     - f_RF = 0.8 f_LO, f_LO 200 MHz
+     -
+     - 49.4 dB
+     - printed by ``ckstop``
+   * - Restart, first returning edge to gain within 0.5 dB
+     - f_RF = 0.8 f_LO, f_LO 200 MHz
+     - at most 150 ns
+     - 31.3 to 39.1 ns
+     - ``ckstop_restart``
+
+12. Power, Wake-up and Area
+===========================
+
+The supply power at f_LO 200 MHz, tt, is 5.91 mW (extracted, row ``power``,
+at most 10 mW). Most of it charges the eight switch gates, so the power
+scales with f_LO. The power of each block at tt is listed below, from the
+runs of the sign-off run. The receiver's figure is from ``rxstart`` with a
+0.2 V input at 400 MHz, the divider's (with the guard) and the phase
+generator's from ``div`` with the first driver stages as load, and the rest
+is the total of ``tx`` less those three.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Corner
-     - P1 (dBm)
-     - P2 (dBm)
-     - P3 (dBm)
-   * - tt
-     - -21.1
-     - -21.1
-     - -21.1
-   * - ss_hot
-     - -21.6
-     - -21.6
-     - -21.4
-   * - ss_cold
-     - -20.3
-     - -20.2
-     - -19.7
-   * - ff_cold
-     - -21.3
-     - -21.3
-     - -21.4
-   * - tt, f_LO 100 MHz
-     - -23.8
-     - -23.8
-     - -23.7
+   * - Block
+     - Power (mW)
+     - Budget (mW)
+     - Source
+   * - Receiver ``tumrin_rx``
+     - 0.46
+     - 1.0
+     - schematic, ``rxstart``
+   * - Divider, synchroniser and guard ``tumrin_div``
+     - 0.21
+     - 0.45
+     - schematic, ``div``
+   * - Phase generator ``tumrin_phgen``
+     - 0.37
+     - 0.3
+     - schematic, ``div``
+   * - Drivers and core
+     - 4.87
+     - 5.0
+     - extracted core, ``tx`` less the above
+   * - Total
+     - 5.91
+     - 10 (limit)
+     - extracted core, ``tx``
 
-Nearly all of the power lies at multiples of 4 f_LO, the rate of the
-switch edges. At tt each of 4, 8, 12, 16 and 20 f_LO carries -27 to
--33 dBm at every port, and every other harmonic is 20 dB or more below.
-The spectrum stays flat up to 4 GHz, so the total grows with the upper
-limit of the sum. While the tail was designed, a copy of ``tx`` with steps
-of 20 ps in place of 100 ps gave -21.4 dBm at tt against -20.9 dBm with
-100 ps steps (a 30 ns reading window, not kept), so these figures read
-about 0.5 dB high. The harmonics named above are from those runs, made in
-release 1.0. Between the CI runs of 862127e and 7a6dc50 the feedthrough at
-ss_cold rose by about 1.7 dB (from -22.0 to -20.3 dBm at P1). The phase
-buffer change of 7a6dc50 widened the gap between adjacent switch gates
-there from 43.8 to 54.4 ps (``drv`` at ss_cold on both sources); whether
-the gap causes the rise was not studied.
-A receiver after P2 sees these tones at 4 f_LO and above (500 MHz or more
-over the band), and a transmitter at P1 sees the same level.
-
-9. Compression
-==============
-
-The port 1 to 3 input 1 dB compression point at f_RF = f_LO = 200 MHz is
-2.76 dBm at tt (extracted, stretch row ``p1db``, at least 0 dBm). The ports
-sit at 0 V and the switch bodies at ground, so compression starts when a
-path node swings below about -0.5 V and an off switch begins to conduct.
-The 65 nm reference measured +0.8 to +3.4 dBm. Transmit power beyond this
-needs bootstrapped switch clocks, which are left to a later differential
-version.
-
-10. Power, Wake-up and Area
-===========================
-
-The supply power at f_LO 200 MHz, tt, is 5.88 mW (extracted, row ``power``,
-at most 10 mW). Most of it charges the eight switch gates, so the power
-scales with f_LO. The wake-up from EN rising to port 1 to 3 gain within
+The phase generator is over its 0.3 mW budget by 0.07 mW, which the total
+absorbs, and no change was made for it. The guard's 0.05 mW budget is
+included in the divider's line. During a supply ramp of 1 us the divider
+miscounts between about 0.94 and 1.37 V before it settles (a review run of
+release 1.0, not kept), so EN should be held low until the supply is
+within its range. The wake-up from EN rising to port 1 to 3 gain within
 0.5 dB of steady is at most 16.9 ns over the corners (row ``wakeup``, at
 most 150 ns). With EN low every switch gate stays below 0.1 V with or
 without a clock (row ``idle_gates``).
 
 The core is drawn in Magic as four path quadrants mirrored about the
 central P3 node, each with its 4 x 4 MIM array, its two switches and their
-last driver stages, and the tuning bank at the centre. It measures 392.5
+last driver stages, and the tuning bank with its bias devices at the
+centre. It measures 392.5
 by 359.2 um (0.141 mm2), has no DRC error in the PDK's KLayout deck or in
 Magic's full rules, and matches its schematic in LVS (``signoff run
 signoff/core.toml`` of the same CI run). Extraction is capacitance only,
 and the drawn wiring is estimated at 0.39 ohm a path from its squares. The
 clock path is not drawn.
 
-11. Isolation with the Tone at f_LO
+13. Isolation with the Tone at f_LO
 ===================================
 
 The specification places its loss, isolation, match and wake-up rows at
@@ -1017,7 +1322,7 @@ calculation keeps the isolation below 9.5 dB wherever both losses are
 within 4.5 dB, over path capacitances of 3 to 150 pF, tuning capacitance of
 0 to 30 pF, Ron of 0 to 8 ohm, unequal banks, non-overlap gaps of up to
 50 %, a series capacitor at P3 and resistors across the path capacitors.
-The model agrees (8.0 to 8.2 dB at the four corners, section 4).
+The model agrees (8.0 to 8.2 dB at the four corners, section 5).
 
 Three attempts were made on the transistors in release 0.1 (schematic)
 and are recorded in *Attempts*, section 1, each with a record of its own.
@@ -1029,7 +1334,7 @@ best figures, and are listed as pending. The circulator isolates below its
 clock, where the rows ``circ_tt``, ``circ``, ``circ_low`` and ``circ_high``
 judge it.
 
-12. Changes from the 65 nm Reference
+14. Changes from the 65 nm Reference
 ====================================
 
 Tumrin carries the large-RC circulator of *Inductorless, Widely-Tunable
@@ -1081,7 +1386,7 @@ reasons.
      - 3 bits, 0.2 to 1 pF
      - 3 bits, 1, 2 and 4 pF
      - Scaled to the lower band. The model finds the nominal code best
-       everywhere in the band (section 5), so the bank is a trim, not a
+       everywhere in the band (section 6), so the bank is a trim, not a
        band selector.
    * - Coils
      - none

@@ -342,6 +342,11 @@ measures. The faults are listed below with the check that catches them.
      - Row ``drv_gap`` at every corner (101 to 191 ps against 60 ps, on
        patched copies of the ``drv`` bench in release 1.0; 99.8 to
        201.3 ps in the CI run of 7a6dc50).
+   * - ``guard_unhooked``
+     - The clock-loss guard's output is left off the synchroniser's clear,
+       which takes EN alone as in release 1.0.
+     - Row ``guard_trip`` at every corner (71.1 ns against 50 ns at tt on a
+       patched copy of the ``guard`` bench, schematic).
 
 The fourth fault moves the model's figures as listed below. The bench
 ``model`` was run at tt on a patched copy and on the clean design (model
@@ -379,3 +384,176 @@ model gives every gate one edge time, but A3's own edge in place of the
 mean moves its loss by less than 0.01 dB, and the cause of the difference
 was not found. On the clean design the model agrees within 0.1 dB at every
 corner.
+
+5. Review of Releases 0.2 and 1.0
+=================================
+
+Releases 0.2 and 1.0 were reviewed after they landed, with the whole
+circuit run at tones, TX levels, clock stops and supply ramps that no row
+covered. Each finding is listed below with the fix in release 1.1 and the
+test or run that covers it. Figures in the failing cases are the
+reviewers' runs of release 1.0 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - high
+     - A clock that stops while EN stays high leaves SA1 and SB2 at 1.8 V,
+       so P1 reaches P2 through 8.1 dB with no sign in the supply current.
+     - A clock-loss guard beside the synchroniser (``tumrin_div_guard``)
+       clears both flops when no CK edge has come for 21 to 38 ns, and the
+       returning clock restarts the circulator through the synchroniser.
+     - Rows ``guard_trip``, ``guard_hold`` (bench ``guard``) and
+       ``ckstop_gates``, ``ckstop_restart`` (bench ``ckstop``) at every
+       corner, ``guard_hold_mm`` (12 mismatch samples at ss_cold), the
+       planted fault ``guard_unhooked``, and the tests
+       ``test_ckstop_*`` in the measurement suite.
+   * - S2
+     - high
+     - Port 1 to 2 isolation at 0.8 f_LO collapses above about +1 dBm, and
+       the compression point hides it.
+     - Bench ``txstep`` prints the isolation and loss at each 3 dB step from
+       -30 to +6 dBm, and the rated TX input is stated in the datasheet.
+       Transmit power above it is left to the differential mode of release
+       2.0.
+     - Row ``tx_rated`` at tt (isolation of 20 dB or more is one of its
+       conditions), ``txstep`` run by hand at the other three corners for
+       the datasheet, and the tests ``test_known_levels_isolation_and_loss``
+       and ``test_isolation_below_twenty_ends_the_rating_in_either_order``.
+   * - S3
+     - high
+     - Device voltages leave the kit's modelled range: 2.14 V from an on
+       switch's gate to its channel at -4 dBm (tt), 64 mV of gate overshoot
+       at ff_cold with idle ports, and junctions forward biased by more than
+       0.3 V from 0 dBm.
+     - ``txstep`` reads the worst V_GS, V_GD, V_DS, any pair of terminals and
+       junction forward bias over every core device at each step, and the
+       rated level is the highest step within 2.0 V and 0.3 V. The last
+       stage's overshoot was not cut in this release (Attempts, section 4).
+     - Row ``tx_rated`` at tt and row ``gate_overshoot`` at every corner
+       (``drv``), which stays missed and pending with three recorded
+       attempts. Tests ``test_known_device_voltages``,
+       ``test_gate_over_limit_ends_the_rating``,
+       ``test_forward_bias_ends_the_rating``,
+       ``test_pfet_junction_above_supply`` and ``test_drv_overshoot_*``.
+   * - S4
+     - high
+     - Every port carries about -21 dBm of clock harmonics, a common-mode
+       doublet at 4 f_LO from the switches' channel charge in the gap.
+     - ``tx`` prints every f_LO harmonic at each port, the highest port's sum
+       and the highest harmonic. Dummy switches were tried three times and
+       taken out (Attempts, section 3).
+     - Rows ``ft_port`` and ``ft_harm`` at every corner, which stay missed
+       and pending with three recorded attempts, and the tests
+       ``test_tx_feedthrough_*``.
+   * - S5
+     - medium
+     - An off tuning bit's plate follows P3, so its switch conducts on
+       negative peaks at high TX levels.
+     - Each open plate is held near VDD - Vt by a pfet on its bit and an
+       nfet diode, and the comment beside the bank says so.
+     - ``txstep`` prints the off bits' highest V_GS at each step, and row
+       ``tx_rated`` needs it below 0.3 V. Test
+       ``test_off_bit_turning_on_ends_the_rating``.
+   * - S6
+     - medium
+     - ``make`` on a fresh clone exited 2 without its table, because
+       ``signoff sim`` exits non-zero on the out-of-reach row ``iso12``.
+     - ``make`` prints the typical table and exits 0 when every row it
+       misses is listed in ``signoff/pending``, and fails otherwise.
+     - A run of ``make`` on a fresh clone with an empty HOME, recorded in
+       the README.
+   * - S7
+     - medium
+     - The model's error against an exact periodic steady state with step
+       edges halved only when its harmonic count doubled (0.12 dB on S31
+       and 10 dB on S21 in the notch at Ron 5 ohm).
+     - The model doubles its harmonic count until no figure moves by
+       0.01 dB, extrapolates over the counts, and refuses edges whose
+       figures do not settle.
+     - Tests ``test_step_edges_against_the_exact_steady_state`` (ratios 0.7
+       to 1.0, within 0.1 dB on S31, S23 and S33 and 1 dB on S21 in the
+       notch) and ``test_edges_too_sharp_for_the_harmonics_are_refused``.
+   * - S8
+     - low
+     - The pending row ``table_extracted`` blamed the sign-off tool for
+       calling runs with schematic clock-path cells schematic.
+     - It is a plain pending row until the clock path is drawn (release
+       1.2).
+     - ``signoff/pending``, and the sign-off table of release 1.2.
+   * - S9
+     - low
+     - The phase generator takes 0.369 mW at tt against its 0.3 mW budget,
+       and the divider miscounts between 0.94 and 1.37 V during a 1 us
+       supply ramp.
+     - None in this release. The power of each block and the ramp are
+       stated in the datasheet.
+     - The datasheet's power table, from the ``div``, ``rxstart`` and
+       ``tx`` runs of the sign-off run.
+
+6. Review of the Plan for Releases 1.1, 1.2 and 2.0
+===================================================
+
+The plan for releases 1.1, 1.2 and 2.0 was reviewed before the work began.
+Each finding is listed below with the test or run that covers it, or the
+release that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P5
+     - high
+     - At 1.98 V a 20 mV overshoot already puts an on gate 2.0 V above an
+       idle channel, so no TX step would pass at ff_cold.
+     - ``txstep`` starts at -30 dBm, the rated TX level is held at tt and
+       printed at the other corners, and the overshoot budget covers
+       undershoot too.
+     - Row ``tx_rated`` at tt, the datasheet's table of the level at every
+       corner (no step passes at ff_cold), and ``drv.overshoot_mv`` above
+       VDD and below VSS.
+   * - P6
+     - high
+     - Release 1.0 already spent 187 CPU-minutes against the 180 cap, and
+       releases 1.1, 1.2 and 2.0 add more.
+     - The receiver's decks were cut first, the guard's fault aims at the
+       short ``guard`` bench, and the remaining budget is recorded.
+     - The CI run's CPU time by ``/usr/bin/time``, with each bench's time in
+       the README. Releases 1.2 and 2.0 are to measure their own additions.
+   * - P7
+     - high
+     - The differential mode's bias, gate drive and power budget do not hold
+       at +10 dBm.
+     - Left to release 2.0, whose plan names the scheme to be measured
+       before the circuit is built.
+     - None in this release.
+   * - P8
+     - medium
+     - Aligned gate edges fail ``drv_clear``, and half-size dummies pass the
+       1.5 pF port budget and add about 2.4 mW.
+     - The feedthrough target is 10 dB below release 1.0. Dummies were
+       tried and left out, so no dummy edge timing is held and the port
+       capacitance and power are those of release 1.0.
+     - Rows ``ft_port`` and ``ft_harm`` (pending, Attempts, section 3), and
+       the loss and power rows at every corner.
+   * - P9
+     - medium
+     - Once the clock path runs from its layout, a patch to a schematic no
+       longer changes what is simulated.
+     - Left to release 1.2, in which every circuit fault becomes a patch of
+       its block's layout script. In this release the clock path is
+       simulated as schematics and the patches still act.
+     - The five faults of this release's sign-off run.
+

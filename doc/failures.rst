@@ -140,6 +140,47 @@ sizing at the corner named, which are not kept in the project.
        edge moves the model by less than 0.01 dB), and the figure is
        converged in harmonic count. No fix. On the clean design the model
        agrees within 0.1 dB at every corner.
+   * - Clock-loss guard
+     - The trip time at ss_cold spread from 29.5 to 42.2 ns over 12
+       mismatch samples (sigma about 3.5 ns) with minimum threshold
+       inverters (``guard`` bench, schematic).
+     - The timer crosses the threshold slowly, at about 16 mV/ns, so the
+       inverters' offset moves the trip. Inverters of L 1 um with a weak
+       feedback pull-up cut the spread to 33.1 to 34.1 ns.
+   * - Clock-loss guard
+     - The guard took 35 uW with timer resistors of 200 kohm.
+     - Both timers' resistors conduct all the time while the clock runs,
+       not half of it. Resistors of about 330 kohm bring the guard to
+       21 uW on its own supply (24.6 uW with the receiver's extra load).
+   * - Clock-loss guard
+     - Reset gates of W 1 um on CK and CKB loaded the receiver, and
+       ``rx_duty_mm`` read 50.504 % at its worst sample (limit 50.5 %).
+     - Minimum gates gave 50.498 %. The resets now take CK and CKB through
+       22 kohm into minimum gates, which gives 50.492 % on the duty deck of
+       release 1.0.
+   * - Tuning bank
+     - The open bottom plate of an off bit followed P3 (-0.52 to +0.49 V at
+       +7 dBm), so the bit switch saw +0.52 V of V_GS on negative peaks and
+       conducted, and P3's capacitance depended on the TX level.
+     - Each open plate is now held near VDD - Vt by a pfet on its bit and
+       an nfet diode, so the plate swings above that level and the off
+       switch's V_GS stays at 0 V or below (1.24 to 1.86 V on the plate
+       from -10 to 0 dBm over tt and ff_cold, hand-edited ``tx`` decks).
+   * - Last driver stage
+     - The switch gates go 65 to 87 mV above VDD or below VSS (row
+       ``gate_overshoot``, at most 20 mV, ``drv`` on the extracted core).
+     - The last stage's own channel charge and gate to drain capacitance
+       push its output past the rail as its input starts to move, before
+       the opposite device turns on. Not fixed in this release: three
+       recorded attempts (Attempts, section 4) met the row only with edges
+       past their 80 ps limit.
+   * - Core
+     - The clock feedthrough is about -21 dBm a port (-19.8 dBm at ss_cold),
+       10 dB above the rows ``ft_port`` and ``ft_harm``.
+     - Every switch edge lets its channel charge go onto the ports in the
+       non-overlap gap, a common-mode spike of about 60 ps. Dummy switches
+       cut it by at most 4 dB in three recorded attempts (Attempts,
+       section 3) and were taken out. Not fixed in this release.
 
 2. Testbenches and Measurement
 ==============================
@@ -211,3 +252,28 @@ sizing at the corner named, which are not kept in the project.
        time, the sampled row at 0.8 f_LO has its own short deck
        (``circshort``), the ``tx`` tail is 40 ns, and the model's code
        table moved to ``make plots``. The next CI run took 200 CPU-minutes.
+   * - ``rxduty``
+     - The duty deck of release 1.0 read the duty before the receiver had
+       settled, up to 0.23 % high (50.25 % against 50.03 % settled at
+       ss_hot, 170 MHz).
+     - The clock started at its low level, which put the bias nodes about
+       250 mV off their clocked level, still settling in the 200 to 300 ns
+       window. The clock now starts halfway up an edge, and the duty is
+       within 0.02 % of runs of 600 to 800 ns at every case checked.
+   * - CI time
+     - Shorter tone windows in ``tx`` (230 ns in place of 335 ns) and
+       ``ant`` (180 ns in place of 350 ns) moved the port 3 match by up to
+       0.06 dB and the feedthrough by up to 0.3 dB (four corners, extracted
+       core).
+     - Not kept, because the figures were to stay within 0.01 dB. Looser
+       tolerances, a 200 ps maximum step, gear integration and a 50 ps
+       record step were tried on ``circ`` and moved the isolation by up to
+       0.8 dB, and were not kept either.
+   * - ``guard``
+     - The hold figure was read before ENS rose when the receiver started
+       late from its operating point, and a guard that never tripped gave
+       no figure, which the sign-off tool counts as not measured rather
+       than failed.
+     - The hold is read from ENS's first rise, and the trip and rearm are
+       read from the samples, so that a guard that never trips prints a
+       trip time past its limit.

@@ -1,0 +1,152 @@
+..  -------------------------------------------------------------------------
+..  history.rst: releases, hand runs and their records
+..  -------------------------------------------------------------------------
+
+===============
+Release History
+===============
+
+1. Releases
+===========
+
+Each release and what it added are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Release
+     - Contents
+   * - 0.1
+     - Every block as first-cut transistors, every testbench, and the whole
+       circuit circulating at tt.
+   * - 0.2
+     - The measurement repairs of the review of release 0.1, every corner and
+       the mismatch rows closed, and the switch core drawn in Magic, passing
+       DRC and LVS, and simulated extracted in every whole-circuit row.
+   * - 1.0
+     - The harmonic transfer-matrix model held to the transistors at every
+       corner, the band's two ends, clock feedthrough in ``tx``, the band
+       sweep, the fourth planted fault and the datasheet. The shortest bench
+       of each block run once at six crossed corners, and the case that
+       failed there mended and held as a row.
+   * - 1.1
+     - Room in CI, the clock-loss guard, the rated TX level with the core's
+       device voltages, lower clock feedthrough, the tuning bits biased off,
+       the model's truncation check, and ``make`` passing on pending misses.
+
+2. Release 1.0 Sign-off Runs
+============================
+
+The CI run of release 1.0 on a fresh clone of 862127e took 200 CPU-minutes
+(11,884 s user, 96 s system) and 38 min 59 s wall, with two
+configurations. The last run to finish was the ``circ`` row at the band's
+high end at ff_cold (332 s), which ran alone for its last minutes. An
+earlier CI run of that release, with eight whole-circuit runs at a time in
+place of six, the sampled isolation row on the full ``circ`` deck, a 50 ns
+``tx`` tail and the model's code table inside the bench, took about 290
+CPU-minutes by the runs' start and end times (not timed by
+``/usr/bin/time``), because each run then took up to 1.5 times the CPU time.
+
+One ``tx`` run on the extracted core at tt took about 4 min 27 s with a
+device a finger and about 1 min 48 s with the fingers merged (release 0.2,
+one thread), so the whole-circuit rows use the merged extraction.
+
+The CI run on a fresh clone of 7a6dc50, which changed one device of the
+phase buffer and added the crossed-corner configuration, took 187
+CPU-minutes (11,123 s user, 85 s system) and 34 min 8 s wall. Its per-run
+times were not kept. The release runs of that commit are listed below.
+``signoff run --release`` was run on the three configurations in the CI
+clone after the CI run, side by side (six, one and one cores), while
+``make sweep`` ran beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 64 12
+
+   * - Configuration
+     - Last line
+     - Exit
+   * - ``signoff/core.toml``
+     - ``SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals``
+     - 0
+   * - ``signoff/crossed.toml``
+     - ``SIGNOFF PASS crossed: 2 passed; not applicable: logic, liberty,
+       arcs, reference, rebuilt, goals, faults``
+     - 0
+   * - ``signoff/tumrin.toml``
+     - ``SIGNOFF OPEN tumrin (not signed off): 2 passed; open: spec; not
+       applicable: logic, liberty, arcs, reference, rebuilt, goals``
+     - 0
+
+Those release runs printed the same figures as the CI run (every value of
+the three ``spec/values.csv`` tables compared equal) and caught the same
+four faults. The whole circulator stayed open on ``iso12`` and
+``iso12_mm`` only.
+
+In that run ``rx_duty_mm`` was met with 0.006 % to spare at its worst
+sample (sample 7), ``drv_gap`` was 56.3 ps at ss_hot against 60 ps, and
+``circ_low`` had its least margin, 0.95 dB, at ff_cold, where the port 3
+match sets it.
+
+The fourth planted fault (``drv_a3_small_middle``) moved the model's port
+1 to 3 loss at f_RF = f_LO by +0.66 dB at tt in release 1.0, while the
+transistors moved by +1.38 dB (design review, section 4).
+
+3. Crossed Corners
+==================
+
+The four locked corners pair slow transistors with high resistors and MIM
+and the low supply, and fast ones with low passives, the high supply and
+the cold. ``make crossed`` runs each block's shortest bench once, outside
+CI, at six corners that cross them inside the specification's ranges: ss at
+-40 C with low passives (ss_cold_rclow) or at 1.98 V (ss_cold_hv), ss at
+85 C with low passives (ss_hot_rclow), ff at 85 C and 1.62 V with low or
+high passives (ff_hot_lv, ff_hot_lv_rchigh), and ff at -40 C and 1.98 V
+with high passives (ff_cold_rchigh). The benches are ``rxloop``,
+``rxduty``, ``div``, ``drv``, ``idle``, ``circ`` at its three operating
+points, ``model`` and, for the core alone, ``core``.
+
+The first such run (the same two commands by hand, on f322565) met every
+row at every crossed corner. Its least clearance between adjacent switch
+gates was 11.7 ps at ss_cold_rclow, below the 15.3 ps of ff_cold, where the
+mismatch row samples. Twelve mismatch samples of ``drv`` at ss_cold_rclow,
+run by hand with ``signoff sim ... drv --samples 12``, then showed the
+gates overlapping: -3.85 ps at worst, 7 samples below 0. The cause was the
+phase buffer's first pull-down, a 0.75/0.15 um nfet whose mismatch moved
+the end of a phase by up to 12.6 ps. It is now 1.15/0.3 um (Design
+Failures, section 1), and the case is held in CI by the row
+``drv_clear_mm_rclow`` of ``signoff/crossed.toml``, with its own corner.
+Mismatch samples of ``rxloop`` at ss_cold_rclow gave a free-running margin
+of 1.18 at worst (1.24 at ss_cold), met. Twelve samples of ``drv`` at
+ff_hot_lv_rchigh in the same run showed the widest gap reaching 69.7 ps
+(56.0 ps nominal) before the change. No row samples the gap.
+
+``make crossed`` was run again on the sources of 7a6dc50 and met every row
+at every crossed corner. Its tables are in ``doc/crossed_corners.md``. The
+least margins there are 2.36 dB for ``circ`` (ss_hot_rclow), 1.12 dB for
+``circ_low`` (ss_cold_rclow), 4.13 dB of loss for ``core_loss13``
+(ss_hot_rclow), 52.0 ps of gap (ff_hot_lv_rchigh) and 18.6 ps of clearance
+(ff_hot_lv). The ``div`` bench also prints a flag, ``first_ok``, that no
+row holds: 1 when the first phase is whole and no two adjacent
+phase-generator outputs are above 0.55 V together in the first two periods
+after EN. It read 0 at ff_hot_lv (0.561 V) and ss_hot_rclow (0.604 V), and
+read 0 at ss_cold_rclow and ss_hot_rclow before the change. It read 1 at
+every locked corner (0.39 to 0.53 V in the CI run of 7a6dc50). The switch
+gates behind those outputs kept 18.6 ps of clearance or more at every
+crossed corner (``drv_clear``), so this is listed in the design failures
+and not mended. ``make crossed`` ran 78 simulations of the whole circuit or
+the clock path and six of the core in about 22 minutes on 7 cores. The sum
+of their run times, from each run folder's first and last file, was 124
+minutes for the whole circuit and clock path and 7 minutes for the core.
+
+4. Band Sweep
+=============
+
+The band sweep of ``make sweep`` (transistors at tt, code 0, f_LO of 125,
+200 and 300 MHz at ratios from 0.6 to 0.9) is in ``doc/band_sweep.csv``,
+with the point that ``circ`` cannot read written as failed. ``make plots``
+compares the model with it (``doc/band_sweep_model.csv``). Both were made
+on the sources of 7a6dc50, the plots from its CI run. The sweep shared the
+machine with the release runs of section 2, so the run time that its table
+records (2863 CPU-seconds, 1128 s wall) is longer than it would be alone.
