@@ -302,7 +302,7 @@ clock path as schematics, the receiver rows on the schematic, and
 
 The figures below are from the sign-off runs ``signoff run
 signoff/tumrin.toml`` and ``signoff run signoff/crossed.toml`` of
-2026-12-20 on commit 9762b52, made by ``.ci/run`` on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
+2026-12-20 on commit 659e2ff, made by ``.ci/run`` on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
 extraction, with each transistor's fingers merged, and the receiver,
 divider, phase generator and first driver stages as schematics. Figures
 marked schematic are from block benches of the clock path alone, and

@@ -528,8 +528,10 @@ release that will.
      - high
      - Release 1.0 already spent 187 CPU-minutes against the 180 cap, and
        releases 1.1, 1.2 and 2.0 add more.
-     - The receiver's decks were cut first, the guard's fault aims at the
-       short ``guard`` bench, and the remaining budget is recorded.
+     - The receiver's decks were cut first (about 15 CPU-minutes), and the
+       guard's fault aims at the short ``guard`` bench. The cap is not met:
+       the CI run of 659e2ff took 255 CPU-minutes, and the item is listed
+       in ``signoff/pending`` (``ci_time``).
      - The CI run's CPU time by ``/usr/bin/time``, with each bench's time in
        the README. Releases 1.2 and 2.0 are to measure their own additions.
    * - P7

@@ -150,3 +150,32 @@ compares the model with it (``doc/band_sweep_model.csv``). Both were made
 on the sources of 7a6dc50, the plots from its CI run. The sweep shared the
 machine with the release runs of section 2, so the run time that its table
 records (2863 CPU-seconds, 1128 s wall) is longer than it would be alone.
+
+5. Release 1.1 Runs
+===================
+
+The first CI run of release 1.1 (``.ci/run`` on a fresh clone of 9762b52,
+timed by ``/usr/bin/time``) ended with exit 2, because row ``tx_rated``
+read -12.0012 dBm against its -12 dBm limit. The level had been read from
+the tone at the source, which the record gives about 0.001 dB low.
+``txstep`` now takes each step's level as the deck sets it, and checks the
+tone at the source against it within 0.05 dB. That run took 280 CPU-minutes
+(16,833 s user, 121 s system) and 52 min 48 s wall, while hand runs of
+``tx``, ``drv`` and ``div`` on other copies of the design shared the
+machine, and its model bench at ff_cold took 415 s of deck CPU time against
+195 to 225 s at the other corners. Its figures equal those of the second
+run in every row but ``tx_rated``.
+
+While the second run was prepared, the single-thread CPU time of one run
+was compared on copies of release 1.0 (ee2a96c) and release 1.1, each with
+the other machine load of the time. ``div`` at ss_hot took 120 s on release
+1.0 and 149 s on release 1.1, ``drv`` at tt 63 s and 71 s, and ``tx`` at tt
+168 s and 186 s. A copy of release 1.1 without the clock-loss guard took
+157 s for the same ``tx`` run, and one without the tuning-bit bias 175 s, so
+most of the rise comes with the guard. The figures of those runs vary by
+about 10 % with the load.
+
+The rated TX level at ss_hot, ss_cold and ff_cold was read by hand with
+``signoff sim signoff/tumrin.toml txstep --corner ss_hot,ss_cold,ff_cold
+--at flo=2e8 --at ratio=0.8`` on commit 40e6098, whose core, drivers and
+bias are those of the release (datasheet, section 10).

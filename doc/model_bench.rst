@@ -200,7 +200,10 @@ agree within 0.2 ps at every corner of the CI runs of 862127e and 7a6dc50.
      - 35, 61, 140
 
 The model is compared with the transistors below, from the model bench of
-the CI run of 7a6dc50. The
+the CI run of 659e2ff (release 1.1), whose model settles its own harmonic
+count. The
+parameter tables above are from the CI run of 7a6dc50 (release 1.0) and
+were not brought up to date. The
 transistor figure is that of the ``tx`` deck, whose core is extracted and
 whose clock path is schematic. Row ``model_loss`` is met at every corner.
 
@@ -215,29 +218,29 @@ whose clock path is schematic. Row ``model_loss`` is met at every corner.
      - ff_cold
    * - Port 1 to 3 loss, model (dB)
      - 3.993
-     - 4.189
-     - 4.099
-     - 3.842
+     - 4.188
+     - 4.100
+     - 3.841
    * - Port 1 to 3 loss, transistors (dB)
-     - 3.952
-     - 4.097
-     - 4.054
-     - 3.802
+     - 3.955
+     - 4.077
+     - 4.062
+     - 3.797
    * - ``loss_err_db`` (at most 0.5)
-     - 0.041
-     - 0.092
-     - 0.046
-     - 0.040
+     - 0.038
+     - 0.111
+     - 0.038
+     - 0.043
    * - ``iso20_band_pct``, model (stretch, at least 10)
-     - 14.7
+     - 14.8
      - 13.3
-     - 13.1
+     - 13.2
      - 16.3
    * - Port 1 to 2 isolation at ratio 0.8, model (dB)
-     - 28.0
+     - 28.1
      - 23.6
      - 23.7
-     - 28.5
+     - 28.4
    * - ``nf32_est_db`` at ratio 0.8, model estimate (dB)
      - 1.26
      - 1.58

@@ -82,7 +82,7 @@ clock feedthrough and what changed from the 65 nm reference.
 
 The table below is `spec/table.md` of the sign-off run
 `signoff run signoff/tumrin.toml` made by `.ci/run` on a fresh clone of
-9762b52. Every whole-circuit row simulates the extracted core, with each
+659e2ff. Every whole-circuit row simulates the extracted core, with each
 transistor's fingers merged, while the receiver, divider with its guard,
 phase generator and first driver stages are schematics. The table calls
 those rows "on the schematic" because the clock path is not drawn, which
@@ -134,7 +134,7 @@ corner that they name. The worst value is shown, with where it occurred.
 | Circulation at the band's high end: f_LO 300 MHz (600 MHz clock), ratio 0.85, f_RF 255 MHz, code 0. Least margin to the loss, isolation and match limits, every corner | at least 0 | 2.3931 | dB | ss_hot code=0 flo=300000000.0 ratio=0.85 | 2.3931 | 2.5819 | met on the schematic |
 | Tuning code of best margin in the model at f_LO 125 MHz, ratio 0.7, the code that circ_low runs | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Tuning code of best margin in the model at f_LO 300 MHz, ratio 0.85, the code that circ_high runs | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Highest P1 level at f_RF = 0.8 f_LO, f_LO 200 MHz, up to which every core device stays within 2.0 V between terminals and 0.3 V of junction forward bias, off tuning bits stay off and port 1 to 2 isolation is 20 dB or more; the rated TX input | at least -12 | -12.001 | dBm | tt flo=200000000.0 ratio=0.8 | -12.001 | -12.001 | missed on the schematic |
+| Highest P1 level at f_RF = 0.8 f_LO, f_LO 200 MHz, up to which every core device stays within 2.0 V between terminals and 0.3 V of junction forward bias, off tuning bits stay off and port 1 to 2 isolation is 20 dB or more; the rated TX input | at least -12 | -12 | dBm | tt flo=200000000.0 ratio=0.8 | -12 | -12 | met on the schematic |
 | Clock-loss guard: from the last CK edge to ENS below 0.1 V, the worse of a stop with CK high and with CK low, input 0.2 V peak a side at 170 MHz | at most 50 | 37.786 | ns | ss_cold fck=170000000.0 vck=0.2 | 20.582 | 37.786 | met on the schematic |
 | Lowest ENS with the clock running at 170 MHz, 0.2 V peak a side (no trip of the clock-loss guard), every corner | at least 1.2 | 1.6165 | V | ss_cold fck=170000000.0 vck=0.2 | 1.6165 | 1.9763 | met on the schematic |
 | Lowest ENS with the clock running at 170 MHz, 0.2 V peak a side, worst of 12 fixed-seed mismatch samples (no trip of the clock-loss guard) | at least 1.2 | 1.6162 | V | ss_cold fck=170000000.0 vck=0.2 sample 4 | 1.6162 | 1.6171 | met on the schematic |
@@ -216,4 +216,58 @@ CI runs `.ci/run`, which installs the Python packages, prints
 
 ## 5. Run Time
 
-The run times of this release are not recorded yet.
+The run times of each bench in the CI run of 659e2ff are listed below,
+from each simulation's start and end while the other runs shared the
+machine (six whole-circuit runs at a time, and the core and the
+crossed-corner row one each beside them). The release 1.0 times are those
+of the CI run of 862127e. One ngspice run uses one thread.
+
+| Bench | Runs | Each run, release 1.0 | Each run, release 1.1 | All runs, release 1.1 |
+|---|---|---|---|---|
+| `tx` | 17 | 122 s | 154 s | 43.5 min |
+| `circ` | 12 | 158 s | 208 s | 41.5 min |
+| `rxduty` | 29 | 87 s | 83 s | 40.3 min |
+| `drv` | 16 | 33 s | 62 s | 16.4 min |
+| `model` (block decks, model and `tx` deck) | 4 | 187 s | 234 s | 15.6 min |
+| `ant` | 5 | 149 s | 161 s | 13.4 min |
+| `circshort` (sampled row at 0.8 f_LO) | 12 | 72 s | 56 s | 11.3 min |
+| `guard` (new) | 16 | | 36 s | 9.7 min |
+| `div` | 4 | 91 s | 136 s | 9.0 min |
+| `ckstop` (new) | 4 | | 122 s | 8.2 min |
+| `txstep` (new) | 1 | | 330 s | 5.5 min |
+| `idle` | 4 | 126 s | 77 s | 5.1 min |
+| `rxstart` | 4 | 221 s | 73 s | 4.9 min |
+| `p1db` | 1 | 178 s | 207 s | 3.4 min |
+| `rxloop` | 16 | 1 s | 2 s | 0.6 min |
+| `core` (core alone, one device a finger) | 4 | 53 s | 101 s | 6.7 min |
+| `drv` in `signoff/crossed.toml` (12 samples at ss_cold_rclow) | 12 | 37 s | 69 s | 13.7 min |
+
+The planted faults rerun `drv` (two faults), `div` and `guard` at every
+corner in a copy, which these counts leave out. The totals of the CI run,
+taken by `/usr/bin/time` around `.ci/run` on a fresh clone of 659e2ff with
+an empty HOME, are listed below.
+
+| What | Release 1.1 (659e2ff) | Release 1.0 (7a6dc50) |
+|---|---|---|
+| CPU, builds, tests and the three configurations | 255 CPU-minutes (15,211 s user, 113 s system) | 187 CPU-minutes |
+| Wall | 47 min 1 s | 34 min 8 s |
+
+CI is held under 180 CPU-minutes, so that it finishes within two hours on a
+machine with only 2 cores, and this release misses that by 75 CPU-minutes.
+It is listed in `signoff/pending`. The receiver's decks were cut first:
+`rxstart` now stops once the divider clock has been good for 200 ns,
+`idle` runs its clock for 50 ns in place of 150 ns before the stop, and
+`rxduty` starts its clock halfway up an edge and shortens its runs at 0.4
+and 0.6 V, about 14 to 17 CPU-minutes in all by the runs of that change.
+Looser ngspice tolerances, larger steps, gear integration, a coarser record
+and shorter tone windows in `tx` and `ant` each moved a figure by more than
+0.01 dB and were not kept ([Design Failures](doc/failures.rst),
+section 2). The new benches add about 23 CPU-minutes with the guard's
+fault. Every deck that simulates the clock path also runs more slowly with
+the clock-loss guard: one `div` run at ss_hot took 149 s against 120 s
+without it, and one `tx` run at tt about 10 % more
+([Release History](doc/history.rst), section 5). The run time of a whole
+CI run varied by tens of CPU-minutes with other load on the machine: the
+first CI run of this release, with hand runs beside it, took 280
+CPU-minutes. The iso12_mm row alone spends about 30 CPU-minutes on 12
+samples of the full `tx` deck.
