@@ -212,7 +212,11 @@ off.
 CI runs `.ci/run`, which installs the Python packages, prints
 `signoff/pending` and calls `make check`.
 
-`make` on a fresh clone of this release has not been run yet.
+`make` was run on a fresh clone of 659e2ff with an empty HOME. It built the
+netlists and the core, ran `tx`, `ant` and `circ` at tt, printed the table
+and ended `make: every row not met is listed in signoff/pending` with exit 0
+(865 s user, 3 min 14 s wall). The rows it missed were `iso12`, `ft_port`
+and `ft_harm`, each listed in `signoff/pending`.
 
 ## 5. Run Time
 
