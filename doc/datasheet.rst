@@ -1203,7 +1203,9 @@ after EN rises, so the first phase is whole. The guard takes 24.6 uW at
 tt, within its 0.05 mW budget: 21.2 uW on its own supply and 3.4 uW more
 in the receiver for the reset load (a copy of the ``guard`` bench with the
 guard on a supply of its own and the clock at 400 MHz, run by hand and not
-kept). The figures are listed below (sign-off run).
+kept). No bench reads the guard's device voltages. Every guard node lies
+between VSS and VDD by its topology. The figures are listed below (sign-off
+run).
 
 .. list-table::
    :header-rows: 1
