@@ -83,13 +83,13 @@ crossed: netlists layout merged
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Everything from source, the tests, then every configuration whole.
-# The configurations run side by side, and their logs are printed in turn,
-# the whole circulator's last. The whole circulator takes six cores and the
-# core and the crossed-corner row one each, because a whole-circuit run took
-# about 1.5 times the CPU time with eight running at once as it did alone.
-JOBS_MAIN ?= 6
-JOBS_SIDE ?= 1
+# Everything from source, the tests, then every configuration whole, one
+# after another with JOBS simulations at a time, the whole circulator's
+# last. CI runs two at a time, as a 2-core machine would: on this 8-vCPU
+# machine a whole-circuit run took about 1.05 times its CPU time alone with
+# two at once, and about 1.35 to 1.4 times with four to eight at once. For a
+# quicker run by hand, make check JOBS=6.
+JOBS ?= 2
 check:
 	rm -rf build
 	$(MAKE) netlists
@@ -97,17 +97,13 @@ check:
 	$(MAKE) merged
 	$(MAKE) test
 	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    ( signoff run -j $$(if [ $$name = tumrin ]; then echo $(JOBS_MAIN); else echo $(JOBS_SIDE); fi) $$config \
-	        > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; wait
 	@failed=0; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
+	    signoff run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; status=$$?; \
 	    cat build/logs/$$name.log; \
-	    [ "$$(cat build/logs/$$name.status)" = 0 ] || failed=1; \
+	    [ $$status = 0 ] || failed=1; \
 	done; \
 	exit $$failed
 

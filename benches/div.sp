@@ -57,7 +57,10 @@ xld2    vdd_ld 0 ph2  drvin
 xld3    vdd_ld 0 ph3  drvin
 xld4    vdd_ld 0 ph4  drvin
 
-.tran 2p {tstop}
+* Steps of up to 10 ps. Against 2 ps, iq_err_deg moved by 0.001 deg or less
+* and the phase gaps by 0.3 ps or less at the four corners, in a third of
+* the time; the start-up overlap, a peak, moved by up to 50 mV.
+.tran 2p {tstop} 0 10p
 
 .control
 set num_threads=1

@@ -44,7 +44,10 @@ cwckb ckb   0  6f   $ est. wire, 60 um, receiver to divider
 .control
 set num_threads=1
 save v(ck) v(ckb) v(i)
-tran 10p $&tstop_cs 0 10p
+* Steps of up to 20 ps. Against 10 ps the duty moved by 0.042 % or less
+* (17 cases at the four corners) in about 60 % of the time; at tt and
+* 600 MHz 5 ps gave 50.140 %, 10 ps 50.134 % and 20 ps 50.092 %.
+tran 10p $&tstop_cs 0 20p
 
 let vh   = vdd_cs/2
 let tper = 1/fck_cs

@@ -203,7 +203,7 @@ off.
 | `make layout` | draws the core into `build/layout/tumrin_core.gds` and prints the wiring estimate |
 | `make merged` | extracts the core and merges each transistor's fingers, for the whole-circuit rows |
 | `make test` | runs the measurement, model and merge tests |
-| `make check` | builds everything from source, runs the tests, then `signoff run` on `signoff/core.toml`, `signoff/crossed.toml` and `signoff/tumrin.toml` side by side |
+| `make check` | builds everything from source, runs the tests, then `signoff run` on `signoff/core.toml`, `signoff/crossed.toml` and `signoff/tumrin.toml` in turn, two simulations at a time (`JOBS=6` for a quicker run by hand) |
 | `make sweep` | runs `circ` at tt with code 0 over the band, four runs at a time, and writes `doc/band_sweep.csv` |
 | `make crossed` | runs each block's shortest bench once at six corners crossed inside the specification's ranges, outside CI, and writes `doc/crossed_corners.md` |
 | `make plots` | after a sign-off run, writes the datasheet's plots, the model's tuning tables (`doc/tuning_*.csv`) and `doc/band_sweep_model.csv` |
