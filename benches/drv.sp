@@ -7,6 +7,14 @@ drv: gap, overlap and edges at the eight switch gates
 .param t_stop=60n
 .include fixture.spice
 
+* A mismatch sample (MC_MM_SWITCH = 1, which the sign-off header sets for
+* sampled runs alone) runs a short timeline: EN at 10 ns and the stop at
+* 45 ns, so that the 20 ns steady window opens 12.5 ns after EN in place of
+* 17.5 ns. These lines follow fixture.spice, because ngspice keeps the last
+* value of a parameter.
+.param t_en={MC_MM_SWITCH > 0.5 ? 10n : 20n}
+.param t_stop={MC_MM_SWITCH > 0.5 ? 45n : 60n}
+
 vdd vdd 0 {vdd}
 v1 e1 0 0
 v3 e3 0 0
