@@ -302,7 +302,7 @@ clock path as schematics, the receiver rows on the schematic, and
 
 The figures below are from the sign-off runs ``signoff run
 signoff/tumrin.toml`` and ``signoff run signoff/crossed.toml`` of
-2026-12-20 on commit 659e2ff, made by ``.ci/run`` on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
+2026-12-21 on commit f9ad02a, made by ``.ci/run`` on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
 extraction, with each transistor's fingers merged, and the receiver,
 divider, phase generator and first driver stages as schematics. Figures
 marked schematic are from block benches of the clock path alone, and
@@ -354,7 +354,7 @@ specification come first, then the project's own rows.
    * - Isolation, P1 to P2, worst of 12 mismatch samples
      - f_RF = f_LO = 200 MHz, tt
      - at least 12 dB
-     - 8.06 to 8.14 dB, not met (section 13)
+     - 8.02 to 8.12 dB, not met (section 13)
      - extracted
      - ``iso12_mm``
    * - Match, P3
@@ -438,7 +438,7 @@ specification come first, then the project's own rows.
    * - Clearance, worst of 12 mismatch samples
      - f_LO 200 MHz, ff_cold
      - at least 0 ps
-     - 10.3 to 13.5 ps
+     - 10.3 to 13.4 ps
      - extracted core, schematic drivers
      - ``drv_clear_mm``
    * - Clearance, worst of 12 mismatch samples
@@ -456,13 +456,13 @@ specification come first, then the project's own rows.
    * - Clock duty at the divider
      - 400 MHz, 0.2 V peak a side
      - 49.5 to 50.5 %
-     - 49.99 to 50.19 %
+     - 49.98 to 50.18 %
      - schematic
      - ``rx_duty``
    * - Clock duty, worst of 12 mismatch samples
      - 400 MHz, 0.2 V peak, tt
      - 49.5 to 50.5 %
-     - 49.70 to 50.46 %
+     - 49.68 to 50.43 %
      - schematic
      - ``rx_duty_mm``
    * - Receiver start-up
@@ -480,7 +480,7 @@ specification come first, then the project's own rows.
    * - Divider I/Q error
      - f_LO 200 MHz
      - at most 1 deg
-     - 0.0014 to 0.0022 deg
+     - 0.0007 to 0.0022 deg
      - schematic
      - ``div_iq``
    * - Switch gates with EN low

@@ -284,7 +284,8 @@ began. Each finding is listed below with the test or run that covers it.
      - The sampled rows, faults, band rows, model and extracted core would
        take CI to about 350 CPU-minutes.
      - Sampled rows and faults use short decks, the whole-circuit rows use
-       the merged extraction, and the configurations run side by side.
+       the merged extraction, and CI runs two simulations at a time, the
+       configurations one after another.
      - The CI run's CPU time, recorded in the README with each bench's time.
    * - P2
      - high
@@ -529,11 +530,16 @@ release that will.
      - Release 1.0 already spent 187 CPU-minutes against the 180 cap, and
        releases 1.1, 1.2 and 2.0 add more.
      - The receiver's decks were cut first (about 15 CPU-minutes), and the
-       guard's fault aims at the short ``guard`` bench. The cap is not met:
-       the CI run of 659e2ff took 255 CPU-minutes, and the item is listed
-       in ``signoff/pending`` (``ci_time``).
-     - The CI run's CPU time by ``/usr/bin/time``, with each bench's time in
-       the README. Releases 1.2 and 2.0 are to measure their own additions.
+       guard's fault aims at the short ``guard`` bench. The CI run of
+       659e2ff still took 255 CPU-minutes with eight runs at a time. CI now
+       runs two simulations at a time, the mismatch samples of ``tx`` and
+       ``drv`` run short timelines, and ``div`` and ``rxduty`` take larger
+       steps where their rows hold (Release History, section 6). The CI
+       run of f9ad02a took 179.9 CPU-minutes, within the cap by less than
+       the machine's own run-to-run spread.
+     - The CI run's CPU time by ``/usr/bin/time``, with each bench's CPU
+       time in the README (CI run of f9ad02a). Releases 1.2 and 2.0 are to
+       measure their own additions.
    * - P7
      - high
      - The differential mode's bias, gate drive and power budget do not hold

@@ -287,3 +287,22 @@ sizing at the corner named, which are not kept in the project.
        within 0.05 dB. The row's device voltages and isolation were not
        changed by this, so it is met through the measure alone.
 
+   * - CI time
+     - The CI run of 659e2ff took 255 CPU-minutes against 180, with six
+       whole-circuit runs and two other runs at once. One ``tx`` run at tt
+       took 109 to 114 s of CPU time alone, 116 to 152 s with two at once,
+       157 to 165 s with four and 173 to 186 s with six, and 154 s on
+       average in that CI run (hand runs on 2765149 and ae696e7).
+     - The time of each run grows with the runs beside it on this machine,
+       so CI now runs two simulations at a time, as a 2-core machine would,
+       and the three configurations one after another. The mismatch samples
+       of ``tx`` run a 185 ns timeline, ``div`` steps up to 10 ps and
+       ``rxduty`` up to 20 ps (Release History, section 6).
+   * - CI time
+     - Steps of up to 20 ps in ``drv`` moved ``clear_ps`` by -3.9 ps at
+       ff_cold, steps of up to 50 ps in ``guard`` moved the trip time by up
+       to 0.03 ns and the hold level by up to 1.1 mV, and ngspice's KLU and
+       Sparse solvers in ``tx`` moved the loss by up to 0.02 dB and the port
+       1 match by up to 0.04 dB, KLU taking 9 % more time.
+     - Not kept. ``drv`` and ``guard`` keep their steps and ``tx`` ngspice's
+       default solver.

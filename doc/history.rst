@@ -179,3 +179,86 @@ The rated TX level at ss_hot, ss_cold and ff_cold was read by hand with
 ``signoff sim signoff/tumrin.toml txstep --corner ss_hot,ss_cold,ff_cold
 --at flo=2e8 --at ratio=0.8`` on commit 40e6098, whose core, drivers and
 bias are those of the release (datasheet, section 10).
+
+6. CI Run Time
+==============
+
+The CI run of 659e2ff took 255 CPU-minutes against the 180 that let CI
+finish within two hours on a machine with only 2 cores. The runs below,
+made by hand on 2765149 and ae696e7 (whose ``tx`` deck is the same outside
+mismatch samples), looked for where that time goes. Each is one ngspice
+run on one thread, timed by ``/usr/bin/time`` around ``signoff sim``; the
+times in brackets are when each ended, in UTC, to within two minutes.
+
+The time of one run depends on what else the machine is running. The same
+``tx`` run (tt, f_LO 200 MHz, tone at f_LO, ``--samples 0``) took the CPU
+times below, between 01:57 and 03:42 UTC on 21 December 2026. The machine
+is a virtual one with 8 vCPUs, and other load on its host is not seen from
+inside it: the pairs run two at a time took 116 and 125 s (ending at 02:06)
+and 148 and 152 s (ending at 03:42), with the machine otherwise idle both
+times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Runs at once
+     - CPU time of each ``tx`` run
+   * - 1
+     - 114 s (01:59), and 109 s (03:35)
+   * - 2
+     - 116 and 125 s (02:06), and 148 and 152 s (03:42)
+   * - 3
+     - 128, 136 and 157 s (02:09)
+   * - 4
+     - 157, 159, 160 and 165 s (02:04)
+   * - 6
+     - 173 to 186 s (03:40)
+   * - 8 (CI run of 659e2ff)
+     - 154 s on average over its 17 ``tx`` runs
+
+CI therefore runs two simulations at a time, as a 2-core machine would, and
+the three configurations one after another (``make check``, ``JOBS=2``).
+The decks were cut where the rows' figures hold:
+
+- The 12 mismatch samples of ``iso12_mm`` run ``tx`` on a 185 ns timeline
+  in place of 335 ns (the deck reads ``MC_MM_SWITCH``, which the sign-off
+  header sets to 1 for sampled runs alone). Against the whole timeline each
+  sample's isolation moved by -0.037 to +0.013 dB, and the worst of the 12
+  from 8.055 to 8.018 dB. A timeline of 215 ns with EN at 50 ns moved three
+  samples by -0.035 to +0.017 dB, no nearer, so the shorter one was kept.
+- The 24 mismatch samples of ``drv`` (``drv_clear_mm`` at ff_cold and
+  ``drv_clear_mm_rclow``) run EN at 10 ns and stop at 45 ns in place of 20
+  and 60 ns. Each sample's clearance moved by 0.24 ps or less.
+- ``div`` steps up to 10 ps in place of 2 ps, in about a third of the time.
+  ``iq_err_deg`` moved by 0.001 deg or less and the phase gaps by 0.3 ps or
+  less at the four corners; the start-up overlap, a peak, moved by up to
+  50 mV.
+- ``rxduty`` steps up to 20 ps in place of 10 ps. One run at tt, 400 MHz,
+  0.2 V took 39 s against 76 s, and the duty moved by 0.042 % or less over
+  its 17 cases at the four corners. At tt and 600 MHz, 5 ps gave 50.140 %,
+  10 ps 50.134 % and 20 ps 50.092 %.
+
+Tried and not kept: steps of up to 20 ps in ``drv`` (``clear_ps`` moved by
+-3.9 ps at ff_cold), steps of up to 50 ps in ``guard`` (trip time moved by up
+to 0.03 ns, hold level by up to 1.1 mV), and ngspice's KLU and Sparse solvers
+in ``tx`` (loss moved by up to 0.02 dB and the port 1 match by up to
+0.04 dB). The clock-loss guard costs about a fifth of an ``rxduty`` run: 76 s
+with it and 61 s with the guard's place taken by a 1 ohm tie, at tt,
+400 MHz, 0.2 V.
+
+A CI run of ae696e7, which had every change above but the short ``drv``
+samples, was stopped after 57 minutes, so that the runs on ``drv`` could use
+the machine; its figures were not kept. The CI run of f9ad02a (``.ci/run``
+on a fresh clone with ``../shared`` beside it and an empty HOME, timed by
+``/usr/bin/time``) ended with exit 0: 228 tests passed, ``signoff/core.toml``
+and ``signoff/crossed.toml`` SIGNOFF PASS, ``signoff/tumrin.toml`` SIGNOFF
+OPEN on the rows listed in ``signoff/pending``, and all five faults caught.
+It took 179.9 CPU-minutes (10,698 s user, 97 s system) and 1 h 32 min 6 s
+wall. Against the run of 659e2ff only ``iso12_mm``, ``drv_clear_mm``,
+``drv_clear_mm_rclow``, ``div_iq`` and the duty rows moved, by the amounts
+given above (the 12 samples of ``rx_duty_mm`` by -0.031 to -0.008 %); the
+model's parameter files were repeated byte for byte. The short ``drv``
+samples took 40 to 49 s each against 43 s for the nominal ``drv`` run at
+ff_cold, so the time they save is not seen in this run. The README lists
+each bench's CPU time in that run.

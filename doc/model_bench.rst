@@ -122,17 +122,19 @@ holds capacitance only, so no parameter carries wiring resistance.
 ==========
 
 The parameters measured at each corner are listed below. Each comes from
-``params.json`` of the run ``signoff sim signoff/tumrin.toml model --corner C
---samples 0``, on the extracted core (fingers merged) with the clock path as
-schematics, in release 1.0. The gap and edge rows are from the model bench
-of the CI run of 7a6dc50 instead, after the phase buffer's first pull-down
-was enlarged; the switch, capacitance and bank parameters do not depend on
-it (Ron, vth and c_path printed by that run equal those below). Ron and c_off are the means of bank A and of bank B, whose four
-switches agree within 0.01 ohm and 0.1 fF. The gap is the widest at 50 %
-between adjacent gates of one bank, from the measured rise and fall times. It is a second reading of the gap that the
-``drv`` bench prints as ``gap_ps``, taken from the model's own timing
-parameters rather than by pairing edges through the phase map, and the two
-agree within 0.2 ps at every corner of the CI runs of 862127e and 7a6dc50.
+``params.json`` of the model bench in the CI run of 659e2ff (release 1.1),
+whose files the CI run of f9ad02a repeated byte for byte, on the extracted core (fingers merged) with the clock path as schematics.
+Ron and c_off are the means of bank A and of bank B, whose four switches
+agree within 0.01 ohm and 0.1 fF. The gap is the widest at 50 % between
+adjacent gates of one bank, from the measured rise and fall times. It is a
+second reading of the gap that the ``drv`` bench prints as ``gap_ps``, taken
+from the model's own timing parameters rather than by pairing edges through
+the phase map, and the two agree within 0.2 ps at every corner of the CI
+runs of 862127e, 7a6dc50 and 659e2ff. Against release 1.0 (CI run of
+7a6dc50) only three rows moved: the gap and the mean edge by 0.1 ps at
+most, and each tuning bit's off capacitance (c_off_bit), which the bias
+that holds an open plate near VDD - Vt brought from 36, 63 and 145 fF to
+38, 61 and 136 fF at tt.
 
 .. list-table::
    :header-rows: 1
@@ -159,15 +161,15 @@ agree within 0.2 ps at every corner of the CI runs of 862127e and 7a6dc50.
      - 54.8, 53.9
      - 54.7, 54.1
    * - Widest gap at 50 % (ps)
-     - 42.7
-     - 56.3
-     - 54.5
+     - 42.8
+     - 56.4
+     - 54.4
      - 33.8
    * - Mean edge, 10 to 90 % (ps)
-     - 52.9
+     - 53.0
      - 66.6
-     - 62.9
-     - 41.3
+     - 62.8
+     - 41.2
    * - c_path (pF)
      - 19.29
      - 21.56
@@ -194,16 +196,14 @@ agree within 0.2 ps at every corner of the CI runs of 862127e and 7a6dc50.
      - 46.3, 23.1, 11.6
      - 25.8, 12.9, 6.5
    * - c_off_bit (fF)
-     - 36, 63, 145
-     - 37, 67, 149
-     - 37, 65, 148
-     - 35, 61, 140
+     - 38, 61, 136
+     - 39, 63, 140
+     - 39, 63, 140
+     - 37, 60, 133
 
 The model is compared with the transistors below, from the model bench of
 the CI run of 659e2ff (release 1.1), whose model settles its own harmonic
 count. The
-parameter tables above are from the CI run of 7a6dc50 (release 1.0) and
-were not brought up to date. The
 transistor figure is that of the ``tx`` deck, whose core is extracted and
 whose clock path is schematic. Row ``model_loss`` is met at every corner.
 

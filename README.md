@@ -82,7 +82,7 @@ clock feedthrough and what changed from the 65 nm reference.
 
 The table below is `spec/table.md` of the sign-off run
 `signoff run signoff/tumrin.toml` made by `.ci/run` on a fresh clone of
-659e2ff. Every whole-circuit row simulates the extracted core, with each
+f9ad02a. Every whole-circuit row simulates the extracted core, with each
 transistor's fingers merged, while the receiver, divider with its guard,
 phase generator and first driver stages are schematics. The table calls
 those rows "on the schematic" because the clock path is not drawn, which
@@ -101,7 +101,7 @@ corner that they name. The worst value is shown, with where it occurred.
 | Port 1 to 3 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.1809 | dB | tt flo=100000000.0 ratio=1.0 | 4.1809 | 4.1809 | met on the schematic |
 | Port 3 to 2 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.2559 | dB | tt flo=100000000.0 ratio=1.0 | 4.2559 | 4.2559 | met on the schematic |
 | Port 1 to 2 isolation, f_LO 200 MHz, tone at f_LO, one fixed (nominal) code | at least 15 | 7.9803 | dB | ff_cold flo=200000000.0 ratio=1.0 | 7.9803 | 8.2239 | missed on the schematic |
-| Port 1 to 2 isolation at the worst of 12 fixed-seed mismatch samples, no trim, nominal code, typical | at least 12 | 8.0552 | dB | tt flo=200000000.0 ratio=1.0 sample 12 | 8.0552 | 8.1381 | missed on the schematic |
+| Port 1 to 2 isolation at the worst of 12 fixed-seed mismatch samples, no trim, nominal code, typical | at least 12 | 8.0181 | dB | tt flo=200000000.0 ratio=1.0 sample 12 | 8.0181 | 8.1195 | missed on the schematic |
 | Port 3 match (reflection), f_LO 200 MHz, tone at f_LO, nominal code | at most -10 | -12.485 | dB | tt flo=200000000.0 ratio=1.0 | -12.485 | -12.485 | met on the schematic |
 | Wake-up: from enable to port 1 to 3 gain within 0.5 dB of steady state | at most 150 | 16.875 | ns | ss_hot flo=200000000.0 ratio=1.0 | 12.5 | 16.875 | met on the schematic |
 | Supply power with clock reception, division, phase generation and drivers, f_LO 200 MHz | at most 10 | 5.9125 | mW | tt flo=200000000.0 ratio=1.0 | 5.9125 | 5.9125 | met on the schematic |
@@ -112,8 +112,8 @@ corner that they name. The worst value is shown, with where it occurred.
 | Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, one fixed code: least margin to the loss, isolation and match limits, every corner | at least 0 | 2.4937 | dB | ss_hot flo=200000000.0 ratio=0.8 | 2.4937 | 2.5854 | met on the schematic |
 | Receiver start-up: from a 10 ns supply ramp with every node at 0 V to a divider clock at the input period with 45 to 55 % duty, input 0.2 V peak a side | at most 1000 | 58.331 | ns | ss_hot | 37.878 | 58.331 | met on the schematic |
 | Phase margin of the receiver's self-bias loops, the smaller of the common and the differential mode | at least 60 | 84.406 | deg | ss_cold | 84.406 | 95.9 | met on the schematic |
-| Clock duty at the divider's clock pins, input 0.2 V peak a side | at least 49.5, at most 50.5 | 50.188 | % | ss_cold fck=400000000.0 vck=0.2 | 49.988 | 50.188 | met on the schematic |
-| I/Q error of the divider itself, f_LO 200 MHz | at most 1 | 0.00216 | deg | tt flo=200000000.0 | 0.00144 | 0.00216 | met on the schematic |
+| Clock duty at the divider's clock pins, input 0.2 V peak a side | at least 49.5, at most 50.5 | 50.18 | % | ss_cold fck=400000000.0 vck=0.2 | 49.984 | 50.18 | met on the schematic |
+| I/Q error of the divider itself, f_LO 200 MHz | at most 1 | 0.00216 | deg | tt flo=200000000.0 | 0.00072 | 0.00216 | met on the schematic |
 | Widest gap at 50 % between adjacent switch gates, f_LO 200 MHz | at most 60 | 56.361 | ps | ss_hot flo=200000000.0 | 33.784 | 56.361 | met on the schematic |
 | Least time between adjacent switch gates both below 0.55 V (no overlap), f_LO 200 MHz | at least 0 | 14.607 | ps | ff_cold flo=200000000.0 | 14.607 | 34.142 | met on the schematic |
 | Slowest 10 to 90 % edge at the switch gates, f_LO 200 MHz | at most 80 | 70.733 | ps | ss_cold flo=200000000.0 | 44.966 | 70.733 | met on the schematic |
@@ -124,11 +124,11 @@ corner that they name. The worst value is shown, with where it occurred.
 | Clock feedthrough into 50 ohm, worst single f_LO harmonic up to 4 GHz at any port, f_LO 200 MHz, tone off | at most -37 | -25.671 | dBm | ss_cold flo=200000000.0 ratio=1.0 | -27.361 | -25.671 | missed on the schematic |
 | Farthest any switch gate goes above VDD or below VSS from EN on, ports idle, f_LO 200 MHz | at most 20 | 86.571 | mV | ss_cold flo=200000000.0 | 65.402 | 86.571 | missed on the schematic |
 | Highest synchroniser output ENS from 5 ns after EN falls with the clock stopped | at most 0.1 | 7.1636e-07 | V | ss_hot flo=200000000.0 | 2.1155e-07 | 7.1636e-07 | met on the schematic |
-| Clock duty at the divider's clock pins in steady state, input 0.2 V peak a side, worst of 12 fixed-seed mismatch samples | at least 49.5, at most 50.5 | 50.46 | % | tt fck=400000000.0 vck=0.2 sample 7 | 49.695 | 50.46 | met on the schematic |
+| Clock duty at the divider's clock pins in steady state, input 0.2 V peak a side, worst of 12 fixed-seed mismatch samples | at least 49.5, at most 50.5 | 50.429 | % | tt fck=400000000.0 vck=0.2 sample 7 | 49.676 | 50.429 | met on the schematic |
 | Receiver free-running margin 1 - R_f (gm_x - g_o) / (1 + C_L/C_t), worst of 12 fixed-seed mismatch samples. At least 0 means that the cross-coupled pair cannot free-run | at least 0 | 1.2351 |  | ss_cold sample 9 | 1.2351 | 1.5802 | met on the schematic |
-| Least time between adjacent switch gates both below 0.55 V, worst of 12 fixed-seed mismatch samples, f_LO 200 MHz | at least 0 | 10.332 | ps | ff_cold flo=200000000.0 sample 8 | 10.332 | 13.516 | met on the schematic |
-| Clock duty at the divider's clock pins, input 0.6 V peak a side at 400 MHz | at least 49.5, at most 50.5 | 50.065 | % | ss_hot fck=400000000.0 vck=0.6 | 49.96 | 50.065 | met on the schematic |
-| Clock duty at the divider's clock pins, input 0.2 V peak a side at 170 and 600 MHz | at least 49.5, at most 50.5 | 50.176 | % | ss_cold fck=600000000.0 vck=0.2 | 49.972 | 50.176 | met on the schematic |
+| Least time between adjacent switch gates both below 0.55 V, worst of 12 fixed-seed mismatch samples, f_LO 200 MHz | at least 0 | 10.302 | ps | ff_cold flo=200000000.0 sample 8 | 10.302 | 13.417 | met on the schematic |
+| Clock duty at the divider's clock pins, input 0.6 V peak a side at 400 MHz | at least 49.5, at most 50.5 | 50.064 | % | ss_hot fck=400000000.0 vck=0.6 | 49.948 | 50.064 | met on the schematic |
+| Clock duty at the divider's clock pins, input 0.2 V peak a side at 170 and 600 MHz | at least 49.5, at most 50.5 | 50.154 | % | ss_cold fck=170000000.0 vck=0.2 | 49.971 | 50.154 | met on the schematic |
 | Ratio of the I period to the CK period with a 700 MHz input of 0.4 V peak a side, 2 while the divider toggles | at least 1.99, at most 2.01 | 2 |  | ss_hot fck=700000000.0 vck=0.4 | 2 | 2 | met on the schematic |
 | Circulation at the band's low end: f_LO 125 MHz, ratio 0.7, f_RF 87.5 MHz, code 0. Least margin to the loss, isolation and match limits, every corner | at least 0 | 0.9432 | dB | ff_cold code=0 flo=125000000.0 ratio=0.7 | 0.9432 | 2.3395 | met on the schematic |
 | Circulation at the band's high end: f_LO 300 MHz (600 MHz clock), ratio 0.85, f_RF 255 MHz, code 0. Least margin to the loss, isolation and match limits, every corner | at least 0 | 2.3931 | dB | ss_hot code=0 flo=300000000.0 ratio=0.85 | 2.3931 | 2.5819 | met on the schematic |
@@ -220,58 +220,75 @@ and `ft_harm`, each listed in `signoff/pending`.
 
 ## 5. Run Time
 
-The run times of each bench in the CI run of 659e2ff are listed below,
-from each simulation's start and end while the other runs shared the
-machine (six whole-circuit runs at a time, and the core and the
-crossed-corner row one each beside them). The release 1.0 times are those
-of the CI run of 862127e. One ngspice run uses one thread.
-
-| Bench | Runs | Each run, release 1.0 | Each run, release 1.1 | All runs, release 1.1 |
-|---|---|---|---|---|
-| `tx` | 17 | 122 s | 154 s | 43.5 min |
-| `circ` | 12 | 158 s | 208 s | 41.5 min |
-| `rxduty` | 29 | 87 s | 83 s | 40.3 min |
-| `drv` | 16 | 33 s | 62 s | 16.4 min |
-| `model` (block decks, model and `tx` deck) | 4 | 187 s | 234 s | 15.6 min |
-| `ant` | 5 | 149 s | 161 s | 13.4 min |
-| `circshort` (sampled row at 0.8 f_LO) | 12 | 72 s | 56 s | 11.3 min |
-| `guard` (new) | 16 | | 36 s | 9.7 min |
-| `div` | 4 | 91 s | 136 s | 9.0 min |
-| `ckstop` (new) | 4 | | 122 s | 8.2 min |
-| `txstep` (new) | 1 | | 330 s | 5.5 min |
-| `idle` | 4 | 126 s | 77 s | 5.1 min |
-| `rxstart` | 4 | 221 s | 73 s | 4.9 min |
-| `p1db` | 1 | 178 s | 207 s | 3.4 min |
-| `rxloop` | 16 | 1 s | 2 s | 0.6 min |
-| `core` (core alone, one device a finger) | 4 | 53 s | 101 s | 6.7 min |
-| `drv` in `signoff/crossed.toml` (12 samples at ss_cold_rclow) | 12 | 37 s | 69 s | 13.7 min |
-
-The planted faults rerun `drv` (two faults), `div` and `guard` at every
-corner in a copy, which these counts leave out. The totals of the CI run,
-taken by `/usr/bin/time` around `.ci/run` on a fresh clone of 659e2ff with
-an empty HOME, are listed below.
-
-| What | Release 1.1 (659e2ff) | Release 1.0 (7a6dc50) |
-|---|---|---|
-| CPU, builds, tests and the three configurations | 255 CPU-minutes (15,211 s user, 113 s system) | 187 CPU-minutes |
-| Wall | 47 min 1 s | 34 min 8 s |
-
 CI is held under 180 CPU-minutes, so that it finishes within two hours on a
-machine with only 2 cores, and this release misses that by 75 CPU-minutes.
-It is listed in `signoff/pending`. The receiver's decks were cut first:
-`rxstart` now stops once the divider clock has been good for 200 ns,
-`idle` runs its clock for 50 ns in place of 150 ns before the stop, and
-`rxduty` starts its clock halfway up an edge and shortens its runs at 0.4
-and 0.6 V, about 14 to 17 CPU-minutes in all by the runs of that change.
-Looser ngspice tolerances, larger steps, gear integration, a coarser record
-and shorter tone windows in `tx` and `ant` each moved a figure by more than
-0.01 dB and were not kept ([Design Failures](doc/failures.rst),
-section 2). The new benches add about 23 CPU-minutes with the guard's
-fault. Every deck that simulates the clock path also runs more slowly with
-the clock-loss guard: one `div` run at ss_hot took 149 s against 120 s
-without it, and one `tx` run at tt about 10 % more
-([Release History](doc/history.rst), section 5). The run time of a whole
-CI run varied by tens of CPU-minutes with other load on the machine: the
-first CI run of this release, with hand runs beside it, took 280
-CPU-minutes. The iso12_mm row alone spends about 30 CPU-minutes on 12
-samples of the full `tx` deck.
+machine with only 2 cores. `make check` runs the three configurations one
+after another with two simulations at a time (`JOBS=2`), as a 2-core
+machine would. The totals of the CI run, taken by `/usr/bin/time` around
+`.ci/run` on a fresh clone with `../shared` beside it and an empty HOME, are
+listed below.
+
+| What | f9ad02a (two at a time) | 659e2ff (eight at a time) | Release 1.0 (7a6dc50) |
+|---|---|---|---|
+| CPU, builds, tests and the three configurations | 179.9 CPU-minutes (10,698 s user, 97 s system) | 255 CPU-minutes (15,211 s user, 113 s system) | 187 CPU-minutes |
+| Wall | 1 h 32 min 6 s | 47 min 1 s | 34 min 8 s |
+
+The run of f9ad02a met the budget by 0.1 CPU-minute, which is far less
+than the machine's own spread: it is a virtual machine whose host load is
+not seen from inside it, and the same `tx` run took 109 to 114 s of CPU time
+alone, 116 to 152 s with two at once and 173 to 186 s with six at once
+([Release History](doc/history.rst), section 6). A later CI run on this
+machine may therefore take more than 180 CPU-minutes with the same sources,
+and the next release, which simulates the whole extracted IP, has to find its
+own room.
+
+The CPU time of each bench in the CI run of f9ad02a is listed below. Each
+ngspice run's CPU time was read from `ps` every 2 s while the run went on,
+so a run is known to within 2 s, and runs under 2 s are not all seen. The
+model bench prints the CPU time of its decks and of its own Python. The
+659e2ff column gives each run's time from its start and end with eight runs
+at a time, a different measure, for comparison. One ngspice run uses one
+thread.
+
+| Bench | Runs | Each run, 659e2ff | Each run, f9ad02a | All runs, f9ad02a |
+|---|---|---|---|---|
+| `circ` | 12 | 208 s | 172 s (103 to 415 s) | 34.5 min |
+| `tx` (5 whole timelines, 12 mismatch samples on 185 ns) | 17 | 154 s | whole 73 to 246 s, samples 46 to 54 s | 21.8 min |
+| `rxduty` (steps up to 20 ps) | 29 | 83 s | 43 s (30 to 56 s) | 20.7 min |
+| `model` (block decks, model and `tx` deck) | 4 | 234 s | 198 s (130 to 373 s) | 13.2 min |
+| `ant` | 5 | 161 s | 140 s (88 to 273 s) | 11.6 min |
+| `drv` (12 mismatch samples on 45 ns) | 16 | 62 s | 44 s (34 to 49 s) | 11.6 min |
+| `circshort` (sampled row at 0.8 f_LO) | 12 | 56 s | 40 s (36 to 54 s) | 8.1 min |
+| `guard` | 16 | 36 s | 28 s (21 to 35 s) | 7.6 min |
+| `ckstop` | 4 | 122 s | 98 s (74 to 162 s) | 6.6 min |
+| `p1db` | 1 | 207 s | 226 s | 3.8 min |
+| `txstep` | 1 | 330 s | 219 s | 3.6 min |
+| `idle` | 4 | 77 s | 54 s (50 to 60 s) | 3.6 min |
+| `rxstart` | 4 | 73 s | 54 s (50 to 63 s) | 3.6 min |
+| `div` (steps up to 10 ps) | 4 | 136 s | 28 s (27 to 30 s) | 1.9 min |
+| `rxloop` | 16 | 2 s | under 4 s | 0.1 min |
+| `core` in `signoff/core.toml` (core alone, one device a finger) | 4 | 101 s | 29 s (25 to 36 s) | 1.9 min |
+| `drv` in `signoff/crossed.toml` (12 samples at ss_cold_rclow on 45 ns) | 12 | 69 s | 30 s (24 to 35 s) | 6.0 min |
+| Planted faults: `drv` twice, `div` and `guard`, each at four corners | 16 | | 25 to 58 s | 10.2 min |
+
+These add up to 175.8 CPU-minutes; the rest went to the netlists, the
+layout and its extraction, the tests, DRC, LVS and the measurement scripts.
+In the ff_cold corner a whole-circuit run takes about twice as long as at
+the others (`tx` 246 s against 112 to 147 s, `circ` at the band's high end
+415 s against 159 to 199 s).
+
+Against 659e2ff, the benches whose decks did not change took an eighth to
+a third less CPU time a run with two at a time than with eight (`ant` 161
+to 140 s, `circ` 208 to 172 s, `idle` 77 to 54 s), and the core alone 101
+to 29 s. The decks were also cut where their rows' figures hold
+([Release History](doc/history.rst), section 6): the mismatch samples of
+`tx` run a 185 ns timeline (each sample's `iso12` moved by -0.037 to
++0.013 dB), those of `drv` EN at 10 ns and a stop at 45 ns (each sample's
+clearance moved by 0.24 ps or less, but the samples took 40 to 49 s against
+43 s for the nominal run at ff_cold, so this saved no time that the run
+shows), `div` steps up to 10 ps (`div_iq` moved by 0.001 deg or less) and
+`rxduty` up to 20 ps (the duty moved by 0.042 % or less). Every other row's
+value equals that of the run of 659e2ff. Looser ngspice tolerances, larger
+steps in `drv`, `guard` and the tone decks, gear integration, a coarser
+record, shorter tone windows in `tx` and `ant`, and the KLU and Sparse
+solvers each moved a figure by more than these and were not kept
+([Design Failures](doc/failures.rst), section 2).
