@@ -212,10 +212,10 @@ off.
 CI runs `.ci/run`, which installs the Python packages, prints
 `signoff/pending` and calls `make check`.
 
-`make` was run on a fresh clone of 659e2ff with an empty HOME. It built the
+`make` was run on a fresh clone of f5bdc05 with an empty HOME. It built the
 netlists and the core, ran `tx`, `ant` and `circ` at tt, printed the table
 and ended `make: every row not met is listed in signoff/pending` with exit 0
-(865 s user, 3 min 14 s wall). The rows it missed were `iso12`, `ft_port`
+(1,022 s user, 4 min 4 s wall, with the rest of the machine idle). The rows it missed were `iso12`, `ft_port`
 and `ft_harm`, each listed in `signoff/pending`.
 
 ## 5. Run Time
