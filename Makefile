@@ -86,8 +86,8 @@ test:
 # Everything from source, the tests, then every configuration whole, one
 # after another with JOBS simulations at a time, the whole circulator's
 # last. CI runs two at a time, as a 2-core machine would: on this 8-vCPU
-# machine a whole-circuit run took about 1.05 times its CPU time alone with
-# two at once, and about 1.35 to 1.4 times with four to eight at once. For a
+# machine one tx run took 109 to 114 s of CPU time alone, 116 to 152 s with
+# two at once and 173 to 186 s with six (doc/history.rst, section 6). For a
 # quicker run by hand, make check JOBS=6.
 JOBS ?= 2
 check:

@@ -9,7 +9,7 @@ b1 e1 0 v = {tone_emf}*sin(2*pi*{ratio*flo}*time + pi/2*v(sw))*(1-min(max((time-
 v3 e3 0 0
 
 * EN rises after one common period of up to 50 ns, for the gain before EN
-.param t_en={MC_MM_SWITCH > 0.5 ? 20n : 50n}
+.param t_en=50n
 .include tone.spice
 
 * Tail with the tone off, for the clock feedthrough. These lines follow
