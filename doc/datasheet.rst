@@ -354,7 +354,7 @@ specification come first, then the project's own rows.
    * - Isolation, P1 to P2, worst of 12 mismatch samples
      - f_RF = f_LO = 200 MHz, tt
      - at least 12 dB
-     - 8.02 to 8.12 dB, not met (section 13)
+     - 8.02 to 8.12 dB on the 185 ns timeline of the sampled runs, not met (section 13)
      - extracted
      - ``iso12_mm``
    * - Match, P3
@@ -438,13 +438,13 @@ specification come first, then the project's own rows.
    * - Clearance, worst of 12 mismatch samples
      - f_LO 200 MHz, ff_cold
      - at least 0 ps
-     - 10.3 to 13.4 ps
+     - 10.3 to 13.4 ps on the 45 ns timeline of the sampled runs
      - extracted core, schematic drivers
      - ``drv_clear_mm``
    * - Clearance, worst of 12 mismatch samples
      - f_LO 200 MHz, ss_cold_rclow (section 4)
      - at least 0 ps
-     - 11.2 to 20.4 ps
+     - 11.2 to 20.4 ps on the 45 ns timeline of the sampled runs
      - extracted core, schematic drivers
      - ``drv_clear_mm_rclow``
    * - Switch gate edge, 10 to 90 %

@@ -296,8 +296,9 @@ sizing at the corner named, which are not kept in the project.
      - The time of each run grows with the runs beside it on this machine,
        so CI now runs two simulations at a time, as a 2-core machine would,
        and the three configurations one after another. The mismatch samples
-       of ``tx`` run a 185 ns timeline, ``div`` steps up to 10 ps and
-       ``rxduty`` up to 20 ps (Release History, section 6).
+       of ``tx`` run a 185 ns timeline and those of ``drv`` a 45 ns one,
+       ``div`` steps up to 10 ps and ``rxduty`` up to 20 ps (Release
+       History, section 6). The CI run of f9ad02a took 179.9 CPU-minutes.
    * - CI time
      - Steps of up to 20 ps in ``drv`` moved ``clear_ps`` by -3.9 ps at
        ff_cold, steps of up to 50 ps in ``guard`` moved the trip time by up
