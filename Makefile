@@ -10,7 +10,6 @@ CONFIG   := signoff/tumrin.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT     := build/layout/tumrin_core.gds
 MERGED     := build/layout/tumrin_core_merged.spice
 
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -29,12 +28,20 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
-# Magic reads the script and then stdin, so stdin is closed to end it
+# Magic reads each script and then stdin, so stdin is closed to end it. The
+# blocks are drawn first, and the top cell, once drawn, reads them.
+BLOCKS     := $(filter-out tumrin,$(basename $(notdir $(wildcard layout/tumrin_*.tcl))))
+BLOCK_GDS  := $(patsubst %,build/layout/%.gds,$(BLOCKS))
+
 layout:
-	@mkdir -p $(dir $(LAYOUT))
-	rm -f $(LAYOUT)
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tumrin_core.tcl < /dev/null
-	@test -s $(LAYOUT)
+	rm -f $(BLOCK_GDS)
+	$(MAKE) $(BLOCK_GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
 
 # Magic's extraction of the core with each transistor's fingers merged
 merged:
