@@ -9,4 +9,9 @@ b3 e3 0 v = {tone_emf}*sin(2*pi*{ratio*flo}*time)*v(sw)
 
 .param t_en=20n
 .include tone.spice
+* Each window holds one 80 ns common period at the band's low end (f_LO
+* 125 MHz, ratio 0.7) after its 40 ns of settling, and three at ratio 0.8
+* and f_LO 200 MHz. These lines follow tone.spice on purpose, because
+* ngspice keeps the last value of a parameter.
+.param t_sw=142n t_stop=263n
 .end

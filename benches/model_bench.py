@@ -71,10 +71,11 @@ def subcircuits(lines):
 
 
 def write_deck(folder, source, env, params):
-    """The deck at source, its title first, then the corner, the cells, the parameters and its body.
+    """The deck at source, its title first, then the corner, the cells, its body and the parameters.
 
     ngspice keeps the first definition of a subcircuit, so a deck that defined a cell of the
-    netlist again would go unnoticed. Such a deck is refused.
+    netlist again would go unnoticed. Such a deck is refused. It keeps the last value of a
+    parameter, so the parameters follow the body (before its .end) and override its defaults.
     """
     title, *body = inlined(source)
     netlist = Path(env["netlist"])
@@ -82,10 +83,12 @@ def write_deck(folder, source, env, params):
         raise BenchError(f"{netlist}: no such netlist")
     if twice := subcircuits(body) & subcircuits(netlist.read_text().splitlines()):
         raise BenchError(f"{source.name} defines {', '.join(sorted(twice))} again, which must come from $SIGNOFF_NETLIST alone")
-    lines = [title, f".include {env['header']}", f".include {netlist}"]
+    end = [line for line in body if line.strip().lower() == ".end"]
+    body = [line for line in body if line.strip().lower() != ".end"]
+    lines = [title, f".include {env['header']}", f".include {netlist}"] + body
     lines += [f".param {name}={value:g}" for name, value in params.items()]
     path = folder / source.name
-    path.write_text("\n".join(lines + body) + "\n")
+    path.write_text("\n".join(lines + end) + "\n")
     return path
 
 
@@ -173,7 +176,7 @@ def run():
     (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
     params = model.params.check(params)
 
-    simulate(write_deck(folder, benches / "tx.sp", env, {"flo": FLO, "ratio": 1.0}), [TX_RECORD])
+    simulate(write_deck(folder, benches / "tx.sp", env, {"flo": FLO, "ratio": 1.0, "short": 1}), [TX_RECORD])
     measured = transistor_figures(folder)
 
     # Model at the tx deck's tone, and at the operating tone

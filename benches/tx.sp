@@ -23,8 +23,11 @@ v3 e3 0 0
 * 0.8 f_LO. Every figure is still read, the tail with two f_LO periods after
 * its 20 ns of settling. Against the whole timeline the 12 samples' isolation
 * moved by -0.037 to +0.013 dB, and their worst from 8.055 to 8.018 dB.
-.param t_en={MC_MM_SWITCH > 0.5 ? 20n : 50n}
-.param t_sw={MC_MM_SWITCH > 0.5 ? 90n : 200n}
-.param t_off={MC_MM_SWITCH > 0.5 ? 155n : 295n}
-.param t_stop={MC_MM_SWITCH > 0.5 ? 185n : 335n}
+* The model bench sets short = 1 for the same timeline, since it reads only
+* the loss and isolation.
+.param short=0
+.param t_en={MC_MM_SWITCH > 0.5 || short > 0.5 ? 20n : 50n}
+.param t_sw={MC_MM_SWITCH > 0.5 || short > 0.5 ? 90n : 200n}
+.param t_off={MC_MM_SWITCH > 0.5 || short > 0.5 ? 155n : 295n}
+.param t_stop={MC_MM_SWITCH > 0.5 || short > 0.5 ? 185n : 335n}
 .end

@@ -29,10 +29,13 @@ def corner(tmp_path):
 
 
 def test_tx_deck_is_read_in_whole_with_the_corner_first(tmp_path, corner):
-    deck = bench.write_deck(tmp_path, ROOT / "benches/tx.sp", corner, {"flo": 2e8, "ratio": 1.0}).read_text()
+    deck = bench.write_deck(tmp_path, ROOT / "benches/tx.sp", corner, {"flo": 2e8, "ratio": 1.0, "short": 1}).read_text()
     lines = deck.splitlines()
     assert lines[0].startswith("tx:")
-    assert lines[1:5] == [f".include {corner['header']}", f".include {corner['netlist']}", ".param flo=2e+08", ".param ratio=1"]
+    assert lines[1:3] == [f".include {corner['header']}", f".include {corner['netlist']}"]
+    # parameters last, so that they override the deck's own defaults
+    assert lines[-4:] == [".param flo=2e+08", ".param ratio=1", ".param short=1", ".end"]
+    assert lines.index(".param short=0") < lines.index(".param short=1")
     assert not [line for line in lines if line.lower().startswith((".inc", ".lib"))][2:]
     assert "tumrin_core" in deck and ".subckt tumrin " in deck
     assert "wrdata tone.dat" in deck
