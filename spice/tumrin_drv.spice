@@ -39,26 +39,7 @@ xb4_1 PH3 B4_1 VDD VSS tumrin_drv_inv1
 xb4_2 B4_1 B4_2 VDD VSS tumrin_drv_inv2
 xb4_3 B4_2 GB4 VDD VSS tumrin_drv_inv3
 
-* ---- Wire loads (estimates) ----
-cwph1   PH1   VSS 10f  $ est. wire, phase to two chains
-cwph2   PH2   VSS 10f  $ est. wire, phase to two chains
-cwph3   PH3   VSS 10f  $ est. wire, phase to two chains
-cwph4   PH4   VSS 10f  $ est. wire, phase to two chains
-cwa1_1  A1_1  VSS 2f   $ est. wire, between stages
-cwa1_2  A1_2  VSS 3f   $ est. wire, between stages
-cwa2_1  A2_1  VSS 2f   $ est. wire, between stages
-cwa2_2  A2_2  VSS 3f   $ est. wire, between stages
-cwa3_1  A3_1  VSS 2f   $ est. wire, between stages
-cwa3_2  A3_2  VSS 3f   $ est. wire, between stages
-cwa4_1  A4_1  VSS 2f   $ est. wire, between stages
-cwa4_2  A4_2  VSS 3f   $ est. wire, between stages
-cwb1_1  B1_1  VSS 2f   $ est. wire, between stages
-cwb1_2  B1_2  VSS 3f   $ est. wire, between stages
-cwb2_1  B2_1  VSS 2f   $ est. wire, between stages
-cwb2_2  B2_2  VSS 3f   $ est. wire, between stages
-cwb3_1  B3_1  VSS 2f   $ est. wire, between stages
-cwb3_2  B3_2  VSS 3f   $ est. wire, between stages
-cwb4_1  B4_1  VSS 2f   $ est. wire, between stages
-cwb4_2  B4_2  VSS 3f   $ est. wire, between stages
+* Wire loads come from the extracted layout, which the block testbench
+* simulates in place of this netlist.
 
 .ends tumrin_drv
