@@ -143,7 +143,6 @@ proc bodytie {cx cy w ring count} {
 # ===========================================================================
 
 set WIDTH     102.5
-set HEIGHT    36.0
 set VSS_RAIL  {0.0 2.0}
 set VDD_RAIL  {34.0 36.0}
 set PAD_Y     32.5
@@ -153,9 +152,12 @@ set X0        1.0
 set PITCH     12.5
 
 # nfet rings end at N_TOP and pfet rings start at P_BOTTOM. The gap holds
-# the gate joins on met1 and the drain joins on met2.
+# each stage's gate join on met1 and drain join on met2, and the met1 run
+# from each drain to the next stage's gate.
 set N_TOP     15.0
 set P_BOTTOM  17.4
+set GATE_Y    {15.9 16.2}
+set DRAIN_Y   {16.4 17.0}
 set JOIN_Y    {16.5 16.8}
 
 # Chain-relative places: inverter centres, the input landing, the input
@@ -181,7 +183,7 @@ set STAGES {
 # One inverter, pfet above nfet, gates joined on the left and drains on the
 # right in the gap between them
 proc inverter {cx wp nfp barsp spine wn nfn barsn} {
-    global N_TOP P_BOTTOM VSS_RAIL VDD_RAIL
+    global N_TOP P_BOTTOM GATE_Y DRAIN_Y VSS_RAIL VDD_RAIL
     set halfp [expr {$wp / 2.0}]
     set halfn [expr {$wn / 2.0}]
     set cyp [expr {$P_BOTTOM + $halfp + 0.915}]
@@ -201,18 +203,20 @@ proc inverter {cx wp nfp barsp spine wn nfn barsn} {
     # gates, with a jog where the two rings differ
     set bottom [expr {$cyp - $halfp - 0.39}]
     set top [expr {$cyn + $halfn + 0.39}]
+    lassign $GATE_Y y1 y2
     lassign [dict get $pf gate] px1 px2
     lassign [dict get $nf gate] nx1 nx2
-    R metal1 $px1 15.9 $px2 $bottom
-    R metal1 $nx1 $top $nx2 16.2
-    R metal1 [expr {min($px1, $nx1)}] 15.9 [expr {max($px2, $nx2)}] 16.2
+    R metal1 $px1 $y1 $px2 $bottom
+    R metal1 $nx1 $top $nx2 $y2
+    R metal1 [expr {min($px1, $nx1)}] $y1 [expr {max($px2, $nx2)}] $y2
 
     # drains, with a jog where the two rings differ
+    lassign $DRAIN_Y y1 y2
     lassign [dict get $pf drain] px1 py1 px2 py2
     lassign [dict get $nf drain] nx1 ny1 nx2 ny2
-    R metal2 $px1 16.4 $px2 $py1
-    R metal2 $nx1 $ny2 $nx2 17.0
-    R metal2 [expr {min($px1, $nx1)}] 16.4 [expr {max($px2, $nx2)}] 17.0
+    R metal2 $px1 $y1 $px2 $py1
+    R metal2 $nx1 $ny2 $nx2 $y2
+    R metal2 [expr {min($px1, $nx1)}] $y1 [expr {max($px2, $nx2)}] $y2
 
     return [dict create input [dict get $pf gate] output [list $nx1 $nx2] pdrain [dict get $pf drain]]
 }
@@ -279,6 +283,7 @@ foreach pair $PAIRS {
     set ga [chain $xa]
     set gb [chain $xb]
 
+    # phase bar between the two risers, and its drop to the pad
     R metal3 [expr {$xa + $RISER_X - 0.3}] [lindex $BAR_Y 0] [expr {$xb + $RISER_X + 0.3}] [lindex $BAR_Y 1]
     set xd [expr {$xa + $DROP_X}]
     R metal2 [expr {$xd - 0.4}] [lindex $BAR_Y 0] [expr {$xd + 0.4}] $PAD_Y
@@ -300,8 +305,8 @@ R nwell 0.5 [expr {$P_BOTTOM - 0.18}] [expr {$WIDTH - 0.5}] 30.1
 
 R metal2 0 [lindex $VSS_RAIL 0] $WIDTH [lindex $VSS_RAIL 1]
 R metal2 0 [lindex $VDD_RAIL 0] $WIDTH [lindex $VDD_RAIL 1]
-L VSS metal2 [expr {$WIDTH / 2.0}] 1.0 1
-L VDD metal2 [expr {$WIDTH / 2.0}] 35.0 1
+L VSS metal2 [expr {$WIDTH / 2.0}] [expr {([lindex $VSS_RAIL 0] + [lindex $VSS_RAIL 1]) / 2.0}] 1
+L VDD metal2 [expr {$WIDTH / 2.0}] [expr {([lindex $VDD_RAIL 0] + [lindex $VDD_RAIL 1]) / 2.0}] 1
 
 # ===========================================================================
 # Output
