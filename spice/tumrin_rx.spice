@@ -18,10 +18,4 @@ xlatch  VDD VSS yp yn  tumrin_rx_latch
 * output buffers
 xbuf    VDD VSS yp yn CK CKB  tumrin_rx_buf
 
-* wire loads
-cwap    ap  VSS  1f    $ est. wire, 10 um
-cwan    an  VSS  1f    $ est. wire, 10 um
-cwyp    yp  VSS  2f    $ est. wire, 20 um
-cwyn    yn  VSS  2f    $ est. wire, 20 um
-
 .ends tumrin_rx
