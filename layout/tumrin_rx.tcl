@@ -53,7 +53,7 @@ proc L {name layer x y} {
 
 # Kit device, one cell a size, centred on (cx, cy) and flipped in the
 # mirrored half
-proc generate {kind cx cy params {flip 0}} {
+proc generate {kind cx cy params {flip 0} {turn 0}} {
     global MIRROR
     set name [string map {. p} "${kind}_[join $params _]"]
     if {[lsearch [cellname list allcells] $name] < 0} {
@@ -70,6 +70,14 @@ proc generate {kind cx cy params {flip 0}} {
     set iy [I $cy]
     box values $ix $iy $ix $iy
     getcell $name child 0 0 parent $ix $iy
+    if {$turn} {
+        # a quarter turn keeps the lower-left corner, so recentre
+        lassign [box values] x1 y1 x2 y2
+        set shift [expr {(($x2 - $x1) - ($y2 - $y1)) / 2}]
+        clockwise 90
+        move e $shift
+        move s $shift
+    }
     if {$MIRROR != $flip} {
         sideways
     }
@@ -105,8 +113,10 @@ proc ringtap {x y vertical} {
 
 # One-finger MOS with its guard ring. The source faces side src (-1 left,
 # +1 right) and is tied to the ring on li, the ring is tapped up to a met2
-# spine on that side, and the drain gets a met2 strip over its met1.
-proc fet {kind cx cy w l src} {
+# spine on that side. The drain is brought up to met2 along its whole
+# length, or on fingers wider than 2 um only 1 um at the ends listed in
+# ends (low, high), to keep met2 off the drain nets.
+proc fet {kind cx cy w l src {ends {low high}}} {
     generate $kind $cx $cy [list w $w nf 1 l $l]
     set hl [expr {$l / 2.0}]
     set hw [expr {$w / 2.0}]
@@ -131,9 +141,23 @@ proc fet {kind cx cy w l src} {
     # drain strip, met1 widened for via1
     set xd [expr {$cx - $src * ($hl + 0.145)}]
     set hm [expr {max($hw, 0.18)}]
-    R metal1 [expr {$xd - 0.13}] [expr {$cy - $hm}] [expr {$xd + 0.13}] [expr {$cy + $hm}]
-    R via1 [expr {$xd - 0.13}] [expr {$cy - $hm + 0.05}] [expr {$xd + 0.13}] [expr {$cy + $hm - 0.05}]
-    R metal2 [expr {$xd - 0.19}] [expr {$cy - $hm}] [expr {$xd + 0.19}] [expr {$cy + $hm}]
+    if {$w <= 2.0} {
+        set spans [list [expr {$cy - $hm}] [expr {$cy + $hm}]]
+    } else {
+        set spans {}
+        foreach end $ends {
+            if {$end eq "low"} {
+                lappend spans [expr {$cy - $hw}] [expr {$cy - $hw + 1.0}]
+            } else {
+                lappend spans [expr {$cy + $hw - 1.0}] [expr {$cy + $hw}]
+            }
+        }
+    }
+    foreach {ya yb} $spans {
+        R metal1 [expr {$xd - 0.13}] $ya [expr {$xd + 0.13}] $yb
+        R via1 [expr {$xd - 0.13}] [expr {$ya + 0.05}] [expr {$xd + 0.13}] [expr {$yb - 0.05}]
+        R metal2 [expr {$xd - 0.19}] $ya [expr {$xd + 0.19}] $yb
+    }
 
     # gate pads grown away from the channel
     set gh [expr {max(0.145, $hl - 0.02)}]
@@ -148,93 +172,155 @@ proc fet {kind cx cy w l src} {
         ring_low [expr {$cy - $hw - $ring}] ring_high [expr {$cy + $hw + $ring}]]
 }
 
-# Inverter: pfet above nfet in one column at x c, pfet source left, nfet
-# source right. The gate joins through the gap on met1 and is brought to a
-# met2 pad on side gside of the gap, the drains join on met2 in the gap.
-proc inverter {c yp wp yn wn gside} {
-    set p [fet pfet_01v8 $c $yp $wp 0.15 -1]
-    set n [fet nfet_01v8 $c $yn $wn 0.15 1]
-    set gap [expr {([dict get $n ring_high] + [dict get $p ring_low]) / 2.0}]
+# Inverter: pfet above nfet in one column at x c, their rings 1.4 apart
+# about y gap, pfet source left and nfet source right. The gates join on
+# met1 through the gap, the drains on met2. A gate pad on met2 is put on
+# side gside of the gap (0 for none).
+proc unit {c gap wp wn gside {pends low} {nends high}} {
+    set p [fet pfet_01v8 $c [expr {$gap + 0.7 + 0.915 + $wp / 2.0}] $wp 0.15 -1 $pends]
+    set n [fet nfet_01v8 $c [expr {$gap - 0.7 - 0.87 - $wn / 2.0}] $wn 0.15 1 $nends]
 
     # gate
     R metal1 [expr {$c - 0.145}] [expr {[dict get $n gate_high] + 0.05}] \
         [expr {$c + 0.145}] [expr {[dict get $p gate_low] - 0.05}]
-    set xg [expr {$c + $gside * 0.85}]
-    R metal1 $c [expr {$gap - 0.16}] $xg [expr {$gap + 0.16}]
-    via $xg $gap 1 2
+    if {$gside != 0} {
+        set xg [expr {$c + $gside * 0.85}]
+        R metal1 $c [expr {$gap - 0.16}] $xg [expr {$gap + 0.16}]
+        via $xg $gap 1 2
+    }
 
     # drains
     set xp [dict get $p drain]
     set xn [dict get $n drain]
-    R metal2 [expr {$xp - 0.19}] [expr {$gap - 0.15}] [expr {$xp + 0.19}] [dict get $p top]
-    R metal2 [expr {$xn - 0.19}] [dict get $n bottom] [expr {$xn + 0.19}] [expr {$gap + 0.15}]
+    R metal2 [expr {$xp - 0.19}] [expr {$gap - 0.15}] [expr {$xp + 0.19}] [expr {[dict get $p bottom] + 0.5}]
+    R metal2 [expr {$xn - 0.19}] [expr {[dict get $n top] - 0.5}] [expr {$xn + 0.19}] [expr {$gap + 0.15}]
     R metal2 [expr {$xn - 0.19}] [expr {$gap - 0.15}] [expr {$xp + 0.19}] [expr {$gap + 0.15}]
 
-    return [dict create p $p n $n gap $gap gate $xg]
+    return [dict create p $p n $n gap $gap]
 }
 
 # ===========================================================================
 # Floorplan (P half, microns)
 # ===========================================================================
 
-# Inverter columns, inner to outer
-set COL_A 33.3
-set COL_B 30.5
+# Columns, outer to inner: input inverter over the first buffer stage,
+# cross-coupled pull and cross inverters, last stage over the second stage
 set COL_C 27.7
+set COL_B 30.5
+set COL_A 33.3
+
+# Gaps of the inverters: the lower row, then each column's upper ones
+set ROW    6.6
+set GAP_IV 16.64
+set GAP_X2 15.24
+set GAP_B3 22.0
 
 set MIM_X 12.5
 set MIM_Y 17.5
-set RES_X 19.8
-set RES_Y 12.0
+set RES_X 20.0
+set RES_Y 16.7
 set RES_L 11.58
-set LATCH_X 10.0
+set LATCH_N 24.215
+set LATCH_P 28.6
 
 set PAD_IN  {18.0 3.5}
 set PAD_OUT {33.45 32.5}
 
-# Trunk heights on met3, P half first. Each cross-coupled pair of nets
-# runs at two heights between its two ends, so both nets get the same length.
-set TRUNK [dict create \
-    P {one 8.7 two 10.6 y 27.0} \
-    N {one 9.55 two 11.45 y 27.8}]
+# Nets that cross the centre line run on met3 from the P half and on met4
+# from the N half, at heights far enough apart that the via pads stay clear
+# and each pair couples little
+set CROSS [dict create \
+    P {layer 3 one 8.45 two 13.4 y 25.0} \
+    N {layer 4 one 9.7  two 15.2 y 23.6}]
+
+# ===========================================================================
+# Routing on one layer (3 or 4)
+# ===========================================================================
+
+# Down to a met2 strip
+proc drop {x y top} {
+    R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    R metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    if {$top == 4} {
+        R via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        R metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
+# Drain finger up to met2 at one height
+proc tap {x y} {
+    R metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    R metal2 [expr {$x - 0.19}] [expr {$y - 0.25}] [expr {$x + 0.19}] [expr {$y + 0.25}]
+}
+
+proc run {top x1 y1 x2 y2} {
+    R metal$top [expr {min($x1, $x2) - 0.25}] [expr {min($y1, $y2) - 0.25}] \
+        [expr {max($x1, $x2) + 0.25}] [expr {max($y1, $y2) + 0.25}]
+}
 
 # ===========================================================================
 # One half
 # ===========================================================================
 
-proc half {side other} {
-    global WIDTH COL_A COL_B COL_C MIM_X MIM_Y RES_X RES_Y RES_L LATCH_X
-    global PAD_IN PAD_OUT TRUNK
-    set own [dict get $TRUNK $side]
-    set far [dict get $TRUNK $other]
+proc half {side} {
+    global WIDTH COL_A COL_B COL_C ROW GAP_IV GAP_X2 GAP_B3
+    global MIM_X MIM_Y RES_X RES_Y RES_L LATCH_N LATCH_P PAD_IN PAD_OUT CROSS
+    set own [dict get $CROSS $side]
+    set top [dict get $own layer]
 
-    # ---- inverter columns ----
-    # tier 2 gates are taken on the inner side of the gap, tier 1 on the
-    # outer side, clear of the supply spines that pass the gap
-    set b3 [inverter $COL_A 27.705 10   17.24 4   1]
-    set x1 [inverter $COL_A 8.91   1.75 4.22  0.7 -1]
-    set iv [inverter $COL_B 29.205 7    21.24 2   1]
-    set x2 [inverter $COL_B 10.485 3.5  4.57  1.4 -1]
-    set b2 [inverter $COL_C 30.205 5    23.24 2   1]
-    set b1 [inverter $COL_C 9.585  2.5  4.37  1   -1]
+    # ---- inverters ----
+    set b1 [unit $COL_C $ROW    2.5  1   0]
+    set iv [unit $COL_C $GAP_IV 7    2   1   low {low high}]
+    set x1 [unit $COL_B $ROW    1.75 0.7 -1]
+    set x2 [unit $COL_B $GAP_X2 3.5  1.4 0]
+    set b2 [unit $COL_A $ROW    5    2   -1  {low high}]
+    set b3 [unit $COL_A $GAP_B3 10   4   0   {low high}]
 
-    # supply spines, VDD down to the tier 1 pfet, VSS up to the tier 2 nfet
-    foreach c [list $COL_A $COL_B $COL_C] top [list $b3 $iv $b2] low [list $x1 $x2 $b1] {
+    # ---- cross-coupled pull, nfet turned to fit the column ----
+    set cx $COL_B
+    set lp [fet pfet_01v8 [expr {$cx - 0.1}] $LATCH_P 1.05 1 -1]
+    generate nfet_01v8 $cx $LATCH_N {w 0.42 nf 1 l 3} 0 1
+    set yl [expr {$LATCH_N - 1.645}]
+    set yh [expr {$LATCH_N + 1.645}]
+    # source (lower strip) to ring on li, ring to VSS
+    R li [expr {$cx - 0.21}] [expr {$LATCH_N - 2.3}] [expr {$cx + 0.21}] [expr {$yl + 0.085}]
+    ringtap [expr {$cx + 0.995}] [expr {$LATCH_N - 1.7}] 1
+    # drain (upper strip) to the pfet's drain
+    R metal1 [expr {$cx - 0.21}] [expr {$yh - 0.13}] [expr {$cx + 0.21}] [expr {$yh + 0.13}]
+    R via1 [expr {$cx - 0.13}] [expr {$yh - 0.13}] [expr {$cx + 0.13}] [expr {$yh + 0.13}]
+    set xd [dict get $lp drain]
+    R metal2 [expr {$cx - 0.25}] [expr {$yh - 0.25}] [expr {$xd + 0.19}] [expr {$yh + 0.25}]
+    R metal2 [expr {$xd - 0.19}] [expr {$yh - 0.25}] [expr {$xd + 0.19}] [dict get $lp top]
+    # gate, from the nfet's left pad up to the pfet's lower pad
+    R metal1 [expr {$cx - 0.6}] [expr {$LATCH_N + 1.3}] [expr {$cx - 0.37}] [expr {[dict get $lp gate_low] - 0.1}]
+    # pfet ring to the VDD spine
+    R metal2 [expr {$cx - 1.5}] [expr {$LATCH_P - 0.25}] [expr {$cx - 0.6}] [expr {$LATCH_P + 0.25}]
+
+    # ---- supply spines ----
+    foreach c [list $COL_C $COL_B $COL_A] low [list $b1 $x1 $b2] high [list $iv {} $b3] {
         set ylow [expr {[dict get $low p bottom] - 0.45}]
         R metal2 [expr {$c - 1.1}] $ylow [expr {$c - 0.6}] 34.5
-        set yhigh [expr {[dict get $top n top] + 0.45}]
+        if {$high eq ""} {
+            set yhigh [expr {$LATCH_N - 1.7 + 0.25}]
+            R metal2 [expr {$c + 0.6}] [expr {$LATCH_N - 2.0}] [expr {$c + 1.16}] $yhigh
+        } else {
+            set yhigh [expr {[dict get $high n top] + 0.45}]
+        }
         R metal2 [expr {$c + 0.6}] 1.5 [expr {$c + 1.1}] $yhigh
     }
 
-    # nwell between the pfets of one tier, across the centre line too
+    # ---- nwell joining neighbouring pfets ----
     set edge [expr {$WIDTH / 2.0}]
-    foreach {xa xb ya yb} [list \
-        [expr {$COL_C + 1.0}] [expr {$COL_B - 1.0}] 26.61 33.8 \
-        [expr {$COL_B + 1.0}] [expr {$COL_A - 1.0}] 24.61 33.8 \
-        [expr {$COL_A + 1.0}] $edge                 21.61 33.8 \
-        [expr {$COL_C + 1.0}] [expr {$COL_B - 1.0}] 7.64  11.93 \
-        [expr {$COL_B + 1.0}] [expr {$COL_A - 1.0}] 7.64  10.88 \
-        [expr {$COL_A + 1.0}] $edge                 6.94  10.88] {
+    foreach {xa ya xb yb} [list \
+        34.355 22.52 $edge  34.71 \
+        34.355 7.12  $edge  14.31 \
+        28.755 17.16 29.445 21.45 \
+        26.645 26.35 28.755 28.0 \
+        28.755 26.86 29.3   28.0 \
+        31.88  26.98 32.245 30.22 \
+        28.755 7.12  29.445 11.06 \
+        31.555 7.12  32.245 11.06] {
         R nwell $xa $ya $xb $yb
     }
 
@@ -252,115 +338,90 @@ proc half {side other} {
 
     # ---- bias resistor under the capacitor, both ends at the bottom ----
     generate res_high_po_0p35 $RES_X $RES_Y [list l $RES_L nx 8 snake 1]
-    set yend [expr {$RES_Y - 4.8}]
-    set ring [expr {$RES_Y - 6.545 + 0.085}]
-    foreach x {20.5 21.3 22.1} {
-        ringtap $x $ring 0
+    set yring [expr {$RES_Y - 6.545 + 0.085}]
+    foreach x {19.3 20.1 20.9} {
+        ringtap $x $yring 0
     }
-    R metal2 20.3 1.5 22.3 [expr {$ring + 0.19}]
+    R metal2 19.1 1.5 21.1 [expr {$yring + 0.19}]
 
-    # ---- input node A: top plate, resistor end, inverter gate ----
+    # ---- input node A: top plate, far resistor end, inverter gate ----
     set ga [dict get $iv gap]
-    set xa 25.82
-    R metal4 24.0 [expr {$ga - 0.22}] [expr {$xa + 0.22}] [expr {$ga + 0.22}]
-    set xr [expr {$RES_X + 2.905}]
-    R mcon [expr {$xr - 0.085}] [expr {$yend + 0.515}] [expr {$xr + 0.085}] [expr {$yend + 0.685}]
-    R metal1 [expr {$xr - 0.145}] [expr {$yend + 0.4}] [expr {$xr + 0.145}] [expr {$ga + 0.16}]
-    R metal1 [expr {$xr - 0.145}] [expr {$ga - 0.16}] $xa [expr {$ga + 0.16}]
+    set xa 25.85
+    set xr [expr {$RES_X - 2.905}]
+    R mcon [expr {$xr - 0.085}] [expr {$RES_Y - 4.285}] [expr {$xr + 0.085}] [expr {$RES_Y - 4.115}]
+    R metal1 [expr {$xr - 0.15}] [expr {$RES_Y - 4.35}] [expr {$xr + 0.15}] [expr {$ga + 0.15}]
+    R metal1 [expr {$xr - 0.15}] [expr {$ga - 0.15}] $xa [expr {$ga + 0.15}]
     via $xa $ga 1 4
-    R metal3 $xa [expr {$ga - 0.25}] [expr {[dict get $iv gate] + 0.25}] [expr {$ga + 0.25}]
-    R via2 [expr {[dict get $iv gate] - 0.14}] [expr {$ga - 0.14}] \
-        [expr {[dict get $iv gate] + 0.14}] [expr {$ga + 0.14}]
+    via [expr {$COL_C + 0.85}] $ga 2 4
+    R metal4 24.0 [expr {$ga - 0.25}] [expr {$COL_C + 1.1}] [expr {$ga + 0.25}]
 
-    # ---- output node Y ----
-    # resistor end to the first buffer's gate on met2, and up on met4
-    set xl [expr {$RES_X - 2.905}]
-    set gy [dict get $b1 gap]
-    ringtap $xl $gy 1
-    R metal2 [expr {$xl - 0.25}] [expr {$gy - 0.25}] [expr {$xl + 0.25}] [expr {$gy + 0.25}]
-    R metal2 $xl [expr {$gy - 0.15}] [dict get $b1 gate] [expr {$gy + 0.15}]
-    set xy 26.6
-    set yy [dict get $own y]
-    via $xy $gy 2 4
-    R metal4 [expr {$xy - 0.22}] $gy [expr {$xy + 0.22}] $yy
-    via $xy $yy 3 4
-    R metal3 [expr {$xy - 0.25}] [expr {$yy - 0.25}] [expr {$WIDTH - $xa + 0.25}] [expr {$yy + 0.25}]
-    drop [dict get $iv p drain] $yy
-
-    # ---- cross-coupled pull under the capacitor ----
-    set ln [fet nfet_01v8 $LATCH_X 24.5 0.42 3 -1]
-    set lp [fet pfet_01v8 $LATCH_X 28.62 1.05 1 1]
-    R metal2 [expr {$LATCH_X - 2.55}] 1.5 [expr {$LATCH_X - 1.9}] 24.9
-    R metal2 [expr {$LATCH_X + 0.95}] 27.3 [expr {$LATCH_X + 1.5}] 34.5
-    R metal1 [expr {$LATCH_X - 0.145}] [expr {[dict get $ln gate_high] + 0.05}] \
-        [expr {$LATCH_X + 0.145}] [expr {[dict get $lp gate_low] - 0.05}]
-
-    # drains to Y
-    set xdn [dict get $ln drain]
-    set xdp [dict get $lp drain]
-    set gl [expr {([dict get $ln ring_high] + [dict get $lp ring_low]) / 2.0}]
-    R metal2 [expr {$xdp - 0.19}] [expr {$gl - 0.15}] [expr {$xdp + 0.19}] [dict get $lp top]
-    R metal2 [expr {$xdn - 0.19}] [dict get $ln bottom] [expr {$xdn + 0.19}] [expr {$gl + 0.15}]
-    R metal2 [expr {$xdp - 0.19}] [expr {$gl - 0.15}] [expr {$xdn + 0.19}] [expr {$gl + 0.15}]
-    R metal2 [expr {$xdn - 0.19}] 25.85 $xa 26.15
-    R metal2 [expr {$xdn - 0.19}] 25.85 [expr {$xdn + 0.19}] $gl
-    via $xa 26.0 2 3
-    R metal3 $xa 25.75 [expr {$xy + 0.25}] 26.25
-    via $xy 26.0 3 4
-
-    # gate from the far half's Y, over the pfet and around its VDD spine
-    set yg [dict get $far y]
-    set top [expr {[dict get $lp gate_high] + 0.05}]
-    R metal1 [expr {$LATCH_X - 0.145}] $top [expr {$LATCH_X + 0.145}] 30.76
-    R metal1 [expr {$LATCH_X - 0.145}] 30.44 [expr {$LATCH_X + 2.1}] 30.76
-    via [expr {$LATCH_X + 2.0}] 30.6 1 2
-    R metal2 [expr {$LATCH_X + 2.0}] 30.45 24.95 30.75
-    R metal2 24.65 $yg 24.95 30.75
-    R metal2 24.65 [expr {$yg - 0.15}] $xa [expr {$yg + 0.15}]
-    via $xa $yg 2 3
-
-    # ---- P1: first buffer stage out, to the second stage and the far
-    # half's cross inverter ----
-    set y1 [dict get $own one]
-    set xfar [expr {$WIDTH - [dict get $x1 gate]}]
-    R metal3 [expr {[dict get $b1 p drain] - 0.25}] [expr {$y1 - 0.25}] [expr {$xfar + 0.25}] [expr {$y1 + 0.25}]
-    drop [dict get $b1 p drain] $y1
-    drop [dict get $x1 p drain] $y1
-    riser [dict get $b2 gate] $y1 [dict get $b2 gap]
-    riser $xfar $y1 [dict get $x1 gap]
-
-    # ---- P2: second stage out, to the last stage and the far half ----
-    set y2 [dict get $own two]
-    set xfar [expr {$WIDTH - [dict get $x2 gate]}]
-    set xb2 [dict get $b2 n drain]
-    R metal3 [expr {$xb2 - 0.25}] [expr {$y2 - 0.25}] [expr {$xfar + 0.25}] [expr {$y2 + 0.25}]
-    drop [dict get $x2 p drain] $y2
-    riser [dict get $b3 gate] $y2 [dict get $b3 gap]
-    riser $xfar $y2 [dict get $x2 gap]
-    via $xb2 $y2 3 4
-    R metal4 [expr {$xb2 - 0.22}] $y2 [expr {$xb2 + 0.22}] 22.6
-    via $xb2 22.6 3 4
-    drop $xb2 22.6
+    # ---- Y: near resistor end, input inverter, first stage, pull ----
+    # input inverter's nfet drain down to the first stage's upper gate pad
+    set xn [dict get $iv n drain]
+    set yb [expr {[dict get $b1 p gate_high] + 0.19}]
+    R metal2 [expr {$xn - 0.19}] [expr {$yb - 0.16}] [expr {$xn + 0.19}] [dict get $iv n bottom]
+    R metal2 [expr {$xn - 0.19}] [expr {$yb - 0.16}] [expr {$COL_C + 0.16}] [expr {$yb + 0.16}]
+    R via1 [expr {$COL_C - 0.13}] [expr {$yb - 0.13}] [expr {$COL_C + 0.13}] [expr {$yb + 0.13}]
+    # resistor end on met1 to that drain
+    set xr [expr {$RES_X + 2.905}]
+    R mcon [expr {$xr - 0.085}] 11.915 [expr {$xr + 0.085}] 12.085
+    R metal1 [expr {$xr - 0.15}] 11.85 $xn 12.15
+    via $xn 12.0 1 1
+    R via1 [expr {$xn - 0.13}] 11.87 [expr {$xn + 0.13}] 12.13
 
     # ---- output pad on the last stage's drain ----
     lassign $PAD_OUT xo yo
     R metal3 [expr {$xo - 0.5}] [expr {$yo - 0.5}] [expr {$xo + 0.5}] [expr {$yo + 0.5}]
     set xd [dict get $b3 p drain]
-    R via2 [expr {$xd - 0.14}] [expr {$yo - 0.39}] [expr {$xd + 0.14}] [expr {$yo - 0.11}]
+    R via2 [expr {$xd - 0.14}] [expr {$yo + 0.18}] [expr {$xd + 0.14}] [expr {$yo + 0.46}]
     L [expr {$side eq "P" ? "CK" : "CKB"}] metal3 $xo $yo
-}
 
-# via2 from a met2 strip to a met3 trunk
-proc drop {x y} {
-    R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    R metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
+    # ---- second stage's drain up to the last stage's lower gate pad ----
+    set xp [dict get $b2 p drain]
+    set yc [expr {[dict get $b3 n gate_low] - 0.22}]
+    R metal2 [expr {$xp - 0.19}] [expr {[dict get $b2 p top] - 1.0}] [expr {$xp + 0.19}] [expr {$yc + 0.16}]
+    R metal2 [expr {$COL_A - 0.16}] [expr {$yc - 0.16}] [expr {$xp + 0.19}] [expr {$yc + 0.16}]
+    R via1 [expr {$COL_A - 0.13}] [expr {$yc - 0.13}] [expr {$COL_A + 0.13}] [expr {$yc + 0.13}]
 
-# met4 from a trunk at y1 to a gate pad (met2) at y2
-proc riser {x y1 y2} {
-    via $x $y1 3 4
-    R metal4 [expr {$x - 0.22}] $y1 [expr {$x + 0.22}] $y2
-    via $x $y2 2 4
+    # ---- nets of this half that reach the far half ----
+    # Y: input inverter, this pull's drain, the far pull's gate
+    set y [dict get $own y]
+    set xb [expr {[dict get $lp drain]}]
+    set xg [expr {$WIDTH - ($COL_B + 0.48)}]
+    set xi [dict get $iv p drain]
+    tap $xi $y
+    drop $xi $y $top
+    run $top $xi $y $xg $y
+    run $top $xb $y $xb 26.0
+    drop $xb 26.0 $top
+    run $top $xg $y $xg 24.0
+    via $xg 24.0 1 $top
+
+    # P1: first stage out, second stage and cross inverter in
+    set y [dict get $own one]
+    set xg [expr {$WIDTH - ($COL_B - 0.85)}]
+    set xs [dict get $b1 p drain]
+    run $top $xs $y $xg $y
+    tap $xs $y
+    drop $xs $y $top
+    tap [dict get $x1 p drain] $y
+    drop [dict get $x1 p drain] $y $top
+    set x [expr {$COL_A - 0.85}]
+    run $top $x $y $x $ROW
+    via $x $ROW 2 $top
+    run $top $xg $y $xg $ROW
+    via $xg $ROW 2 $top
+
+    # P2: second stage out, its cross inverter, the far one's lower gate pad
+    set y [dict get $own two]
+    set xg [expr {$WIDTH - $COL_B}]
+    set yg [expr {[dict get $x2 n gate_low] - 0.25}]
+    set xs [dict get $x2 n drain]
+    run $top $xs $y $xg $y
+    drop $xs $y $top
+    drop [dict get $b2 p drain] $y $top
+    run $top $xg $y $xg $yg
+    via $xg $yg 1 $top
 }
 
 # ===========================================================================
@@ -373,9 +434,9 @@ L VDD metal2 [expr {$WIDTH / 2.0}] 35.0
 L VSS metal2 [expr {$WIDTH / 2.0}] 1.0
 
 set MIRROR 0
-half P N
+half P
 set MIRROR 1
-half N P
+half N
 set MIRROR 0
 
 # Port order of the subcircuit
