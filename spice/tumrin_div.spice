@@ -31,24 +31,4 @@ xbufib  VDD VSS xi   IB  tumrin_div_inv
 xbufq   VDD VSS xqb  Q   tumrin_div_inv
 xbufqb  VDD VSS xq   QB  tumrin_div_inv
 
-* ------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------
-cwck    CK   VSS  10f   $ est. wire, clock spine 150 um
-cwckb   CKB  VSS  10f   $ est. wire, clock spine 150 um
-cwen    EN   VSS  3f    $ est. wire, 40 um
-cwrb    rb   VSS  3f    $ est. wire, 40 um
-cws1    s1   VSS  1f    $ est. wire, 15 um
-cwens   ENS  VSS  10f   $ est. wire, 150 um to the phases
-cwclr   clr  VSS  4f    $ est. wire, 60 um
-cwclrb  clrb VSS  4f    $ est. wire, 60 um
-cwxi    xi   VSS  2f    $ est. wire, 30 um
-cwxib   xib  VSS  2f    $ est. wire, 30 um
-cwxq    xq   VSS  2f    $ est. wire, 30 um
-cwxqb   xqb  VSS  2f    $ est. wire, 30 um
-cwi     I    VSS  10f   $ est. wire, 150 um to the phases
-cwib    IB   VSS  10f   $ est. wire, 150 um to the phases
-cwq     Q    VSS  10f   $ est. wire, 150 um to the phases
-cwqb    QB   VSS  10f   $ est. wire, 150 um to the phases
-
 .ends tumrin_div
