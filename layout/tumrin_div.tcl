@@ -104,7 +104,7 @@ set TRACK_DY  0.64
 
 # stub offsets beyond the contact strip, and spacing between facing pins
 set N_JOG     0.23
-set P_JOG     0.53
+set P_JOG     0.58
 set N_SEP     0.42
 set P_SEP     0.80
 set DIFF_SEP  0.30
@@ -274,28 +274,29 @@ set RES_Y 8.3
 # MIMs over the nfets: name, top plate net, centre x
 set MIMS {
     xguard.c1 ta 8.0
-    xguard.c2 tb 20.0
+    xguard.c2 tb 21.5
 }
 set MIM_SIZE 8
 
 # Track of each net, counted up from TRACK_Y0 in steps of TRACK_DY. Nets
-# that pass over the MIMs take track 14 or higher.
+# that pass over the MIMs take track 15 or higher, 1.34 um clear of the
+# capacitors (capm.11).
 set TRACKS {
-    xguard.ta      15
-    xguard.na      14
-    xguard.ga      17
-    xguard.gb      19
-    xguard.tb      18
-    xguard.nb      20
+    xguard.ta      16
+    xguard.na      15
+    xguard.ga      18
+    xguard.gb      20
+    xguard.tb      19
+    xguard.nb      21
     xguard.rbn     23
-    rb             21
-    EN             24
-    xsync1.clr     15
-    xsync1.a       19
-    xsync1.b       17
-    CK             16
-    xsync1.c       20
-    CKB            22
+    rb             22
+    EN             25
+    xsync1.clr     16
+    xsync1.a       20
+    xsync1.b       18
+    CK             17
+    xsync1.c       21
+    CKB            24
     s1             23
     xsync2.clr     0
     xsync2.a       2
@@ -314,7 +315,7 @@ set TRACKS {
     IB             1
     Q              0
     QB             3
-    VDD            14
+    VDD            15
     xlati.vp       5
     xlatq.vp       5
 }
@@ -494,15 +495,15 @@ proc pitch {a b} {
             return [expr {max($body, 1.0)}]
         }
         if {[dict get $POINTS $net] > 1} {
-            return [expr {max($body, $side eq "p" ? 1.3 : 1.0)}]
+            return [expr {max($body, $side eq "p" ? 1.6 : 1.0)}]
         }
         return $body
     }
     set reach [expr {[lindex [dict get $oa pin] 1] - [lindex [dict get $ob pin] 0]}]
     set sep $N_SEP
     if {$side eq "p" || [dict get $b kind] eq "p"} {
-        set na [expr {[dict get $a kind] eq "riser" ? [dict get $a net] : [dict get $a right]}]
-        set nb [expr {[dict get $b kind] eq "riser" ? [dict get $b net] : [dict get $b left]}]
+        set na [expr {[dict get $a kind] eq "riser" ? "riser" : [dict get $a right]}]
+        set nb [expr {[dict get $b kind] eq "riser" ? "riser" : [dict get $b left]}]
         if {$na ne "VDD" && $nb ne "VDD"} {
             set sep $P_SEP
         }
@@ -644,7 +645,7 @@ proc terminal {kind net strip x bottom top} {
             via1 $x $y
             R metal2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] 35.0
         } else {
-            set y [expr {$bottom + min(0.3, $top - $bottom - 0.16)}]
+            set y [expr {$bottom + 0.3}]
             jog $strip $x $y
             C via1 $x $y 0.26 0.26
             stack $x $y
@@ -727,7 +728,8 @@ proc strap {a b} {
     set xb [expr {[dict get $b x] + [lindex [dict get $b outline strip] 0]}]
     set base [expr {$kind eq "n" ? $NDIFF_Y : $PDIFF_Y}]
     set w [expr {min([dict get $a w], [dict get $b w])}]
-    R metal1 [expr {$xa - 0.115}] $base [expr {$xb + 0.115}] [expr {$base + $w}]
+    set high [expr {$kind eq "p" ? max($w, 0.46) : $w}]
+    R metal1 [expr {$xa - 0.115}] $base [expr {$xb + 0.115}] [expr {$base + $high}]
     set x [expr {($xa + $xb) / 2.0}]
     if {$net eq "VSS"} {
         set y [expr {$base + 0.16}]
@@ -743,7 +745,7 @@ proc strap {a b} {
             via1 $x $y
             pin $net $x $y n
         } else {
-            set y [expr {$base + min(0.3, $w - 0.16)}]
+            set y [expr {$base + 0.3}]
             C via1 $x $y 0.26 0.26
             stack $x $y
             pin $net $x $y p
@@ -855,25 +857,26 @@ foreach {name length fingers left right x} $RESISTORS {
 }
 
 # Bottom plates to the VSS rail through via2. Each top plate leaves on met4
-# past the plate's left edge and drops to met2 for its track.
+# past the plate's left edge and drops to met2 for its track, 1.2 um clear
+# of the bottom plate (capm.2b).
 set MIM_TOP 0
 foreach {name net x} $MIMS {
     set net [net_of [lindex [split $name .] 0] $net]
     set info [generate cap_mim_m3_1 [list w $MIM_SIZE l $MIM_SIZE]]
     lassign [dict get $info bbox] bx1 by1 bx2 by2
-    set cx [expr {$x + [free_shift [list [expr {$x + $bx1 - 0.72}]] $COLUMNS 0.42]}]
+    set cx [expr {$x + [free_shift [list [expr {$x + $bx1 - 1.6}]] $COLUMNS 0.42]}]
     set cy [expr {2.5 - $by1}]
     place $info $cx $cy
     R metal3 [expr {$cx + $bx1}] 0.3 [expr {$cx + $bx2}] [expr {$cy + $by1 + 0.1}]
     R via2 [expr {$cx + $bx1 + 0.4}] 0.6 [expr {$cx + $bx2 - 0.4}] 1.5
-    set px [expr {$cx + $bx1 - 0.72}]
+    set px [expr {$cx + $bx1 - 1.6}]
     R metal4 [expr {$px - 0.35}] [expr {$cy - 0.5}] [expr {$cx + $bx1 + 0.7}] [expr {$cy + 0.5}]
     C via3   $px $cy 0.32 0.32
     C metal3 $px $cy 0.5 0.5
     C via2   $px $cy 0.28 0.28
     C metal2 $px $cy 0.28 0.38
     pin $net $px $cy n
-    set MIM_SPAN($name) [list [expr {$px - 0.4}] [expr {$cx + $bx2}] [expr {$cy + $by2}]]
+    set MIM_SPAN($name) [list [expr {$px - 0.4}] [expr {$cx + $bx2 + 1.4}] [expr {$cy + $by2}]]
 }
 
 # ===========================================================================
@@ -882,6 +885,14 @@ foreach {name net x} $MIMS {
 
 # met3 tracks; pins join them on met2 from the nfets and on met4 from the
 # pfets and pad risers
+foreach name [lsort [array names MIM_SPAN]] {
+    puts "mim $name $MIM_SPAN($name)"
+}
+dict for {net pins} $PINS {
+    set xs [lmap p $pins {lindex $p 0}]
+    puts [format "net %-14s pins %2d  x %7.2f to %7.2f" $net [llength $pins] \
+        [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
 dict for {net pins} $PINS {
     if {![dict exists $TRACKS $net]} {
         error "net $net has no track"
