@@ -264,10 +264,10 @@ set PROW {
 # Resistors between the rows, over the nfets' wiring: name, length,
 # fingers, head nets, left edge
 set RESISTORS {
-    xguard.r3 20  2  ga  CK  1.0
-    xguard.r4 20  2  gb  CKB 2.0
-    xguard.r1 300 24 ta  VDD 3.0
-    xguard.r2 300 24 VDD tb  4.0
+    xguard.r3 20  2  ga  CK  0.6
+    xguard.r4 20  2  gb  CKB 3.0
+    xguard.r2 300 24 tb  VDD 5.6
+    xguard.r1 300 24 ta  VDD 1.0
 }
 set RES_Y 8.3
 
@@ -278,26 +278,32 @@ set MIMS {
 }
 set MIM_SIZE 8
 
+# Inner nets that the testbenches probe, labelled so that they keep their
+# names in an extraction that does not match the schematic (a planted fault)
+set PROBED {xguard.ta xguard.tb}
+
 # Track of each net, counted up from TRACK_Y0 in steps of TRACK_DY. Nets
 # that pass over the MIMs take track 15 or higher, 1.34 um clear of the
-# capacitors (capm.11).
+# capacitors (capm.11). The guard's timer nodes (ta, tb) and their inverter
+# outputs (na, nb) keep a free track beside them, because their wiring
+# capacitance sets the trip time.
 set TRACKS {
-    xguard.ta      16
-    xguard.na      15
-    xguard.ga      18
-    xguard.gb      20
-    xguard.tb      19
+    xguard.ta      15
+    xguard.na      19
+    xguard.ga      29
+    xguard.gb      30
+    xguard.tb      17
     xguard.nb      21
-    xguard.rbn     23
-    rb             22
-    EN             25
-    xsync1.clr     16
-    xsync1.a       20
-    xsync1.b       18
-    CK             17
-    xsync1.c       21
+    xguard.rbn     26
+    rb             25
+    EN             27
+    xsync1.clr     19
+    xsync1.a       21
+    xsync1.b       20
+    CK             23
+    xsync1.c       22
     CKB            24
-    s1             23
+    s1             26
     xsync2.clr     0
     xsync2.a       2
     xsync2.b       1
@@ -315,7 +321,7 @@ set TRACKS {
     IB             1
     Q              0
     QB             3
-    VDD            15
+    VDD            17
     xlati.vp       5
     xlatq.vp       5
 }
@@ -829,8 +835,12 @@ dict for {net pins} $PINS {
     }
 }
 
-# Resistors, heads down, clear of the nfets' met2 columns
+# Resistors, heads down. Each head leaves on met1 for the nearest met2
+# column clear of the nfets' columns and of the other heads.
+set HEAD_Y {}
 set res_end 0.0
+set heads {}
+set placed {}
 foreach {name length fingers left right x} $RESISTORS {
     set x [expr {max($x, $res_end + 0.6)}]
     set e [dict create kind res length $length fingers $fingers]
@@ -838,9 +848,6 @@ foreach {name length fingers left right x} $RESISTORS {
     lassign [dict get $info bbox] bx1 by1 bx2 by2
     lassign [dict get $info xpolycontact] hx1 hy1 hx2 hy2
     set cx [expr {$x - $bx1}]
-    set heads [list [expr {$cx + $hx1 + 0.175}] [expr {$cx + $hx2 - 0.175}]]
-    set d [free_shift $heads $COLUMNS 0.42]
-    set cx [expr {$cx + $d}]
     set y0 [expr {$RES_Y - $by1}]
     place $info $cx $y0
     puts [format "resistor %s x %.2f to %.2f" $name [expr {$cx + $bx1}] [expr {$cx + $bx2}]]
@@ -850,10 +857,34 @@ foreach {name length fingers left right x} $RESISTORS {
         R locali [expr {$hx - 0.175}] [expr {$y0 + $hy1}] [expr {$hx + 0.175}] [expr {$y0 + $hy2}]
         C mcon   $hx $hy 0.17 0.6
         C metal1 $hx $hy 0.32 0.8
-        via1 $hx $hy
-        pin [net_of xguard $net] $hx $hy n
-        lappend COLUMNS $hx
+        lappend heads $hx
+        lappend placed [list $net $hx $hy]
     }
+}
+foreach head $placed {
+    lassign $head net hx hy
+    set others [lsearch -all -inline -not -exact $heads $hx]
+    for {set k 0} {$k < 100} {incr k} {
+        set found {}
+        foreach column [list [expr {$hx + $k * 0.05}] [expr {$hx - $k * 0.05}]] {
+            set ok 1
+            foreach c $COLUMNS {
+                if {abs($column - $c) < 0.42} {set ok 0; break}
+            }
+            foreach o $others {
+                if {$o > min($hx, $column) - 0.45 && $o < max($hx, $column) + 0.45} {set ok 0; break}
+            }
+            if {$ok} {set found $column; break}
+        }
+        if {$found ne ""} break
+    }
+    if {$found eq ""} {
+        error "no column for the head at $hx"
+    }
+    R metal1 [expr {min($hx, $found) - 0.13}] [expr {$hy - 0.16}] [expr {max($hx, $found) + 0.13}] [expr {$hy + 0.16}]
+    via1 $found $hy
+    pin [net_of xguard $net] $found $hy n
+    lappend COLUMNS $found
 }
 
 # Bottom plates to the VSS rail through via2. Each top plate leaves on met4
@@ -904,6 +935,9 @@ dict for {net pins} $PINS {
     set xs [lmap p $pins {lindex $p 0}]
     R metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.17}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.17}]
+    if {$net in $PROBED} {
+        L [string map {. _} $net] metal3 [tcl::mathfunc::min {*}$xs] $ty
+    }
     foreach p $pins {
         lassign $p x y type
         if {$type eq "n"} {
