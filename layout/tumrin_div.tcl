@@ -222,10 +222,13 @@ set NROW {
     {devs xlati}
     {anchor latq}
     {devs xlatq}
-    {anchor buf}
+    {anchor bufi}
     {devs xbufi}
+    {anchor bufib}
     {devs xbufib}
+    {anchor bufq}
     {devs xbufq}
+    {anchor bufqb}
     {devs xbufqb}
 }
 
@@ -250,14 +253,17 @@ set PROW {
     {devs xlati}
     {anchor latq}
     {devs xlatq}
-    {anchor buf}
     {riser I}
+    {anchor bufi}
     {devs xbufi}
     {riser IB}
+    {anchor bufib}
     {devs xbufib}
     {riser Q}
+    {anchor bufq}
     {devs xbufq}
     {riser QB}
+    {anchor bufqb}
     {devs xbufqb}
 }
 
@@ -286,7 +292,9 @@ set PROBED {xguard.ta xguard.tb}
 # that pass over the MIMs take track 15 or higher, 1.34 um clear of the
 # capacitors (capm.11). The guard's timer nodes (ta, tb) and their inverter
 # outputs (na, nb) keep a free track beside them, because their wiring
-# capacitance sets the trip time.
+# capacitance sets the trip time. The latch outputs (xi, xib, xq, xqb) have
+# free tracks between them over the latches and buffers, and the four
+# outputs share one track, so that the I and Q latches are loaded alike.
 set TRACKS {
     xguard.ta      15
     xguard.na      19
@@ -305,25 +313,25 @@ set TRACKS {
     CKB            24
     s1             26
     xsync2.clr     0
-    xsync2.a       2
+    xsync2.a       3
     xsync2.b       1
-    xsync2.c       3
-    ENS            4
-    clr            0
-    clrb           1
-    xi             2
+    xsync2.c       2
+    ENS            5
+    clr            9
+    clrb           10
+    xi             1
     xib            3
-    xlati.vn       4
-    xq             6
+    xlati.vn       11
+    xq             5
     xqb            7
-    xlatq.vn       4
-    I              0
-    IB             1
-    Q              0
-    QB             3
+    xlatq.vn       11
+    I              9
+    IB             9
+    Q              9
+    QB             9
     VDD            17
-    xlati.vp       5
-    xlatq.vp       5
+    xlati.vp       12
+    xlatq.vp       12
 }
 
 
@@ -428,8 +436,9 @@ foreach {name net x} $MIMS {
     point [net_of [lindex [split $name .] 0] $net]
 }
 foreach {name length fingers left right x} $RESISTORS {
-    point [net_of xguard $left]
-    point [net_of xguard $right]
+    set inst [lindex [split $name .] 0]
+    point [net_of $inst $left]
+    point [net_of $inst $right]
 }
 
 # ===========================================================================
@@ -858,7 +867,7 @@ foreach {name length fingers left right x} $RESISTORS {
         C mcon   $hx $hy 0.17 0.6
         C metal1 $hx $hy 0.32 0.8
         lappend heads $hx
-        lappend placed [list $net $hx $hy]
+        lappend placed [list [net_of [lindex [split $name .] 0] $net] $hx $hy]
     }
 }
 foreach head $placed {
@@ -883,7 +892,7 @@ foreach head $placed {
     }
     R metal1 [expr {min($hx, $found) - 0.13}] [expr {$hy - 0.16}] [expr {max($hx, $found) + 0.13}] [expr {$hy + 0.16}]
     via1 $found $hy
-    pin [net_of xguard $net] $found $hy n
+    pin $net $found $hy n
     lappend COLUMNS $found
 }
 
