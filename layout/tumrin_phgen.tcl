@@ -105,7 +105,7 @@ set TRACK_DY  0.64
 
 # stub offsets beyond the contact strip, and spacing between facing pins
 set N_JOG     0.23
-set P_JOG     0.58
+set P_JOG     0.40
 set N_SEP     0.42
 set P_SEP     0.80
 set DIFF_SEP  0.30
@@ -178,7 +178,7 @@ set NROW {
 
 # Each slice's output pad sits at the same place in its slice
 set PROW {
-    {space 3.5}
+    {space 2.9}
     {riser EN}
     {riser ENS}
     {riser I}
@@ -230,6 +230,33 @@ set PROBED {}
 # Track of each net, counted up from TRACK_Y0 in steps of TRACK_DY. A
 # slice's own nets take the same tracks in every slice.
 set TRACKS {
+    EN             0
+    ENS            1
+    VG             2
+    x4             10
+    x1             7
+    I              3
+    QB             6
+    xout1.s1       11
+    xout1.s2       12
+    PH1            14
+    x2             8
+    Q              5
+    xout2.s1       11
+    xout2.s2       12
+    PH2            14
+    x3             9
+    IB             4
+    xout3.s1       11
+    xout3.s2       12
+    PH3            14
+    xout4.s1       11
+    xout4.s2       12
+    PH4            14
+    xout1.s1r      13
+    xout2.s1r      13
+    xout3.s1r      13
+    xout4.s1r      13
 }
 
 
@@ -408,7 +435,7 @@ proc pitch {a b} {
             return [expr {max($body, 1.0)}]
         }
         if {[dict get $POINTS $net] > 1} {
-            return [expr {max($body, $side eq "p" ? 1.6 : 1.0)}]
+            return [expr {max($body, $side eq "p" ? 1.3 : 1.0)}]
         }
         return $body
     }
@@ -558,7 +585,7 @@ proc terminal {kind net strip x bottom top} {
             via1 $x $y
             R metal2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] 35.0
         } else {
-            set y [expr {$bottom + 0.3}]
+            set y [expr {$bottom + 0.5}]
             jog $strip $x $y
             C via1 $x $y 0.26 0.26
             stack $x $y
@@ -648,7 +675,7 @@ proc strap {a b} {
     set xb [expr {[dict get $b x] + [lindex [dict get $b outline strip] 0]}]
     set base [expr {$kind eq "n" ? $NDIFF_Y : $PDIFF_Y}]
     set w [expr {min([dict get $a w], [dict get $b w])}]
-    set high [expr {$kind eq "p" ? max($w, 0.46) : $w}]
+    set high [expr {$kind eq "p" ? max($w, 0.66) : $w}]
     R metal1 [expr {$xa - 0.115}] $base [expr {$xb + 0.115}] [expr {$base + $high}]
     set x [expr {($xa + $xb) / 2.0}]
     if {$net eq "VSS"} {
@@ -665,7 +692,7 @@ proc strap {a b} {
             via1 $x $y
             pin $net $x $y n
         } else {
-            set y [expr {$base + 0.3}]
+            set y [expr {$base + 0.5}]
             C via1 $x $y 0.26 0.26
             stack $x $y
             pin $net $x $y p

@@ -23,13 +23,4 @@ xout2   VDD VSS x2 PH2  tumrin_ph_buf
 xout3   VDD VSS x3 PH3  tumrin_ph_buf
 xout4   VDD VSS x4 PH4  tumrin_ph_buf
 
-* ------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------
-cwvg    vg   VSS  6f    $ est. wire, 80 um
-cwx1    x1   VSS  3f    $ est. wire, 40 um
-cwx2    x2   VSS  3f    $ est. wire, 40 um
-cwx3    x3   VSS  3f    $ est. wire, 40 um
-cwx4    x4   VSS  3f    $ est. wire, 40 um
-
 .ends tumrin_phgen
