@@ -95,6 +95,7 @@ proc place {info x y} {
 
 set WIDTH     115.0
 set NDIFF_Y   2.6
+set NTOP      10.6
 set PDIFF_Y   20.8
 set NWELL_Y   19.6
 set NWELL_X0  4.0
@@ -157,8 +158,9 @@ set INSTANCES {
 # Rows, left to right: instance devices (devs INSTANCE NAME ...), pad
 # risers and the resistors' supply riser (riser NET), resistors (res NAME
 # L FINGERS LEFT RIGHT) and spaces (space UM)
-# The enable footer's two 24 um nfets stand at the left end, under no pfet
-# row, beside a tap of their own
+# The nfets are drawn down from NTOP, so that their pins face the tracks.
+# The enable footer's two 24 um nfets stand up from NDIFF_Y at the left end,
+# under no pfet row, beside a tap of their own.
 set NROW {
     {space 0.6}
     {devs xen m3 m2}
@@ -219,44 +221,43 @@ foreach k {1 2 3 4} {
 set MIMS {}
 set MIM_SIZE 8
 
-# The decode outputs run the whole block, so that each phase's interlock
-# input sees the same wire
-set SPAN_GROUPS {{x1 x2 x3 x4}}
-
 # Inner nets that the testbenches probe, labelled so that they keep their
 # names in an extraction that does not match the schematic (a planted fault)
 set PROBED {}
 
 # Track of each net, counted up from TRACK_Y0 in steps of TRACK_DY. A
-# slice's own nets take the same tracks in every slice.
+# slice's own nets take the same tracks in every slice. The decode outputs
+# (x1 to x4) never lie on neighbouring tracks, because one rises as the next
+# falls and the coupling between them widens the gaps. They keep two free
+# tracks on each side.
 set TRACKS {
-    EN             0
-    ENS            1
-    VG             2
-    x4             10
-    x1             7
-    I              3
+    EN             3
+    ENS            5
+    VG             1
+    x4             18
+    x1             21
+    I              0
     QB             6
-    xout1.s1       11
-    xout1.s2       12
-    PH1            14
-    x2             8
-    Q              5
-    xout2.s1       11
-    xout2.s2       12
-    PH2            14
-    x3             9
-    IB             4
-    xout3.s1       11
-    xout3.s2       12
-    PH3            14
-    xout4.s1       11
-    xout4.s2       12
-    PH4            14
-    xout1.s1r      13
-    xout2.s1r      13
-    xout3.s1r      13
-    xout4.s1r      13
+    xout1.s1       15
+    xout1.s2       11
+    PH1            8
+    x2             24
+    Q              4
+    xout2.s1       15
+    xout2.s2       11
+    PH2            8
+    x3             21
+    IB             2
+    xout3.s1       15
+    xout3.s2       11
+    PH3            8
+    xout4.s1       15
+    xout4.s2       11
+    PH4            8
+    xout1.s1r      26
+    xout2.s1r      26
+    xout3.s1r      26
+    xout4.s1r      26
 }
 
 
@@ -625,12 +626,12 @@ R metal1       0.6 0.7 0.9 27.4
 # ===========================================================================
 
 proc draw_device {e previous next} {
-    global NDIFF_Y PDIFF_Y POINTS
+    global NDIFF_Y NTOP PDIFF_Y POINTS
     set kind [dict get $e kind]
     set info [dict get $e info]
     set x [dict get $e x]
     set w [dict get $e w]
-    set base [expr {$kind eq "n" ? $NDIFF_Y : $PDIFF_Y}]
+    set base [expr {$kind eq "n" ? max($NDIFF_Y, $NTOP - $w) : $PDIFF_Y}]
     set diff [dict get $info [expr {$kind eq "n" ? "ndiff" : "pdiff"}]]
     set y0 [expr {$base - [lindex $diff 1]}]
     place $info $x $y0
@@ -668,13 +669,13 @@ proc draw_device {e previous next} {
 
 # Shared diffusion net of two neighbours, joined on met1
 proc strap {a b} {
-    global NDIFF_Y PDIFF_Y POINTS
+    global NDIFF_Y NTOP PDIFF_Y POINTS
     set kind [dict get $a kind]
     set net [dict get $a right]
     set xa [expr {[dict get $a x] + [lindex [dict get $a outline strip] 1]}]
     set xb [expr {[dict get $b x] + [lindex [dict get $b outline strip] 0]}]
-    set base [expr {$kind eq "n" ? $NDIFF_Y : $PDIFF_Y}]
     set w [expr {min([dict get $a w], [dict get $b w])}]
+    set base [expr {$kind eq "n" ? max($NDIFF_Y, $NTOP - $w) : $PDIFF_Y}]
     set high [expr {$kind eq "p" ? max($w, 0.66) : $w}]
     R metal1 [expr {$xa - 0.115}] $base [expr {$xb + 0.115}] [expr {$base + $high}]
     set x [expr {($xa + $xb) / 2.0}]
@@ -874,14 +875,6 @@ dict for {net pins} $PINS {
     }
     set ty [expr {$TRACK_Y0 + [dict get $TRACKS $net] * $TRACK_DY}]
     set xs [lmap p $pins {lindex $p 0}]
-    foreach group $SPAN_GROUPS {
-        if {$net in $group} {
-            set xs {}
-            foreach other $group {
-                lappend xs {*}[lmap p [dict get $PINS $other] {lindex $p 0}]
-            }
-        }
-    }
     R metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.17}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.17}]
     if {$net in $PROBED} {
