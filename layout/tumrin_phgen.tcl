@@ -95,7 +95,7 @@ proc place {info x y} {
 
 set WIDTH     115.0
 set NDIFF_Y   2.6
-set NTOP      10.6
+set NTOP      14.4
 set PDIFF_Y   20.8
 set NWELL_Y   19.6
 set NWELL_X0  4.0
@@ -158,7 +158,8 @@ set INSTANCES {
 # Rows, left to right: instance devices (devs INSTANCE NAME ...), pad
 # risers and the resistors' supply riser (riser NET), resistors (res NAME
 # L FINGERS LEFT RIGHT) and spaces (space UM)
-# The nfets are drawn down from NTOP, so that their pins face the tracks.
+# The nfets are drawn down from NTOP, close under the pfets, because the
+# wiring between the rows sets the phase gaps.
 # The enable footer's two 24 um nfets stand up from NDIFF_Y at the left end,
 # under no pfet row, beside a tap of their own.
 set NROW {
@@ -211,7 +212,7 @@ set PROW {
 set RES_SLICE {
     r1 4 2 s1 s1r 6.0
 }
-set RES_Y 12.2
+set RES_Y 15.8
 set RESISTORS {}
 foreach k {1 2 3 4} {
     foreach {name length fingers left right offset} $RES_SLICE {
@@ -234,30 +235,30 @@ set TRACKS {
     EN             3
     ENS            5
     VG             1
-    x4             18
-    x1             21
+    x4             20
+    x1             22
     I              0
     QB             6
-    xout1.s1       15
-    xout1.s2       11
-    PH1            8
+    xout1.s1       26
+    xout1.s2       18
+    PH1            16
     x2             24
     Q              4
-    xout2.s1       15
-    xout2.s2       11
-    PH2            8
-    x3             21
+    xout2.s1       26
+    xout2.s2       18
+    PH2            16
+    x3             22
     IB             2
-    xout3.s1       15
-    xout3.s2       11
-    PH3            8
-    xout4.s1       15
-    xout4.s2       11
-    PH4            8
-    xout1.s1r      26
-    xout2.s1r      26
-    xout3.s1r      26
-    xout4.s1r      26
+    xout3.s1       26
+    xout3.s2       18
+    PH3            16
+    xout4.s1       26
+    xout4.s2       18
+    PH4            16
+    xout1.s1r      14
+    xout2.s1r      14
+    xout3.s1r      14
+    xout4.s1r      14
 }
 
 
