@@ -805,20 +805,6 @@ foreach side {n p} {
 # Resistors and MIMs
 # ===========================================================================
 
-# Nearest x to x0 that keeps dist from every column
-proc free_x {x0 columns dist} {
-    for {set k 0} {$k < 200} {incr k} {
-        foreach x [list [expr {$x0 + $k * 0.05}] [expr {$x0 - $k * 0.05}]] {
-            set ok 1
-            foreach c $columns {
-                if {abs($x - $c) < $dist} {set ok 0; break}
-            }
-            if {$ok} {return $x}
-        }
-    }
-    error "no free column near $x0"
-}
-
 # Offset that keeps every point of xs dist from every column
 proc free_shift {xs columns dist} {
     for {set k 0} {$k < 600} {incr k} {
@@ -899,7 +885,6 @@ foreach head $placed {
 # Bottom plates to the VSS rail through via2. Each top plate leaves on met4
 # past the plate's left edge and drops to met2 for its track, 1.2 um clear
 # of the bottom plate (capm.2b).
-set MIM_TOP 0
 foreach {name net x} $MIMS {
     set net [net_of [lindex [split $name .] 0] $net]
     set info [generate cap_mim_m3_1 [list w $MIM_SIZE l $MIM_SIZE]]

@@ -219,12 +219,6 @@ foreach k {1 2 3 4} {
         lappend RESISTORS xout$k.$name $length $fingers $left $right s$k $offset
     }
 }
-set MIMS {}
-set MIM_SIZE 8
-
-# Inner nets that the testbenches probe, labelled so that they keep their
-# names in an extraction that does not match the schematic (a planted fault)
-set PROBED {}
 
 # Track of each net, counted up from TRACK_Y0 in steps of TRACK_DY. A
 # slice's own nets take the same tracks in every slice. The decode outputs
@@ -358,9 +352,6 @@ foreach side {n p} {
             }
         }
     }
-}
-foreach {name net x} $MIMS {
-    point [net_of [lindex [split $name .] 0] $net]
 }
 foreach {name length fingers left right anchor x} $RESISTORS {
     set inst [lindex [split $name .] 0]
@@ -736,39 +727,8 @@ foreach side {n p} {
 }
 
 # ===========================================================================
-# Resistors and MIMs
+# Resistors
 # ===========================================================================
-
-# Nearest x to x0 that keeps dist from every column
-proc free_x {x0 columns dist} {
-    for {set k 0} {$k < 200} {incr k} {
-        foreach x [list [expr {$x0 + $k * 0.05}] [expr {$x0 - $k * 0.05}]] {
-            set ok 1
-            foreach c $columns {
-                if {abs($x - $c) < $dist} {set ok 0; break}
-            }
-            if {$ok} {return $x}
-        }
-    }
-    error "no free column near $x0"
-}
-
-# Offset that keeps every point of xs dist from every column
-proc free_shift {xs columns dist} {
-    for {set k 0} {$k < 600} {incr k} {
-        foreach d [list [expr {$k * 0.05}]] {
-            set ok 1
-            foreach x $xs {
-                foreach c $columns {
-                    if {abs($x + $d - $c) < $dist} {set ok 0; break}
-                }
-                if {!$ok} break
-            }
-            if {$ok} {return $d}
-        }
-    }
-    error "no free columns for $xs"
-}
 
 # met2 columns of the nfet row
 set COLUMNS {}
@@ -830,38 +790,12 @@ foreach head $placed {
     lappend COLUMNS $found
 }
 
-# Bottom plates to the VSS rail through via2. Each top plate leaves on met4
-# past the plate's left edge and drops to met2 for its track, 1.2 um clear
-# of the bottom plate (capm.2b).
-set MIM_TOP 0
-foreach {name net x} $MIMS {
-    set net [net_of [lindex [split $name .] 0] $net]
-    set info [generate cap_mim_m3_1 [list w $MIM_SIZE l $MIM_SIZE]]
-    lassign [dict get $info bbox] bx1 by1 bx2 by2
-    set cx [expr {$x + [free_shift [list [expr {$x + $bx1 - 1.6}]] $COLUMNS 0.42]}]
-    set cy [expr {2.5 - $by1}]
-    place $info $cx $cy
-    R metal3 [expr {$cx + $bx1}] 0.3 [expr {$cx + $bx2}] [expr {$cy + $by1 + 0.1}]
-    R via2 [expr {$cx + $bx1 + 0.4}] 0.6 [expr {$cx + $bx2 - 0.4}] 1.5
-    set px [expr {$cx + $bx1 - 1.6}]
-    R metal4 [expr {$px - 0.35}] [expr {$cy - 0.5}] [expr {$cx + $bx1 + 0.7}] [expr {$cy + 0.5}]
-    C via3   $px $cy 0.32 0.32
-    C metal3 $px $cy 0.5 0.5
-    C via2   $px $cy 0.28 0.28
-    C metal2 $px $cy 0.28 0.38
-    pin $net $px $cy n
-    set MIM_SPAN($name) [list [expr {$px - 0.4}] [expr {$cx + $bx2 + 1.4}] [expr {$cy + $by2}]]
-}
-
 # ===========================================================================
 # Tracks
 # ===========================================================================
 
 # met3 tracks; pins join them on met2 from the nfets and on met4 from the
 # pfets and pad risers
-foreach name [lsort [array names MIM_SPAN]] {
-    puts "mim $name $MIM_SPAN($name)"
-}
 dict for {net pins} $PINS {
     set xs [lmap p $pins {lindex $p 0}]
     puts [format "net %-14s pins %2d  x %7.2f to %7.2f" $net [llength $pins] \
@@ -878,9 +812,6 @@ dict for {net pins} $PINS {
     set xs [lmap p $pins {lindex $p 0}]
     R metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.17}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.17}]
-    if {$net in $PROBED} {
-        L [string map {. _} $net] metal3 [tcl::mathfunc::min {*}$xs] $ty
-    }
     foreach p $pins {
         lassign $p x y type
         if {$type eq "n"} {
