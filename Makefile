@@ -11,6 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MERGED     := build/layout/tumrin_core_merged.spice
+TOP_MERGED := build/layout/tumrin_merged.spice
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
@@ -29,13 +30,16 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # Magic reads each script and then stdin, so stdin is closed to end it. The
-# blocks are drawn first, and the top cell, once drawn, reads them.
+# blocks are drawn first, and the top cell reads them.
 BLOCKS     := $(filter-out tumrin,$(basename $(notdir $(wildcard layout/tumrin_*.tcl))))
 BLOCK_GDS  := $(patsubst %,build/layout/%.gds,$(BLOCKS))
+TOP_GDS    := build/layout/tumrin.gds
 
 layout:
-	rm -f $(BLOCK_GDS)
-	$(MAKE) $(BLOCK_GDS)
+	rm -f $(BLOCK_GDS) $(TOP_GDS)
+	$(MAKE) $(TOP_GDS)
+
+$(TOP_GDS): $(BLOCK_GDS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
@@ -43,10 +47,13 @@ build/layout/%.gds: layout/%.tcl
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
-# Magic's extraction of the core with each transistor's fingers merged
+# Magic's extractions of the core and of the whole IP with each transistor's
+# fingers merged
 merged:
 	signoff extract signoff/core.toml tumrin_core
 	$(PYTHON) layout/merge.py build/extracted/tumrin_core.spice $(MERGED)
+	signoff extract signoff/top.toml tumrin
+	$(PYTHON) layout/merge.py build/extracted/tumrin.spice $(TOP_MERGED)
 
 # signoff sim exits 1 on any row not met, pending or not. The typical run
 # passes when every row is met or missed and listed in signoff/pending, and

@@ -70,19 +70,36 @@ def subcircuits(lines):
     return {match[1].lower() for line in lines if (match := re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE))}
 
 
+def without(lines, names):
+    """The lines less the definitions of the named subcircuits, each marked by a comment."""
+    kept, skipping = [], None
+    for line in lines:
+        opened = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if skipping is None and opened and opened[1].lower() in names:
+            skipping = opened[1]
+            kept.append(f"* {skipping} comes from the sign-off netlist")
+        elif skipping is None:
+            kept.append(line)
+        elif re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            skipping = None
+    if skipping is not None:
+        raise BenchError(f".subckt {skipping} has no .ends")
+    return kept
+
+
 def write_deck(folder, source, env, params):
     """The deck at source, its title first, then the corner, the cells, its body and the parameters.
 
-    ngspice keeps the first definition of a subcircuit, so a deck that defined a cell of the
-    netlist again would go unnoticed. Such a deck is refused. It keeps the last value of a
-    parameter, so the parameters follow the body (before its .end) and override its defaults.
+    ngspice keeps the first definition of a subcircuit, so the deck's own copy of a cell of the
+    netlist (the schematic of a drawn block) is dropped, as the sign-off tool drops it from a
+    plain deck. ngspice keeps the last value of a parameter, so the parameters follow the body
+    (before its .end) and override its defaults.
     """
     title, *body = inlined(source)
     netlist = Path(env["netlist"])
     if not netlist.is_file():
         raise BenchError(f"{netlist}: no such netlist")
-    if twice := subcircuits(body) & subcircuits(netlist.read_text().splitlines()):
-        raise BenchError(f"{source.name} defines {', '.join(sorted(twice))} again, which must come from $SIGNOFF_NETLIST alone")
+    body = without(body, subcircuits(netlist.read_text().splitlines()))
     end = [line for line in body if line.strip().lower() == ".end"]
     body = [line for line in body if line.strip().lower() != ".end"]
     lines = [title, f".include {env['header']}", f".include {netlist}"] + body

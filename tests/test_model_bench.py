@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -48,11 +49,22 @@ def test_block_decks_take_the_core_from_the_netlist_alone(tmp_path, corner):
         assert "num_threads=1" in deck, name
 
 
-def test_a_deck_that_defines_a_cell_again_is_refused(tmp_path, corner):
+def test_a_deck_loses_its_own_copy_of_a_cell(tmp_path, corner):
     # The core schematic in a deck's own includes would shadow the extracted core
     source = tmp_path / "shadow.sp"
-    source.write_text("shadow\n.include " + str(ROOT / "spice/tumrin_core.spice") + "\n.end\n")
-    with pytest.raises(bench.BenchError, match="tumrin_core again"):
+    source.write_text("shadow\n.include " + str(ROOT / "spice/tumrin_core.spice") + "\nx1 a b tumrin_tune_user\n.end\n")
+    deck = bench.write_deck(tmp_path, source, corner, {}).read_text()
+    assert not re.search(r"(?im)^\s*\.subckt\s+tumrin_core\b", deck)
+    assert "* tumrin_core comes from the sign-off netlist" in deck
+    # the core's own include, which the netlist does not hold, stays
+    assert re.search(r"(?im)^\s*\.subckt\s+tumrin_tune\b", deck)
+    assert deck.splitlines()[-2:] == ["x1 a b tumrin_tune_user", ".end"]
+
+
+def test_a_subcircuit_without_its_end_is_refused(tmp_path, corner):
+    source = tmp_path / "open.sp"
+    source.write_text("open\n.subckt tumrin_core a b\nr1 a b 1\n.end\n")
+    with pytest.raises(bench.BenchError, match="no .ends"):
         bench.write_deck(tmp_path, source, corner, {})
 
 
