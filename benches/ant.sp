@@ -9,4 +9,8 @@ b3 e3 0 v = {tone_emf}*sin(2*pi*{ratio*flo}*time + pi/2*v(sw))
 
 .param t_en=20n
 .include tone.spice
+* Each window holds 14 whole 5 ns common periods after its 40 ns of
+* settling. These lines follow tone.spice on purpose, because ngspice keeps
+* the last value of a parameter.
+.param t_sw=110n t_stop=200n
 .end

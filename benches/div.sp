@@ -5,6 +5,7 @@ Tumrin divider and phase generator testbench
 
 .include ../spice/tumrin_div.spice
 .include ../spice/tumrin_phgen.spice
+.include ../spice/tumrin_drv.spice
 
 .param tck   = {0.5/flo}
 .param ten   = 10n
@@ -36,26 +37,15 @@ xdiv    vdd_div 0 ck ckb en ens i ib q qb           tumrin_div
 xph     vdd_ph  0 i ib q qb en ens ph1 ph2 ph3 ph4  tumrin_phgen
 
 * ------------------------------------------------------------
-* Driver inputs
+* Phase loads
 * ------------------------------------------------------------
-* Each phase feeds the first stages of its two chains in tumrin_drv,
-* each loaded by its second stage, with the wire estimates of
-* tumrin_drv (10 fF a phase, 2 fF between stages) and of the top
-* level (8 fF a phase).
-.subckt drvin VDD VSS A
-x1_1  A   y1  VDD VSS  tumrin_drv_inv1
-x1_2  y1  z1  VDD VSS  tumrin_drv_inv2
-x2_1  A   y2  VDD VSS  tumrin_drv_inv1
-x2_2  y2  z2  VDD VSS  tumrin_drv_inv2
-cwa   A   VSS 18f   $ est. wire, phase to two chains
-cwy1  y1  VSS 2f    $ est. wire, between stages
-cwy2  y2  VSS 2f    $ est. wire, between stages
-.ends drvin
-
-xld1    vdd_ld 0 ph1  drvin
-xld2    vdd_ld 0 ph2  drvin
-xld3    vdd_ld 0 ph3  drvin
-xld4    vdd_ld 0 ph4  drvin
+* The driver chains with their outputs open, and for each phase the top
+* cell's run from the phase generator to the drivers (est. 150 um)
+xdrv    vdd_ld 0 ph1 ph2 ph3 ph4 ga1 ga2 ga3 ga4 gb1 gb2 gb3 gb4  tumrin_drv
+cwph1   ph1  0  15f
+cwph2   ph2  0  15f
+cwph3   ph3  0  15f
+cwph4   ph4  0  15f
 
 * Steps of up to 10 ps. Against 2 ps, iq_err_deg moved by 0.001 deg or less
 * and the phase gaps by 0.3 ps or less at the four corners, in a third of
@@ -88,6 +78,8 @@ let tend = time[length(time)-1]
 * ------------------------------------------------------------
 * Steady state over four periods
 * ------------------------------------------------------------
+* The windows end two and a half periods before the stop, so that a Q
+* that leads I in place of lagging it still has its edges in the record.
 let iq_err = 0
 let di_sum = 0
 let dq_sum = 0
@@ -95,7 +87,7 @@ let gap_min = 1
 let gap_max = -1
 let j = 0
 while j < 4
-  let tx = tend - (5.5 - j)*tlo
+  let tx = tend - (6.5 - j)*tlo
 
   * I and Q edges
   let ti = -1
