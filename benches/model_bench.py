@@ -70,6 +70,22 @@ def subcircuits(lines):
     return {match[1].lower() for line in lines if (match := re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE))}
 
 
+def flat_probes(lines, netlist):
+    """Inner nets probed through an instance of a flat extraction, x1.n written as x1_n.
+
+    signoff does the same for plain decks. A net of the whole IP's extraction keeps its schematic
+    path with underscores, so v(xdut.xcore.sa1) is v(xdut.xcore_sa1) there.
+    """
+    names = set(re.findall(r"[\w.]+", netlist.lower()))
+
+    def flat(match):
+        instance, inner = match[1], match[2]
+        joined = inner.replace(".", "_")
+        return f"{instance}.{joined}" if joined.lower() in names else match[0]
+
+    return [re.sub(r"\b(xdut)\.((?:\w+\.)+\w+)", flat, line) for line in lines]
+
+
 def without(lines, names):
     """The lines less the definitions of the named subcircuits, each marked by a comment."""
     kept, skipping = [], None
@@ -99,7 +115,8 @@ def write_deck(folder, source, env, params):
     netlist = Path(env["netlist"])
     if not netlist.is_file():
         raise BenchError(f"{netlist}: no such netlist")
-    body = without(body, subcircuits(netlist.read_text().splitlines()))
+    text = netlist.read_text()
+    body = flat_probes(without(body, subcircuits(text.splitlines())), text)
     end = [line for line in body if line.strip().lower() == ".end"]
     body = [line for line in body if line.strip().lower() != ".end"]
     lines = [title, f".include {env['header']}", f".include {netlist}"] + body
@@ -193,7 +210,7 @@ def run():
     (folder / "params.json").write_text(json.dumps(params, indent=2) + "\n")
     params = model.params.check(params)
 
-    simulate(write_deck(folder, benches / "tx.sp", env, {"flo": FLO, "ratio": 1.0, "short": 1}), [TX_RECORD])
+    simulate(write_deck(folder, benches / "tx.sp", env, {"flo": FLO, "ratio": 1.0}), [TX_RECORD])
     measured = transistor_figures(folder)
 
     # Model at the tx deck's tone, and at the operating tone

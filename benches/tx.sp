@@ -16,18 +16,17 @@ v3 e3 0 0
 * tone.spice on purpose, because ngspice keeps the last value of a parameter.
 .param t_off=295n t_stop=335n
 
-* A mismatch sample (MC_MM_SWITCH = 1, which the sign-off header sets for
-* sampled runs alone) serves only the sampled isolation row iso12_mm, so it
-* runs a short timeline, 185 ns in place of 335 ns: EN at 20 ns, and four
-* 5 ns common periods a window after 40 ns of settling, as circshort does at
-* 0.8 f_LO. Every figure is still read, the tail with two f_LO periods after
-* its 20 ns of settling. Against the whole timeline the 12 samples' isolation
-* moved by -0.037 to +0.013 dB, and their worst from 8.055 to 8.018 dB.
-* The model bench sets short = 1 for the same timeline, since it reads only
-* the loss and isolation.
-.param short=0
-.param t_en={MC_MM_SWITCH > 0.5 || short > 0.5 ? 20n : 50n}
-.param t_sw={MC_MM_SWITCH > 0.5 || short > 0.5 ? 90n : 200n}
-.param t_off={MC_MM_SWITCH > 0.5 || short > 0.5 ? 155n : 295n}
-.param t_stop={MC_MM_SWITCH > 0.5 || short > 0.5 ? 185n : 335n}
+* At f_LO 150 MHz and above the deck runs a short timeline, 185 ns in place
+* of 335 ns: EN at 20 ns, and four 5 ns common periods a window after 40 ns
+* of settling, as circshort does at 0.8 f_LO, with the tail's two f_LO
+* periods after its 20 ns of settling. Against the whole timeline, on the
+* drawn IP at tt, the loss moved by +0.015 dB, the isolation by +0.046 dB,
+* the wake-up by +0.3 ns and the feedthrough by +0.04 dB. The 12 mismatch
+* samples ran it before (release 1.1, clock path as schematics), their
+* isolation moved by -0.037 to +0.013 dB. The 10 ns common period at f_LO
+* 100 MHz needs the whole timeline.
+.param t_en={flo < 1.5e8 ? 50n : 20n}
+.param t_sw={flo < 1.5e8 ? 200n : 90n}
+.param t_off={flo < 1.5e8 ? 295n : 155n}
+.param t_stop={flo < 1.5e8 ? 335n : 185n}
 .end

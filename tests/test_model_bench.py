@@ -30,13 +30,13 @@ def corner(tmp_path):
 
 
 def test_tx_deck_is_read_in_whole_with_the_corner_first(tmp_path, corner):
-    deck = bench.write_deck(tmp_path, ROOT / "benches/tx.sp", corner, {"flo": 2e8, "ratio": 1.0, "short": 1}).read_text()
+    deck = bench.write_deck(tmp_path, ROOT / "benches/tx.sp", corner, {"flo": 2e8, "ratio": 1.0, "tone_emf": 0.2}).read_text()
     lines = deck.splitlines()
     assert lines[0].startswith("tx:")
     assert lines[1:3] == [f".include {corner['header']}", f".include {corner['netlist']}"]
     # parameters last, so that they override the deck's own defaults
-    assert lines[-4:] == [".param flo=2e+08", ".param ratio=1", ".param short=1", ".end"]
-    assert lines.index(".param short=0") < lines.index(".param short=1")
+    assert lines[-4:] == [".param flo=2e+08", ".param ratio=1", ".param tone_emf=0.2", ".end"]
+    assert lines.index(".param tone_emf=0.1          $ -16 dBm available, well below compression") < lines.index(".param tone_emf=0.2")
     assert not [line for line in lines if line.lower().startswith((".inc", ".lib"))][2:]
     assert "tumrin_core" in deck and ".subckt tumrin " in deck
     assert "wrdata tone.dat" in deck
@@ -124,3 +124,19 @@ def test_command_fails_outside_signoff(monkeypatch, capsys):
     assert bench.main() == 1
     captured = capsys.readouterr()
     assert "SIGNOFF_DIR" in captured.err and captured.out == ""
+
+
+def test_probes_follow_a_flat_extraction(tmp_path, corner):
+    (tmp_path / "cells.spice").write_text(".subckt tumrin VDD VSS P1\nC1 xcore_sa1 VSS 1f\n.ends tumrin\n")
+    source = tmp_path / "probe.sp"
+    source.write_text("probe\nxdut vdd 0 p1 tumrin\nsave v(xdut.xcore.sa1) v(xdut.xcore.sb1)\n.end\n")
+    deck = bench.write_deck(tmp_path, source, corner, {}).read_text()
+    # only a net that the flat netlist holds is renamed
+    assert "save v(xdut.xcore_sa1) v(xdut.xcore.sb1)" in deck
+
+
+def test_probes_stay_with_a_hierarchical_netlist(tmp_path, corner):
+    source = tmp_path / "probe.sp"
+    source.write_text("probe\nxdut vdd 0 p1 tumrin\nsave v(xdut.xcore.sa1)\n.end\n")
+    deck = bench.write_deck(tmp_path, source, corner, {}).read_text()
+    assert "save v(xdut.xcore.sa1)" in deck
