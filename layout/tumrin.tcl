@@ -134,7 +134,7 @@ puts "core [expr {$cx2 - $cx1}] x [expr {$cy2 - $cy1}] um"
 # core's west pocket between its quadrants, and reach the east quadrants'
 # gates under the core's top and bottom edges of the switch band.
 set CHANNEL_E [expr {-$CORE_X - 1.0}]
-set CHANNEL_W [expr {$CHANNEL_E - 12.0}]
+set CHANNEL_W [expr {$CHANNEL_E - 14.0}]
 set LEFT      [expr {$CHANNEL_W - $BLOCK_H}]
 set RAIL_VSS  [expr {$LEFT + 1.0}]
 set RAIL_VDD  [expr {$CHANNEL_W - 1.0}]
@@ -219,17 +219,28 @@ proc net {cells name i} {
         lappend ys [stub $cell $name $x]
     }
     V $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    puts [format "  %-4s track %2d, pads at y %s" $name $i [lmap y $ys {format %.2f $y}]]
     return $x
 }
 
-net {tumrin_rx tumrin_div} CK 0
-net {tumrin_rx tumrin_div} CKB 1
-foreach name {ENS I IB Q QB} i {3 4 5 6 7} {
+# CK and CKB side by side between the EN run and a VSS shield of the same
+# span, so that both see the same load. With EN on one side alone, CKB
+# carried 13 fF more than CK and the I and Q latches switched 20 ps apart.
+net {tumrin_rx tumrin_div} CK 3
+net {tumrin_rx tumrin_div} CKB 4
+foreach name {ENS I IB Q QB} i {6 7 8 9 10} {
     net {tumrin_div tumrin_phgen} $name $i
 }
 
+# shield, tied to the VSS bar where it crosses the channel
+set shield [track 2]
+set low [tcl::mathfunc::min [lindex [pad tumrin_rx CK] 1] [lindex [pad tumrin_rx CKB] 1]]
+V $shield $low [lindex [pad tumrin_div EN] 1]
+via2 $shield $BAR_VSS
+via3 $shield $BAR_VSS
+
 # EN from the bottom edge
-set x [net {tumrin_div tumrin_phgen} EN 2]
+set x [net {tumrin_div tumrin_phgen} EN 5]
 V $x -$CORE_Y [lindex [pad tumrin_phgen EN] 1]
 L EN metal4 $x [expr {-$CORE_Y + 0.5}]
 
@@ -244,8 +255,11 @@ foreach name {CKP CKN} {
 # Phases around the drivers' ends
 # ===========================================================================
 # Each phase leaves the channel above or below the drivers and returns down
-# the pocket's east column to its pad.
-foreach name {PH1 PH2 PH3 PH4} i {8 9 10 11} wrap {69.0 71.0 -69.0 -71.0} column {-158.0 -157.0 -156.0 -155.0} {
+# the pocket's east column to its pad. PH1 and PH2 leave upwards and PH3 and
+# PH4 downwards, so PH1 shares a channel track with PH3 and PH2 with PH4. The
+# two phases that run side by side switch at the same time (one falls as the
+# next rises), so their tracks and columns are kept 2 um apart.
+foreach name {PH1 PH2 PH3 PH4} i {12 14 12 14} wrap {69.0 71.0 -69.0 -71.0} column {-158.0 -156.0 -157.0 -155.0} {
     set x [track $i]
     set py [stub tumrin_phgen $name $x]
     V $x $py $wrap
@@ -253,6 +267,8 @@ foreach name {PH1 PH2 PH3 PH4} i {8 9 10 11} wrap {69.0 71.0 -69.0 -71.0} column
     H $wrap $x $column
     via3 $column $wrap
     lassign [pad tumrin_drv $name] dx dy
+    puts [format "  %-4s track %2d, column %.1f, drawn %.1f um" $name $i $column \
+        [expr {abs($x - [lindex [pad tumrin_phgen $name] 0]) + abs($wrap - $py) + abs($column - $x) + abs($wrap - $dy) + abs($column - $dx)}]]
     V $column $wrap $dy
     via3 $column $dy
     H $dy $dx $column

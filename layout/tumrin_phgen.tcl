@@ -222,26 +222,26 @@ foreach k {1 2 3 4} {
 
 # Track of each net, counted up from TRACK_Y0 in steps of TRACK_DY. A
 # slice's own nets take the same tracks in every slice. The decode outputs
-# (x1 to x4) never lie on neighbouring tracks, because one rises as the next
-# falls and the coupling between them widens the gaps. They keep two free
-# tracks on each side.
+# (x1 to x4) run over one common span (see DECODE below). One rises as the
+# next falls, and the coupling between them widens the gaps, so x1 and x3
+# lie between two EN shields (SHIELDS) and x2 and x4 between two more.
 set TRACKS {
     EN             3
     ENS            5
     VG             1
-    x4             20
-    x1             22
+    x4             24
+    x1             20
     I              0
     QB             6
     xout1.s1       26
     xout1.s2       18
     PH1            16
-    x2             24
+    x2             23
     Q              4
     xout2.s1       26
     xout2.s2       18
     PH2            16
-    x3             22
+    x3             21
     IB             2
     xout3.s1       26
     xout3.s2       18
@@ -801,6 +801,18 @@ dict for {net pins} $PINS {
     puts [format "net %-14s pins %2d  x %7.2f to %7.2f" $net [llength $pins] \
         [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
+# The interlock takes x4 from slice 4 back to slice 1, so every decode
+# track is drawn over the same span to load the four nodes alike. A load of
+# 1 fF more on one node moves its phase by about 2 ps at ss_hot.
+set DECODE {x1 x2 x3 x4}
+set SHIELDS {19 22 25}
+set xs {}
+foreach net $DECODE {
+    lappend xs {*}[lmap p [dict get $PINS $net] {lindex $p 0}]
+}
+set SPAN [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+puts [format "decode tracks x %.2f to %.2f" {*}$SPAN]
+
 dict for {net pins} $PINS {
     if {![dict exists $TRACKS $net]} {
         error "net $net has no track"
@@ -810,8 +822,12 @@ dict for {net pins} $PINS {
     }
     set ty [expr {$TRACK_Y0 + [dict get $TRACKS $net] * $TRACK_DY}]
     set xs [lmap p $pins {lindex $p 0}]
-    R metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.17}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.17}]
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [tcl::mathfunc::max {*}$xs]
+    if {$net in $DECODE} {
+        lassign $SPAN lo hi
+    }
+    R metal3 [expr {$lo - 0.25}] [expr {$ty - 0.17}] [expr {$hi + 0.25}] [expr {$ty + 0.17}]
     foreach p $pins {
         lassign $p x y type
         if {$type eq "n"} {
@@ -823,6 +839,26 @@ dict for {net pins} $PINS {
             C metal4 $x $ty 0.34 0.4
             C via3   $x $ty 0.32 0.32
         }
+    }
+}
+
+# EN shields beside the decode tracks, joined at each EN pin of the pfet
+# row that they pass, whose met4 runs down across them
+lassign $SPAN lo hi
+foreach track $SHIELDS {
+    set ty [expr {$TRACK_Y0 + $track * $TRACK_DY}]
+    R metal3 [expr {$lo - 0.25}] [expr {$ty - 0.17}] [expr {$hi + 0.25}] [expr {$ty + 0.17}]
+    set joins 0
+    foreach p [dict get $PINS EN] {
+        lassign $p x y type
+        if {$type eq "p" && $x >= $lo && $x <= $hi} {
+            C metal4 $x $ty 0.34 0.4
+            C via3   $x $ty 0.32 0.32
+            incr joins
+        }
+    }
+    if {$joins == 0} {
+        error "EN shield on track $track has no pin in its span"
     }
 }
 
