@@ -210,7 +210,7 @@ set PROW {
 # Output resistors between the rows, one a slice at the same offset from
 # the slice's start: name, length, fingers, head nets, offset
 set RES_SLICE {
-    r1 4 2 s1 s1r 6.0
+    r1 3.5 2 s1 s1r 6.0
 }
 set RES_Y 15.8
 set RESISTORS {}

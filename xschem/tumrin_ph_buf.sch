@@ -10,8 +10,9 @@ tumrin_ph_buf.sch: phase output buffer, three stages
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 4: wide, so R1 sets the rise of s1} 40 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 150 -200 0 0 {name=R1 L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {R1 L 4: about 4.6 kohm, slows only the rise that starts a phase} 190 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 150 -200 0 0 {name=R1 L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R1 L 3.5: about 4.0 kohm, slows only the rise that starts a phase.
+Cut from 4 um for the drawn decode nodes (25 fF each), which widened the gaps} 190 -240 0 0 0.15 0.15 {}
 T {R1 adds to the non-overlap with less spread over the corners than a
 gate delay, because the poly resistor varies far less than the transistors.
 The interlock in tumrin_ph_dec still keeps the phases in order.} 190 -300 0 0 0.15 0.15 {}
