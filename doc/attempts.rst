@@ -195,3 +195,61 @@ second set of gate inputs on the core. The records are
 ``gate_overshoot_1.rst`` to ``gate_overshoot_3.rst`` under
 ``doc/attempts/``, and the row is listed in ``signoff/pending`` with its
 best figure.
+
+5. Gap and Skew of the Drawn Clock Path
+=======================================
+
+With the clock path drawn, the gate timing of the whole IP's extraction
+no longer meets the rows that the schematic met: ``drv_gap`` (widest gap
+at 50 % between adjacent switch gates, at most 60 ps, 56.4 ps at ss_hot on
+the schematic of f9ad02a) and the release's new row ``gate_skew`` (the
+spread of the eight gates' rises about their quarters, at most 15 ps, the
+drivers' skew budget). Each attempt ran ``drv`` on the merged extraction of
+the whole IP with ``signoff sim signoff/tumrin.toml drv --corner C
+--samples 0 --at flo=2e8``. The figures are gap and skew at ss_hot, and
+the clearance at ff_cold, in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 20 30
+
+   * - No.
+     - What changed
+     - Figure
+     - Run
+   * - 1
+     - The first whole drawing: every block drawn to its own rules and the
+       top cell's runs as first placed. The phase generator's drawn
+       decode nodes widened its gaps (38.0 to 46.7 ps at ss_hot against
+       30.3 ps on the schematic), CKB carried 13 fF more than CK, and the
+       interlock wire from slice 4 to slice 1 made decode node x4 the
+       heaviest.
+     - gap 89.6, skew 41.5, clearance 20.4
+     - dc9c257, tt, ss_hot and ff_cold
+   * - 2
+     - Loads balanced: CK and CKB side by side between EN and a VSS shield,
+       the phase runs paired by direction and 2 um apart, and the four
+       decode nodes over one common span between EN shields (24.1 to
+       25.8 fF each).
+     - gap 95.6, skew 19.2, clearance 27.0
+     - 671b110, tt, ss_hot and ff_cold
+   * - 3
+     - The phase buffer's resistor cut from 4 to 3.5 um (about 4.0 kohm),
+       in the schematic and the layout, against the heavier decode nodes.
+     - gap 85.9, skew 19.1 (28.7 at ss_cold), clearance 21.3
+     - 6a6aba2 and f9815b2, every corner
+
+A trim study on the extraction of 671b110 (the buffer's resistor and the
+width of its nfet changed in the netlist) found no size that brings the
+gap at ss_hot to 60 ps and keeps the gates apart: 2 um of resistor gave
+55.8 ps with 1.6 ps of clearance at ff_cold, and a narrower nfet gave
+58.1 ps with the gates overlapping by 10.1 ps at ss_cold with low
+passives. The remaining skew comes from the divider as drawn (QB 8 to
+10 ps late and I about 9 ps early at ss_hot and ss_cold, against 2.5 to
+4 ps on the schematic, cause not found) and from the gate runs, whose
+east runs cross the core and carry 90 to 105 fF against 53 to 59 fF on the
+west runs (11 to 15 ps between the two gates of one phase). Both rows stay
+listed in ``signoff/pending`` with their best figures, and the fault
+``drv_a3_small_middle``, which ``drv_gap`` no longer tells apart, is aimed
+at ``drv_clear`` (met at 21.3 to 43.5 ps clean, -41.1 to -12.1 ps with the
+fault, every corner).
