@@ -301,15 +301,21 @@ clock path as schematics, the receiver rows on the schematic, and
 =============================
 
 The figures below are from the sign-off runs ``signoff run
-signoff/tumrin.toml`` and ``signoff run signoff/crossed.toml`` of
-2026-12-21 on commit f9ad02a, made by ``.ci/run`` on a fresh clone. Every whole-circuit figure (marked extracted) simulates the drawn core's
-extraction, with each transistor's fingers merged, and the receiver,
-divider, phase generator and first driver stages as schematics. Figures
-marked schematic are from block benches of the clock path alone, and
-figures marked model are from the harmonic transfer-matrix model fed with
-parameters that block benches measured on the extracted core at the same
-corner. Each range spans the four corners unless stated. Rows of the
-specification come first, then the project's own rows.
+signoff/tumrin.toml`` and ``signoff run signoff/crossed.toml`` made by
+``.ci/run`` on a fresh clone of edf6f5c. Every whole-circuit figure (marked
+extracted) simulates the merged extraction of the whole IP, the clock path
+drawn beside the core, with each transistor's fingers merged. The block
+benches of the receiver, divider, guard and phase generator simulate the
+extractions of the drawn blocks they hold, and are marked extracted too.
+The receiver's loop figures are from its leaf schematics (marked
+schematic), and figures marked model are from the harmonic
+transfer-matrix model fed with parameters that block benches measured on
+the extracted core at the same corner. Each range spans the four corners
+unless stated. Rows of the specification come first, then the project's
+own rows. The sections after this one give the figures of release 1.1's
+sign-off run on f9ad02a, with the core extracted and the clock path as
+schematics, unless a figure names another run. They were not made again on
+the drawn IP, whose figures are those of this section.
 
 .. list-table::
    :header-rows: 1
@@ -324,152 +330,158 @@ specification come first, then the project's own rows.
    * - Loss, P1 to P3
      - f_RF = f_LO = 200 MHz
      - at most 4.5 dB
-     - 3.80 to 4.08 dB
+     - 3.87 to 4.35 dB
      - extracted
      - ``loss13``
    * - Loss, P3 to P2
      - f_RF = f_LO = 200 MHz
      - at most 4.5 dB
-     - 3.94 to 4.21 dB
+     - 4.00 to 4.39 dB
      - extracted
      - ``loss32``
    * - Loss, P1 to P3
      - f_RF = f_LO = 100 MHz, tt
      - at most 4.5 dB
-     - 4.18 dB
+     - 4.21 dB
      - extracted
      - ``loss13_100``
    * - Loss, P3 to P2
      - f_RF = f_LO = 100 MHz, tt
      - at most 4.5 dB
-     - 4.26 dB
+     - 4.29 dB
      - extracted
      - ``loss32_100``
    * - Isolation, P1 to P2
      - f_RF = f_LO = 200 MHz, code 0
      - at least 15 dB
-     - 7.98 to 8.22 dB, not met (section 13)
+     - 7.86 to 8.38 dB, not met (section 13)
      - extracted
      - ``iso12``
    * - Isolation, P1 to P2, worst of 12 mismatch samples
      - f_RF = f_LO = 200 MHz, tt
      - at least 12 dB
-     - 8.02 to 8.12 dB on the 185 ns timeline of the sampled runs, not met (section 13)
+     - 8.11 to 8.19 dB on the 185 ns timeline of the sampled runs, not met (section 13)
      - extracted
      - ``iso12_mm``
    * - Match, P3
      - f_RF = f_LO = 200 MHz, tt
      - at most -10 dB
-     - -12.49 dB
+     - -11.15 dB
      - extracted
      - ``match3``
    * - Wake-up, EN to gain within 0.5 dB
      - f_RF = f_LO = 200 MHz
      - at most 150 ns
-     - 12.5 to 16.9 ns
+     - 11.6 to 16.9 ns
      - extracted
      - ``wakeup``
    * - Supply power
      - f_LO 200 MHz, tt
      - at most 10 mW
-     - 5.91 mW
+     - 7.13 mW
      - extracted
      - ``power``
    * - Model loss P1 to P3 against the transistors
      - f_RF = f_LO = 200 MHz
      - at most 0.5 dB
-     - 0.038 to 0.111 dB
+     - 0.008 to 0.076 dB
      - model and extracted
      - ``model_loss``
    * - Band of 20 dB isolation (stretch)
      - f_LO 200 MHz, code 0
      - at least 10 %
-     - 13.2 to 16.3 %
+     - 13.3 to 16.3 %
      - model
      - ``iso_band``
    * - P1dB, P1 to P3 (stretch)
      - f_RF = f_LO = 200 MHz, tt
      - at least 0 dBm
-     - 2.20 dBm
+     - 0.77 dBm
      - extracted
      - ``p1db``
    * - Circulation margin
      - f_RF = 0.8 f_LO, f_LO 200 MHz, tt
      - at least 0 dB
-     - 2.54 dB
+     - 2.50 dB
      - extracted
      - ``circ_tt``
    * - Circulation margin
      - f_RF = 0.8 f_LO, f_LO 200 MHz
      - at least 0 dB
-     - 2.49 to 2.59 dB
+     - 2.37 to 2.53 dB
      - extracted
      - ``circ``
    * - Circulation margin, low band end
      - f_LO 125 MHz, ratio 0.7, code 0
      - at least 0 dB
-     - 0.94 to 2.34 dB
+     - 0.95 to 2.39 dB
      - extracted
      - ``circ_low``
    * - Circulation margin, high band end
      - f_LO 300 MHz, ratio 0.85, code 0
      - at least 0 dB
-     - 2.39 to 2.58 dB
+     - 2.25 to 2.54 dB
      - extracted
      - ``circ_high``
    * - Isolation, P1 to P2, worst of 12 mismatch samples
      - f_RF = 0.8 f_LO, 200 MHz, tt
      - at least 12 dB
-     - 28.2 to 28.7 dB
+     - 27.7 to 28.2 dB
      - extracted
      - ``iso12_op_mm``
    * - Gap between adjacent switch gates at 50 %
      - f_LO 200 MHz
      - at most 60 ps
-     - 33.8 to 56.4 ps
-     - extracted core, schematic drivers
+     - 51.4 to 85.9 ps, not met (Attempts, section 5)
+     - extracted
      - ``drv_gap``
    * - Clearance between adjacent gates below 0.55 V
      - f_LO 200 MHz
      - at least 0 ps
-     - 14.6 to 34.1 ps
-     - extracted core, schematic drivers
+     - 21.3 to 43.5 ps
+     - extracted
      - ``drv_clear``
    * - Clearance, worst of 12 mismatch samples
      - f_LO 200 MHz, ff_cold
      - at least 0 ps
-     - 10.3 to 13.4 ps on the 45 ns timeline of the sampled runs
-     - extracted core, schematic drivers
+     - 17.5 to 26.2 ps on the 45 ns timeline of the sampled runs
+     - extracted
      - ``drv_clear_mm``
    * - Clearance, worst of 12 mismatch samples
      - f_LO 200 MHz, ss_cold_rclow (section 4)
      - at least 0 ps
-     - 11.2 to 20.4 ps on the 45 ns timeline of the sampled runs
-     - extracted core, schematic drivers
+     - 16.2 to 32.5 ps on the 45 ns timeline of the sampled runs
+     - extracted
      - ``drv_clear_mm_rclow``
    * - Switch gate edge, 10 to 90 %
      - f_LO 200 MHz
      - at most 80 ps
-     - 45.0 to 70.7 ps
-     - extracted core, schematic drivers
+     - 47.7 to 74.2 ps
+     - extracted
      - ``drv_edge``
+   * - Spread of the eight gates' rises about their quarters
+     - f_LO 200 MHz
+     - at most 15 ps
+     - 7.0 to 28.7 ps, not met (Attempts, section 5)
+     - extracted
+     - ``gate_skew``
    * - Clock duty at the divider
      - 400 MHz, 0.2 V peak a side
      - 49.5 to 50.5 %
-     - 49.98 to 50.18 %
-     - schematic
+     - 49.60 to 50.05 %
+     - extracted
      - ``rx_duty``
    * - Clock duty, worst of 12 mismatch samples
      - 400 MHz, 0.2 V peak, tt
      - 49.5 to 50.5 %
-     - 49.68 to 50.43 %
-     - schematic
+     - 49.68 to 50.75 %, not met (pending)
+     - extracted
      - ``rx_duty_mm``
    * - Receiver start-up
      - 10 ns supply ramp, 0.2 V peak
      - at most 1000 ns
-     - 37.9 to 58.3 ns
-     - schematic
+     - 38.1 to 61.2 ns
+     - extracted
      - ``rx_start``
    * - Receiver loop phase margin
      - common and differential mode
@@ -480,14 +492,14 @@ specification come first, then the project's own rows.
    * - Divider I/Q error
      - f_LO 200 MHz
      - at most 1 deg
-     - 0.0007 to 0.0022 deg
-     - schematic
+     - 0.03 to 0.40 deg
+     - extracted
      - ``div_iq``
    * - Switch gates with EN low
      - at power-up and after the clock stops
      - at most 0.1 V
      - below 1 uV
-     - extracted core, schematic drivers
+     - extracted
      - ``idle_gates``
    * - Rated TX input, P1
      - f_RF = 0.8 f_LO, f_LO 200 MHz, tt
@@ -498,50 +510,50 @@ specification come first, then the project's own rows.
    * - Clock feedthrough, highest port's sum of f_LO harmonics
      - f_LO 200 MHz, tone off
      - at most -31 dBm
-     - -21.5 to -19.7 dBm, not met (section 9)
+     - -19.2 to -18.1 dBm, not met (section 9)
      - extracted
      - ``ft_port``
    * - Clock feedthrough, highest single harmonic
      - f_LO 200 MHz, tone off
      - at most -37 dBm
-     - -27.4 to -25.7 dBm, not met (section 9)
+     - -25.1 to -24.1 dBm, not met (section 9)
      - extracted
      - ``ft_harm``
    * - Switch gate above VDD or below VSS
      - f_LO 200 MHz, idle ports
      - at most 20 mV
-     - 65.4 to 86.6 mV, not met (section 10)
-     - extracted core, schematic drivers
+     - 64.4 to 87.0 mV, not met (section 10)
+     - extracted
      - ``gate_overshoot``
    * - Clock-loss guard trip
      - clock stopped high or low
      - at most 50 ns
-     - 20.6 to 37.8 ns
-     - schematic
+     - 26.6 to 49.1 ns
+     - extracted
      - ``guard_trip``
    * - Lowest ENS at the slowest clock
      - 170 MHz, 0.2 V peak a side
      - at least 1.2 V
-     - 1.62 to 1.98 V
-     - schematic
+     - 1.60 to 1.97 V
+     - extracted
      - ``guard_hold``
    * - Lowest ENS, worst of 12 mismatch samples
      - 170 MHz, 0.2 V peak, ss_cold
      - at least 1.2 V
-     - 1.616 to 1.617 V
-     - schematic
+     - 1.602 to 1.604 V
+     - extracted
      - ``guard_hold_mm``
    * - Highest switch gate with the clock stopped
      - EN high, from 50 ns after the last edge
      - at most 0.1 V
-     - 0.07 to 0.20 mV
-     - extracted core, schematic clock path
+     - 0.07 to 0.19 mV, and 1.67 V at ss_cold, not met (pending)
+     - extracted
      - ``ckstop_gates``
    * - Restart after a 200 ns clock stop
      - f_RF = 0.8 f_LO, f_LO 200 MHz
      - at most 150 ns
-     - 31.3 to 39.1 ns
-     - extracted core, schematic clock path
+     - 31.2 to 45.3 ns
+     - extracted
      - ``ckstop_restart``
 
 The circulation figures behind the margins at f_RF = 0.8 f_LO (rows
@@ -654,7 +666,7 @@ from about 0.72 at f_LO 125 MHz to 0.8 at 200 MHz and 0.85 to 0.9 at
 300 MHz. A receiver tunes by choosing f_LO for its f_RF at the ratio of the
 notch. The rows ``circ_low`` and ``circ_high`` hold the band's two ends at
 every corner with the nominal code, and their figures are listed below
-(extracted, from the sign-off run). The margin is the least of 4.5 dB less
+(extracted, from release 1.1's sign-off run on f9ad02a). The margin is the least of 4.5 dB less
 each loss, the isolation less 15 dB, and -10 dB less the port 3 match.
 
 .. list-table::
@@ -737,7 +749,7 @@ band-end rows' operating points at every corner, so the rows run the code
 that the model picks. An extract of the table at tt and at ff_cold, the
 corner of least margin, is listed below. The whole tables are
 ``doc/tuning_tt.csv`` and ``doc/tuning_ff_cold.csv``, written by ``make
-plots`` from the sign-off run.
+plots`` from release 1.1's sign-off run on f9ad02a.
 
 .. list-table::
    :header-rows: 1
@@ -909,7 +921,7 @@ isolation runs at the notch ratio of the band sweep below, for about
 The band sweep of ``make sweep`` ran ``circ`` on the transistors at tt with
 code 0 (extracted core, run recorded in ``doc/band_sweep.csv``) on the
 sources of 7a6dc50. The model
-with the sign-off run's tt parameters is compared with it below
+with the tt parameters of release 1.1's sign-off run on f9ad02a is compared with it below
 (``doc/band_sweep_model.csv``, written by ``make plots``). The margin is
 listed in dB, transistors first and model second.
 
@@ -959,13 +971,13 @@ table as failed. The model's widest band of 20 dB isolation at f_LO
 7. Typical Curves
 =================
 
-The curves below are drawn by ``make plots`` from the sign-off run and the
+The curves below are drawn by ``make plots`` from release 1.1's sign-off run on f9ad02a and the
 band sweep.
 
 .. figure:: sparams_tt.png
 
    S-parameters against f_RF at f_LO 200 MHz, code 0, tt. Lines are the
-   model with the sign-off run's tt parameters, and points are the
+   model with the tt parameters of release 1.1's sign-off run on f9ad02a, and points are the
    transistor band sweep (extracted core).
 
 .. figure:: isolation_band.png
@@ -1001,7 +1013,7 @@ single-sideband noise figure at f_RF, with the port resistors at 290 K, the
 switches at the corner's temperature and the P2 load noiseless. It leaves
 out the clock path's noise and jitter, flicker noise and the noise of the
 switches' substrate. The estimates at f_RF = 0.8 f_LO, f_LO 200 MHz and
-code 0 are listed below (model, from the sign-off run's ``model`` bench).
+code 0 are listed below (model, from the ``model`` bench of release 1.1's sign-off run on f9ad02a).
 
 .. list-table::
    :header-rows: 1
@@ -1145,7 +1157,7 @@ passes 2.0 V one step above the rating, where the path nodes also forward
 bias their junctions by more than 0.3 V. At tt the isolation holds 28 dB up
 to 0 dBm and falls below 20 dB at +6 dBm. The level at each corner is listed
 below (extracted core, ``signoff sim signoff/tumrin.toml txstep --corner
-ss_hot,ss_cold,ff_cold`` on commit 40e6098, and tt from the sign-off run).
+ss_hot,ss_cold,ff_cold`` on commit 40e6098, and tt from release 1.1's sign-off run on f9ad02a).
 
 .. list-table::
    :header-rows: 1
@@ -1253,7 +1265,7 @@ run).
 The supply power at f_LO 200 MHz, tt, is 5.91 mW (extracted, row ``power``,
 at most 10 mW). Most of it charges the eight switch gates, so the power
 scales with f_LO. The power of each block at tt is listed below, from the
-runs of the sign-off run. The receiver's figure is from ``rxstart`` with a
+runs of release 1.1's sign-off run on f9ad02a. The receiver's figure is from ``rxstart`` with a
 0.2 V input at 400 MHz, the divider's (with the guard) and the phase
 generator's from ``div`` with the first driver stages as load, and the rest
 is the total of ``tx`` less those three.
@@ -1297,15 +1309,23 @@ within its range. The wake-up from EN rising to port 1 to 3 gain within
 most 150 ns). With EN low every switch gate stays below 0.1 V with or
 without a clock (row ``idle_gates``).
 
-The core is drawn in Magic as four path quadrants mirrored about the
+The whole IP is drawn in Magic and measures 443.5 by 359.2 um
+(0.159 mm2). The core is drawn as four path quadrants mirrored about the
 central P3 node, each with its 4 x 4 MIM array, its two switches and their
 last driver stages, and the tuning bank with its bias devices at the
-centre. It measures 392.5
-by 359.2 um (0.141 mm2), has no DRC error in the PDK's KLayout deck or in
-Magic's full rules, and matches its schematic in LVS (``signoff run
-signoff/core.toml`` of the same CI run). Extraction is capacitance only,
-and the drawn wiring is estimated at 0.39 ohm a path from its squares. The
-clock path is not drawn.
+centre, in 392.5 by 359.2 um. The receiver (70 by 36 um), the divider with
+its guard (99 by 36 um) and the phase generator (68 by 36 um) stand in a
+strip along the core's west edge, and the eight driver chains (102.5 by
+36 um) in the core's west pocket between its two west quadrants. Every
+gate run from a chain to its core input is drawn 395.4 um long. The top
+cell and each block have no DRC error in the PDK's KLayout deck or in
+Magic's full rules, and match their schematics in LVS (``signoff run`` of
+``signoff/top.toml``, ``signoff/core.toml`` and the four block
+configurations, edf6f5c). Extraction is capacitance only, and the core's
+drawn wiring is estimated at 0.39 ohm a path from its squares.
+
+.. image:: tumrin_layout.png
+   :alt: Layout of the whole IP, the clock path west of the core
 
 13. Isolation with the Tone at f_LO
 ===================================

@@ -529,17 +529,16 @@ release that will.
      - high
      - Release 1.0 already spent 187 CPU-minutes against the 180 cap, and
        releases 1.1, 1.2 and 2.0 add more.
-     - The receiver's decks were cut first (about 15 CPU-minutes), and the
-       guard's fault aims at the short ``guard`` bench. The CI run of
-       659e2ff still took 255 CPU-minutes with eight runs at a time. CI now
-       runs two simulations at a time, the mismatch samples of ``tx`` and
-       ``drv`` run short timelines, and ``div`` and ``rxduty`` take larger
-       steps where their rows hold (Release History, section 6). The CI
-       run of f9ad02a took 179.9 CPU-minutes, within the cap by less than
-       the machine's own run-to-run spread.
-     - The CI run's CPU time by ``/usr/bin/time``, with each bench's CPU
-       time in the README (CI run of f9ad02a). Releases 1.2 and 2.0 are to
-       measure their own additions.
+     - The receiver's decks were cut first, CI runs two simulations at a
+       time, and the short timelines of release 1.1 took the CI run of
+       f9ad02a to 179.9 CPU-minutes. Release 1.2 measured one extracted
+       whole-IP ``tx`` run before it spent anything (the same ngspice time
+       as with the clock path as schematics, Release History, section 7),
+       then made room in ``circ``, ``tx`` at f_LO 200 MHz and ``ant`` for
+       its five configurations and the drawn blocks.
+     - The CI run of edf6f5c by ``/usr/bin/time``: 227.1 CPU-minutes against 180, on a host that ran the unchanged core bench at 41 to 53 s a run against 25 to 36 s before (listed in ``signoff/pending``), with each
+       bench's CPU time in the README. Release 2.0 is to measure its own
+       additions.
    * - P7
      - high
      - The differential mode's bias, gate drive and power budget do not hold
@@ -560,8 +559,16 @@ release that will.
      - medium
      - Once the clock path runs from its layout, a patch to a schematic no
        longer changes what is simulated.
-     - Left to release 1.2, in which every circuit fault becomes a patch of
-       its block's layout script. In this release the clock path is
-       simulated as schematics and the patches still act.
-     - The five faults of this release's sign-off run.
+     - Release 1.2 draws the clock path, and every circuit fault is a patch
+       of its block's layout script, rebuilt by ``make layout merged``
+       before the run: ``drv_bank_b_phase`` and ``drv_a3_small_middle`` in
+       ``layout/tumrin_drv.tcl``, ``div_q_wrong_latch`` and
+       ``guard_unhooked`` in ``layout/tumrin_div.tcl``. Each patch carries
+       the same slip into the block's schematic too, because
+       ``signoff extract`` writes no extraction of a layout that does not
+       match its schematic, and the whole-circuit rows simulate that
+       extraction. A sixth fault, ``top_ph_swap``, swaps the PH1 and PH2
+       runs in the top cell alone and is caught by LVS.
+     - The six faults of the CI run of edf6f5c (five in
+       ``signoff/tumrin.toml``, one in ``signoff/top.toml``).
 

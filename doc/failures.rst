@@ -307,3 +307,129 @@ sizing at the corner named, which are not kept in the project.
        1 match by up to 0.04 dB, KLU taking 9 % more time.
      - Not kept. ``drv`` and ``guard`` keep their steps and ``tx`` ngspice's
        default solver.
+
+   * - Faults
+     - ``signoff extract`` writes no extraction of a layout that does not
+       match its schematic, so a fault drawn in a block's layout alone
+       stopped ``make merged`` and the whole IP's extraction could not
+       carry it.
+     - Each circuit fault patches the block's layout script and its
+       schematic alike, so that the faulty drawing still passes LVS and
+       reaches the extraction that the rows simulate. Only the top cell's
+       swapped phase runs are drawn alone, for LVS to catch.
+   * - ``model``
+     - The model bench refused its ``tx`` and ``gates.sp`` decks once the
+       whole IP was listed, because the fixture defines the drawn blocks
+       again, and then stopped on ``v(xdut.xcore.sa1)``, which the flat
+       extraction names ``xcore_sa1``.
+     - The bench drops a deck's own copy of a cell that the sign-off
+       netlist holds, as the sign-off tool does for a plain deck, and
+       joins an inner net's path with underscores where the netlist holds
+       that name.
+   * - ``div``
+     - With the Q buffers swapped (fault ``div_q_wrong_latch``) the bench
+       gave no I/Q error at ss_hot and ss_cold, because the last window's
+       Q edges fell past the stop.
+     - The windows end two and a half periods before the stop, so that the
+       fault reads 180.3 to 181.6 deg at every corner.
+
+3. Layout
+=========
+
+Each failure met while the clock path and the top cell were drawn is listed
+below with its cause and fix. The figures are from the block's own bench
+with the block drawn and extracted, at the commit named, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - Block
+     - Failure
+     - Cause and fix
+   * - Receiver
+     - No CK edges at ss_cold, 600 MHz and 0.2 V a side in the first
+       drawing (93b28c8), where the schematic gives a duty of 50.18 %.
+     - The inner nodes yp and yn carried about 80 um of wire (25.7 fF
+       against a 2 fF estimate), so the first stage swung only 0.34 to
+       1.10 V and the buffer's cross-coupled pairs stayed latched. Each
+       stage now stands over the one it drives, with the latch and cross
+       inverters in the middle column (a6dc803).
+   * - Receiver
+     - Duty of 50.62 % at the same point in an intermediate redraw.
+     - The second-stage nodes carried metal2 along wide drain fingers.
+       metal2 is kept off drain fingers wider than 2 um except at vias, and
+       the paired P and N runs are spread apart. The duty there is
+       50.22 %.
+   * - Divider
+     - 274 nets unmatched in the first LVS, and unconnected resistor ends.
+     - Vias were painted at their cut size, which Magic turns into no cut
+       at all, and the folded resistor without a guard ring has no contact
+       at its ends. Vias are painted with their metal overlap (via1 0.26,
+       via2 0.28, via3 0.32 um or more) and the ends are contacted.
+   * - Divider
+     - Guard resistors extracted at 306.5 and 16.3 um against 300 and
+       20 um.
+     - The extraction takes 4.16 um off the ends and adds 0.13 um a bend.
+       The finger length is set from that fit (300.03 and 20.01 um).
+   * - Guard
+     - ``guard_trip`` 50.81 ns at ss_cold against 50 ns.
+     - The timer nodes carried 22 and 30 fF of wire and coupled to their
+       inverters' outputs. The resistors now sit beside the guard's devices
+       and the two timer nodes are balanced and spaced (49.09 ns at
+       ss_cold, 1602431).
+   * - Divider
+     - I/Q error of 0.45 to 1.08 deg with some track orders.
+     - Coupling between the latch output nets was not symmetric. The four
+       output tracks are spaced and each buffer's nfet stands under its own
+       pfet (0.06 to 0.27 deg).
+   * - Phase generator
+     - Widest gap at its outputs of 68 to 86 ps in the first drawing,
+       against 25 to 32 ps on the schematic.
+     - Adjacent decode outputs switching in opposite directions coupled,
+       and the buffer's slow resistor node ran long between the rows. The
+       tracks are spaced and the nfets raised under the pfets (30 to
+       51 ps, 5922b84).
+   * - Top cell
+     - Every run of the clock path open in the first LVS of the top cell.
+     - Its vias too were painted at the cut size. They are 0.4 um squares
+       with 0.6 um of metal around them, and metal corners and via landings
+       are painted as whole rectangles, which also cleared the metal3 width
+       and spacing errors at the corners.
+   * - Top cell
+     - I and Q latches switching about 20 ps apart in the whole IP, and the
+       gate rises spread over 41.5 ps at ss_hot (dc9c257).
+     - CKB ran beside EN alone in the channel and carried 13 fF more than
+       CK. CK and CKB now run side by side between EN and a VSS shield
+       (108.3 and 111.1 fF), which took the spread to 28.9 ps.
+   * - Phase generator
+     - Decode node x4 about 9 ps late against the other three.
+     - The interlock wire from slice 4 back to slice 1 made x4 the heaviest
+       decode node (20.7 fF against about 14.5 fF). The four decode nodes
+       run over one common span between EN shields (24.1 to 25.8 fF).
+   * - Top cell
+     - Phase runs that switch together lay side by side and coupled.
+     - The runs are paired by direction, PH1 with PH3 and PH2 with PH4 on
+       one channel track each, and the pairs that switch together are
+       2 um apart.
+   * - Phase generator
+     - The heavier decode nodes widened the phase gaps, ``ph_gap`` to
+       63.96 ps at ss_cold (limit 60) and ``drv_gap`` to 95.6 ps at ss_hot.
+     - The phase buffer's resistor was cut from 4 to 3.5 um, in the
+       schematic and the layout (``ph_gap`` 55.3 ps at ss_cold, ``drv_gap``
+       85.9 ps at ss_hot, still missed; Attempts, section 5).
+   * - Receiver and divider
+     - Duty at the divider's clock pins of 49.43 % at 0.6 V and 49.22 % at
+       600 MHz at ss_cold (limit 49.5 %), on the drawn receiver and
+       divider in the CI run of edf6f5c, where the receiver drawn alone met
+       them with the divider as schematic.
+     - The drawn divider's clock inputs load the receiver's outputs. Not
+       mended in this release, and listed in ``signoff/pending``.
+   * - Guard
+     - ``ckstop_gates`` 1.67 V at ss_cold in the CI run of edf6f5c: 50 ns
+       after the last clock edge the gates were not yet cleared.
+     - The drawn guard trips at 49.1 ns at ss_cold in its own bench against
+       37.8 ns on the schematic, from its timer nodes' wiring, and in the
+       whole IP later still. Not mended in this release, and listed in
+       ``signoff/pending``.

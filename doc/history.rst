@@ -262,3 +262,63 @@ model's parameter files were repeated byte for byte. The short ``drv``
 samples took 40 to 49 s each against 43 s for the nominal ``drv`` run at
 ff_cold, so the time they save is not seen in this run. The README lists
 each bench's CPU time in that run.
+
+7. Release 1.2 Runs
+===================
+
+Release 1.2 draws the receiver, the divider with its guard, the phase
+generator, the driver chains and the top cell, and simulates every
+whole-circuit row on the merged extraction of the whole IP. The hand runs
+below were made while it was built, each one ngspice run on one thread.
+
+The run time of the extracted IP was measured first. One ``tx`` run at tt
+(f_LO 200 MHz, tone at f_LO, whole timeline) on b30f2bb, with the clock
+path as schematics, and the same run on dc9c257, with the whole IP
+extracted and merged (1,243 capacitors against 147 for the core alone),
+took 104.8 and 127.5 s of CPU time through ``signoff sim``, side by side.
+The ngspice runs inside took 94.5 and 96.3 s (15,807 and 13,956 time
+points, 68,099 and 59,597 iterations), so the extracted IP simulates as
+fast as the schematic clock path, and the rest was the tool's own
+extraction of the listed cells before the run.
+
+CI had no room left (179.9 CPU-minutes on f9ad02a), and the release adds
+five configurations, the drawn blocks in the block benches and a rebuild
+of the layout and extraction under each fault. Room was made in the tone
+decks, each change measured against the deck before it:
+
+- ``circ`` runs 263 ns in place of 350 ns, one 80 ns common period a
+  window at the band's low end and three at 0.8 f_LO. At tt its three
+  margins moved by +0.014, +0.006 and -0.001 dB and at ff_cold by
+  -0.002, +0.001 and -0.003 dB (817eed3, clock path as schematics). Its
+  three tt runs took 47 to 90 s, with three at once, against 103 s and
+  more before.
+- ``tx`` at f_LO 200 MHz, the model bench's ``tx`` deck among them, runs
+  the 185 ns timeline that release 1.1 gave its mismatch samples. On the
+  drawn IP at tt the loss moved by +0.015 dB, the isolation by
+  +0.046 dB, the wake-up by +0.3 ns, the power by +0.013 mW and the
+  feedthrough by +0.04 dB (c30d425). The run at f_LO 100 MHz keeps the
+  whole timeline, whose 10 ns common period does not fit the short one.
+- ``ant`` runs 200 ns in place of 350 ns, 14 whole common periods a
+  window. On the drawn IP at tt the loss moved by +0.0016 dB and the match
+  by -0.007 dB (2c8b916). Release 1.1 saw the match move by up to 0.06 dB
+  with 180 ns, and kept the whole timeline then.
+
+Once the clock path was drawn, its gate timing missed the rows that the
+schematic met (``drv_gap`` 89.6 ps and the new ``gate_skew`` 41.5 ps at
+ss_hot on dc9c257). Three attempts on the drawn divider, phase generator and
+top cell took the skew to 19.1 ps and the gap to 85.9 ps at ss_hot, and are
+recorded in Attempts, section 5. The drawn receiver misses ``rx_duty_mm``
+at one mismatch sample (Design Failures, section 3).
+
+The CI run of edf6f5c (``.ci/run`` on a fresh clone with ``../shared``
+beside it and an empty HOME, timed by ``/usr/bin/time``) ended with exit 2.
+234 tests passed, ``signoff/core.toml``, ``crossed.toml``, ``div.toml``,
+``drv.toml``, ``phgen.toml``, ``rx.toml`` and ``top.toml`` ended SIGNOFF
+PASS, and ``signoff/tumrin.toml`` SIGNOFF FAIL on ``rx_duty_amp``
+(49.43 % at ss_cold), ``rx_duty_rate`` (49.22 % at ss_cold, 600 MHz) and
+``ckstop_gates`` (1.67 V at ss_cold), which the drawn IP misses and which
+were listed in ``signoff/pending`` after the run. All six faults were
+caught. It took 227.1 CPU-minutes (13,492 s user, 132 s system) and 1 h
+58 min 9 s wall, on a host that ran the core's unchanged bench at 41 to
+53 s a run against 25 to 36 s in the run of f9ad02a. The README lists each
+bench's CPU time in that run.

@@ -68,7 +68,6 @@ proc via2 {x y} {
 # a quarter clockwise, pads facing east, so that its own (u, v) lands at
 # (left + v, top - u).
 set BLOCK_H 36.0
-set PAD_V   32.5
 
 proc bounds {cell} {
     load $cell -silent
