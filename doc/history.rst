@@ -316,8 +316,11 @@ beside it and an empty HOME, timed by ``/usr/bin/time``) ended with exit 2.
 ``drv.toml``, ``phgen.toml``, ``rx.toml`` and ``top.toml`` ended SIGNOFF
 PASS, and ``signoff/tumrin.toml`` SIGNOFF FAIL on ``rx_duty_amp``
 (49.43 % at ss_cold), ``rx_duty_rate`` (49.22 % at ss_cold, 600 MHz) and
-``ckstop_gates`` (1.67 V at ss_cold), which the drawn IP misses and which
-were listed in ``signoff/pending`` after the run. All six faults were
+``ckstop_gates`` (1.67 V at ss_cold), which the drawn IP misses, and on
+``model_loss``, ``code_low`` and ``code_high``, whose model bench stopped at
+ss_cold because its gate deck found the gates not switching for a whole
+period before its steady window. All six were listed in ``signoff/pending``
+after the run. All six faults were
 caught. It took 227.1 CPU-minutes (13,492 s user, 132 s system) and 1 h
 58 min 9 s wall, on a host that ran the core's unchanged bench at 41 to
 53 s a run against 25 to 36 s in the run of f9ad02a. The README lists each

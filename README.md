@@ -229,9 +229,10 @@ below.
 
 The run of edf6f5c did not meet the budget: it took 227.1 CPU-minutes
 against 180, and it ended with exit 2, because `signoff/tumrin.toml` ended
-SIGNOFF FAIL on three rows that the drawn IP misses and that were not yet
-listed in `signoff/pending` (`rx_duty_amp`, `rx_duty_rate` and
-`ckstop_gates`, listed since). Every other configuration ended SIGNOFF PASS,
+SIGNOFF FAIL on three rows that the drawn IP misses (`rx_duty_amp`,
+`rx_duty_rate` and `ckstop_gates`) and on three model rows that gave no
+value at ss_cold (`model_loss`, `code_low` and `code_high`), none of them
+yet listed in `signoff/pending`; all six are listed since. Every other configuration ended SIGNOFF PASS,
 234 tests passed and all six faults were caught. The machine ran slow
 during it: the core's own bench, whose deck and netlist did not change,
 took 41 to 53 s a run against 25 to 36 s in the run of f9ad02a, and `idle`
