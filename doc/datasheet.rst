@@ -384,7 +384,7 @@ the drawn IP, whose figures are those of this section.
    * - Model loss P1 to P3 against the transistors
      - f_RF = f_LO = 200 MHz
      - at most 0.5 dB
-     - 0.008 to 0.076 dB at tt, ss_hot and ff_cold, no value at ss_cold (pending)
+     - 0.008 to 0.076 dB at tt, ss_hot and ff_cold; ss_cold gave no value in the CI run, and 0.089 dB in a hand run with the gate deck's record to 50 ns
      - model and extracted
      - ``model_loss``
    * - Band of 20 dB isolation (stretch)

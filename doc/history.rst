@@ -319,8 +319,11 @@ PASS, and ``signoff/tumrin.toml`` SIGNOFF FAIL on ``rx_duty_amp``
 ``ckstop_gates`` (1.67 V at ss_cold), which the drawn IP misses, and on
 ``model_loss``, ``code_low`` and ``code_high``, whose model bench stopped at
 ss_cold because its gate deck found the gates not switching for a whole
-period before its steady window. All six were listed in ``signoff/pending``
-after the run. All six faults were
+period before its steady window. The first three were listed in
+``signoff/pending`` after the run. The gate deck's record now runs to 50 ns
+in place of 40 ns, and ``signoff sim`` of ``model`` at the four corners on
+that deck met ``model_loss`` (0.010 to 0.089 dB), ``iso_band``,
+``code_low`` and ``code_high``, outside CI. All six faults were
 caught. It took 227.1 CPU-minutes (13,492 s user, 132 s system) and 1 h
 58 min 9 s wall, on a host that ran the core's unchanged bench at 41 to
 53 s a run against 25 to 36 s in the run of f9ad02a. The README lists each

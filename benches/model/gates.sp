@@ -5,7 +5,10 @@ gates: switch-gate timing of the clock path and core, ports idle
 * The including script sets flo.
 
 .param t_en=10n t_dis=1 t_ckon=1n t_ckoff=1
-.param t_stop=40n
+* The drawn IP's first gate edge comes up to 14 ns after EN at ss_cold, so
+* the record runs to 50 ns to hold a whole period of switching before the
+* steady window.
+.param t_stop=50n
 .include ../fixture.spice
 
 vdd vdd 0 {vdd}

@@ -232,7 +232,11 @@ against 180, and it ended with exit 2, because `signoff/tumrin.toml` ended
 SIGNOFF FAIL on three rows that the drawn IP misses (`rx_duty_amp`,
 `rx_duty_rate` and `ckstop_gates`) and on three model rows that gave no
 value at ss_cold (`model_loss`, `code_low` and `code_high`), none of them
-yet listed in `signoff/pending`; all six are listed since. Every other configuration ended SIGNOFF PASS,
+yet listed in `signoff/pending`. The first three are listed since. The model
+bench's gate deck ended before the drawn IP's gates had switched for a
+whole period at ss_cold, so its record now runs to 50 ns in place of 40 ns,
+and hand runs of `model` at the four corners on that deck met all four of
+its rows (`model_loss` 0.010 to 0.089 dB), outside CI. Every other configuration ended SIGNOFF PASS,
 234 tests passed and all six faults were caught. The machine ran slow
 during it: the core's own bench, whose deck and netlist did not change,
 took 41 to 53 s a run against 25 to 36 s in the run of f9ad02a, and `idle`
