@@ -43,10 +43,9 @@ stays off.
           └───────────────────────────────────┬────────────────────────────────────┘
                                               P3 (antenna)
 
-The core (switches, last driver stages, path capacitors and tuning bank) is
-drawn in Magic and every whole-circuit figure below is simulated on its
-extraction. The receiver, divider, phase generator and first driver stages
-are simulated as schematics with estimated wire loads.
+The whole IP is drawn in Magic. The figures of section 5 simulate its
+extraction, and the later sections give release 1.1's figures with the
+clock path as schematics.
 
 2. Pins
 =======
@@ -66,7 +65,8 @@ The pins of the top cell ``tumrin`` are listed below in subcircuit order.
    * - CKP, CKN
      - input
      - Differential clock at 2 f_LO (170 to 600 MHz), 0.2 to 0.6 V peak a
-       side from 50 ohm, AC-coupled inside. A clock that stops for 20 to
+       side from 50 ohm, square, edges of 100 ps or less, AC-coupled
+       inside. A clock that stops for 20 to
        40 ns opens every switch (section 11)
    * - EN
      - input
@@ -149,12 +149,17 @@ their crossings with each block's shortest bench (below).
        ff, and the crossed corners below the reverse)
    * - Clock frequency (2 f_LO)
      - 170 to 600 MHz
-   * - Clock amplitude
-     - 0.2 to 0.6 V peak a side, 50 ohm source
+   * - Clock amplitude and waveform
+     - 0.2 to 0.6 V peak a side, square, edges of 100 ps or less, 50 ohm
+       source
    * - Ratio f_RF / f_LO in use
      - 0.7 to 0.85 (section 6)
    * - Port DC level
      - 0 V
+
+A sine clock of 0.2 V peak a side fails at ss_cold: the receiver gives no
+output at 600 MHz, and under mismatch its clock can stop for good at
+400 MHz.
 
 The sign-off corners are listed below.
 
@@ -1058,8 +1063,7 @@ f_LO harmonic up to 4 GHz (20 harmonics at f_LO 200 MHz, 40 at 100 MHz),
 each port's sum, the highest port's sum (row ``ft_port``, at most -31 dBm)
 and the highest single harmonic (row ``ft_harm``, at most -37 dBm). The
 figures at f_LO 200 MHz are listed below for each corner (extracted,
-sign-off run). Every harmonic that is not a multiple of 4 f_LO lies below
--54 dBm.
+sign-off run).
 
 .. list-table::
    :header-rows: 1

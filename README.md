@@ -84,10 +84,10 @@ The pins of the top cell `tumrin` are listed below, in subcircuit order.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply |
-| CKP, CKN | input | differential clock at 2 f_LO (170 to 600 MHz), 0.2 to 0.6 V peak a side, AC-coupled inside |
+| CKP, CKN | input | differential clock at 2 f_LO (170 to 600 MHz), 0.2 to 0.6 V peak a side, square, edges of 100 ps or less, AC-coupled inside |
 | EN | input | CMOS enable, asynchronous to the clock. Low opens every switch at once, with or without a clock |
 | T2, T1, T0 | input | CMOS tuning code, static while EN is high; nominal code 000 |
-| P1, P2, P3 | RF | TX, RX and antenna ports at 0 V DC, 50 ohm. Rated TX input at P1: -12 dBm at tt (datasheet section 9) |
+| P1, P2, P3 | RF | TX, RX and antenna ports at 0 V DC, 50 ohm. Rated TX input at P1: -12 dBm at tt (datasheet section 10) |
 
 Every pin is labelled on metal in the top cell, at the places listed
 below. The cell's origin is the core's centre, and it spans -247.24 to
