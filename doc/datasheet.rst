@@ -1318,7 +1318,7 @@ The whole IP is drawn in Magic and measures 443.5 by 359.2 um
 central P3 node, each with its 4 x 4 MIM array, its two switches and their
 last driver stages, and the tuning bank with its bias devices at the
 centre, in 392.5 by 359.2 um. The receiver (70 by 36 um), the divider with
-its guard (99 by 36 um) and the phase generator (68 by 36 um) stand in a
+its guard (106 by 36 um) and the phase generator (68 by 36 um) stand in a
 strip along the core's west edge, and the eight driver chains (102.5 by
 36 um) in the core's west pocket between its two west quadrants. Every
 gate run from a chain to its core input is drawn 395.4 um long. The top

@@ -572,3 +572,25 @@ release that will.
      - The six faults of the CI run of edf6f5c (five in
        ``signoff/tumrin.toml``, one in ``signoff/top.toml``).
 
+
+7. Findings on the Drawn IP
+===========================
+
+Findings made on the drawn IP after release 1.2 are listed below with the
+fix and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - high
+     - At ss_hot and 600 MHz, EN at seven of eight times in a clock period
+       left the latches common-mode and stalled the divider.
+     - Keepers without clock devices drive each latch's outputs apart.
+     - Row ``circ_high_en``, and ``make start``.

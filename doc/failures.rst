@@ -181,6 +181,29 @@ sizing at the corner named, which are not kept in the project.
        non-overlap gap, a common-mode spike of about 60 ps. Dummy switches
        cut it by at most 4 dB in three recorded attempts (Attempts,
        section 3) and were taken out. Not fixed in this release.
+   * - Divider
+     - At ss_hot with a 600 MHz clock the divider gave one I edge after
+       ENS rose and then stopped, with EN raised at 7 of 8 times across one
+       clock period (row ``circ_high_en``, -24.6 dB, ``circ`` on the whole
+       IP's merged extraction, f09a765). CK kept running, the guard did not
+       trip and no switch gate moved again.
+     - Each latch drove its two outputs apart only while transparent, by
+       two clocked inverters that do not see each other, and its keepers
+       were clocked and weak. The first flip after the clear was still
+       under way when the next latch opened, so both of that latch's
+       outputs fell, and the loop then carried a common-mode state (I
+       latch both high, Q latch both low) that the keepers could not pull
+       apart in half a period. Input stacks 2.5 times wider still stalled
+       (hand runs). The keepers' clock devices are removed, so each keeper
+       is a cross-coupled inverter that always drives the outputs apart.
+       The divider starts at every EN time at every crossing of process,
+       supply and temperature (``make start``, Start-up at the band's high
+       end). Keeping the clocked keepers and adding a minimum unclocked
+       pair on the header and footer also started everywhere, but moved
+       ``rx_duty_amp`` from 49.43 to 49.41 %, and the same pair on the
+       rails, drawn after the Q latch, stopped toggling at 700 MHz at
+       ss_hot and missed ``circ_high`` at ss_cold (-8.7 dB). Both were left
+       out.
 
 2. Testbenches and Measurement
 ==============================
@@ -332,6 +355,17 @@ sizing at the corner named, which are not kept in the project.
        Q edges fell past the stop.
      - The windows end two and a half periods before the stop, so that the
        fault reads 180.3 to 181.6 deg at every corner.
+   * - ``drv``
+     - With the divider variants left out of the ``circ_high_en`` repair
+       (section 1) the measure stopped on "gate_b3 has 3 rises and 4
+       falls" at ss_cold_rclow (sample 3 of ``drv_clear_mm_rclow``), and
+       under the fault ``drv_bank_b_phase`` at ss_cold, so that the fault
+       gave an error in place of a failed row.
+     - The steady window ended a whole number of periods back from the
+       record's end less half a period, which falls on a quarter boundary,
+       where every gate edge lies. Its ends now sit midway through a
+       quarter, an eighth of a period after a rise of gate_a1. A test
+       drifts every edge across the old ends.
 
 3. Layout
 =========

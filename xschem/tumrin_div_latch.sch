@@ -21,16 +21,10 @@ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 1.2: matches M3} 940 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 0.84: keeper, holds only} 40 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 0.84: keeper, holds only} 340 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 0.42: keeper, minimum width} 640 130 0 0 0.15 0.15 {}
+T {W 0.84: unclocked keeper, input stack wins} 40 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 0.42: keeper, minimum width} 940 130 0 0 0.15 0.15 {}
+T {W 0.42: unclocked keeper, minimum width} 940 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 4: mirror of M1} 40 330 0 0 0.15 0.15 {}
@@ -46,12 +40,6 @@ T {W 1.2: mirror of M4} 940 330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 0.84: mirror of M5} 40 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 0.84: mirror of M6} 340 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 0.42: mirror of M7} 640 530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 0.42: mirror of M8} 940 530 0 0 0.15 0.15 {}
@@ -83,19 +71,11 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=na}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=DB}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vn}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {lab_pin.sym} 20 230 0 0 {name=l17 lab=pb}
+C {lab_pin.sym} 20 230 0 0 {name=l17 lab=Q}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=QB}
 C {lab_pin.sym} 20 170 0 0 {name=l19 lab=vp}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VDD}
-C {lab_pin.sym} 320 230 0 0 {name=l21 lab=Q}
-C {lab_pin.sym} 280 200 0 0 {name=l22 lab=G}
-C {lab_pin.sym} 320 170 0 0 {name=l23 lab=pb}
-C {lab_pin.sym} 320 200 0 0 {name=l24 lab=VDD}
-C {lab_pin.sym} 620 170 0 0 {name=l25 lab=Q}
-C {lab_pin.sym} 580 200 0 0 {name=l26 lab=GB}
-C {lab_pin.sym} 620 230 0 0 {name=l27 lab=nb}
-C {lab_pin.sym} 620 200 0 0 {name=l28 lab=VSS}
-C {lab_pin.sym} 920 170 0 0 {name=l29 lab=nb}
+C {lab_pin.sym} 920 170 0 0 {name=l29 lab=Q}
 C {lab_pin.sym} 880 200 0 0 {name=l30 lab=QB}
 C {lab_pin.sym} 920 230 0 0 {name=l31 lab=vn}
 C {lab_pin.sym} 920 200 0 0 {name=l32 lab=VSS}
@@ -115,19 +95,11 @@ C {lab_pin.sym} 920 370 0 0 {name=l45 lab=nc}
 C {lab_pin.sym} 880 400 0 0 {name=l46 lab=D}
 C {lab_pin.sym} 920 430 0 0 {name=l47 lab=vn}
 C {lab_pin.sym} 920 400 0 0 {name=l48 lab=VSS}
-C {lab_pin.sym} 20 630 0 0 {name=l49 lab=pd}
+C {lab_pin.sym} 20 630 0 0 {name=l49 lab=QB}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=Q}
 C {lab_pin.sym} 20 570 0 0 {name=l51 lab=vp}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VDD}
-C {lab_pin.sym} 320 630 0 0 {name=l53 lab=QB}
-C {lab_pin.sym} 280 600 0 0 {name=l54 lab=G}
-C {lab_pin.sym} 320 570 0 0 {name=l55 lab=pd}
-C {lab_pin.sym} 320 600 0 0 {name=l56 lab=VDD}
-C {lab_pin.sym} 620 570 0 0 {name=l57 lab=QB}
-C {lab_pin.sym} 580 600 0 0 {name=l58 lab=GB}
-C {lab_pin.sym} 620 630 0 0 {name=l59 lab=nd}
-C {lab_pin.sym} 620 600 0 0 {name=l60 lab=VSS}
-C {lab_pin.sym} 920 570 0 0 {name=l61 lab=nd}
+C {lab_pin.sym} 920 570 0 0 {name=l61 lab=QB}
 C {lab_pin.sym} 880 600 0 0 {name=l62 lab=Q}
 C {lab_pin.sym} 920 630 0 0 {name=l63 lab=vn}
 C {lab_pin.sym} 920 600 0 0 {name=l64 lab=VSS}

@@ -46,7 +46,7 @@ PDK's device generators.
 |---|---|---|---|---|
 | `tumrin` (top) | `spice/tumrin.spice` | `layout/tumrin.tcl` | 443.5 x 359.2 | |
 | `tumrin_rx` | `spice/tumrin_rx.spice` | `layout/tumrin_rx.tcl` | 70 x 36 | `tumrin_rx_bias`, `_inv`, `_latch`, `_buf` |
-| `tumrin_div` | `spice/tumrin_div.spice` | `layout/tumrin_div.tcl` | 99 x 36 | `tumrin_div_latch`, `_dffr`, `_inv`, `_invs`, `_guard` |
+| `tumrin_div` | `spice/tumrin_div.spice` | `layout/tumrin_div.tcl` | 106 x 36 | `tumrin_div_latch`, `_dffr`, `_inv`, `_invs`, `_guard` |
 | `tumrin_phgen` | `spice/tumrin_phgen.spice` | `layout/tumrin_phgen.tcl` | 68 x 36 | `tumrin_ph_dec`, `_buf`, `_en` |
 | `tumrin_drv` | `spice/tumrin_drv.spice` | `layout/tumrin_drv.tcl` | 102.5 x 36 | `tumrin_drv_inv1`, `_inv2`, `_inv3` |
 | `tumrin_core`, `tumrin_tune` | `spice/tumrin_core.spice`, `spice/tumrin_tune.spice` | `layout/tumrin_core.tcl` | 392.5 x 359.2 | devices only |
@@ -201,6 +201,7 @@ off.
 | `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in `signoff/`, `signoff/tumrin.toml` last, one after another with two simulations at a time (`JOBS=6` for a quicker run by hand) |
 | `make sweep` | runs `circ` at tt with code 0 over the band, four runs at a time, and writes `doc/band_sweep.csv` |
 | `make crossed` | runs each block's shortest bench once at six corners crossed inside the specification's ranges, outside CI, and writes `doc/crossed_corners.md` |
+| `make start` | runs `circ` at the band's high end with EN raised at row `circ_high_en`'s eight times, at every crossing of tt, ss and ff with 1.62 and 1.98 V and -40 and 85 C, outside CI, and writes `doc/start_corners.md` |
 | `make plots` | after a sign-off run, writes the datasheet's plots, the model's tuning tables (`doc/tuning_*.csv`) and `doc/band_sweep_model.csv` |
 | `python3 -m model figures PARAMS.json --flo HZ --ratio R` | the model's figures for a parameter set, such as a run's `params.json` (also `band`, `table` and `noise`) |
 
