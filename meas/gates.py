@@ -92,8 +92,16 @@ def drv(record, flo):
     vdd = float(np.mean(record["v(vdd)"][-100:]))
     end = record.time[-1]
 
-    # The window closes half a period before the end, so the next gate's rise is still in the record
-    start, stop = window(end - period / 2, STEADY_S, period)
+    # The window closes at least half a period before the end, so the next gate's rise is still in
+    # the record. Its ends sit midway through a quarter, an eighth of a period from gate_a1's rises,
+    # because every gate edge lies near a quarter's start and an end on one would cut its pulse.
+    latest = end - period / 2
+    rises = crossings(record.time, record["gate_a1"], 0.5 * vdd, True)
+    rises = rises[rises + period / 8 <= latest]
+    if not len(rises):
+        raise RecordError(f"{record.path}: gate_a1 does not rise in the record")
+    middle = rises[-1] + period / 8
+    start, stop = window(middle + np.floor((latest - middle) / (period / 4)) * period / 4, STEADY_S, period)
     if start < first_edge(record, "v(en)", 0.5 * vdd):
         raise RecordError(f"{record.path}: the steady window starts before EN rises")
 

@@ -365,6 +365,19 @@ def test_drv_known_gap_edge_and_skew():
     assert figures["skew_ps"] == pytest.approx(10, abs=1)
 
 
+def test_drv_edges_drifting_across_whole_periods_from_the_end_still_measure():
+    # Every edge early by 25 ps at 7.5 ns, easing to 15 ps at 27.5 ns: gate_a3 then rises 5 ps
+    # before 7.5 ns and 5 ps after 27.5 ns, whole periods back from the end less half a period,
+    # where such a window would hold three of its rises and four of its falls
+    data = record("drv_known.dat", "drv")
+    early = 25e-12 - 0.5e-3 * (data.time - 7.5e-9)
+    for name in gates.GATES:
+        data.columns[name] = np.interp(data.time + early, data.time, data.columns[name])
+    figures = gates.drv(data, FLO)
+    assert figures["gap_ps"] == pytest.approx(50, abs=3)
+    assert figures["edge_ps"] == pytest.approx(60, abs=2)
+
+
 def test_drv_worst_in_either_bank():
     data = record("drv_known.dat", "drv")
     data.columns["gate_a2"], data.columns["gate_b3"] = data.columns["gate_b3"].copy(), data.columns["gate_a2"].copy()

@@ -161,7 +161,7 @@ def drv_case(name, gap, edge, late=0.0, phases=None):
     """
     step = 10e-12
     period = 1 / FLO
-    time = np.arange(0, 25e-9 + step / 2, step)
+    time = np.arange(0, 30e-9 + step / 2, step)
     phases = phases or {}
     columns = {"v(en)": ramp(time, 2e-9), "v(vdd)": np.full_like(time, VDD)}
     for bank, shift in (("a", 0), ("b", -1)):
