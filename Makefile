@@ -16,7 +16,7 @@ TOP_MERGED := build/layout/tumrin_merged.spice
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout merged typical sweep crossed test check plots clean
+.PHONY: all netlists layout merged typical sweep crossed start test check plots clean
 
 # Build, then the whole circuit at tt
 all: typical
@@ -93,6 +93,20 @@ crossed: netlists layout merged
 	    --out build/crossed/core > build/crossed/core.log 2>&1; echo $$? > build/crossed/core.status ) & \
 	wait
 	$(PYTHON) doc/crossed.py build/crossed doc/crossed_corners.md
+
+# The band's high end with EN raised at row circ_high_en's eight times, at
+# every crossing of process, supply and temperature and at tt, outside CI,
+# tabulated into doc/start_corners.md
+START_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_cold_hv,ff_hot_lv,tt_cold_lv,tt_hot_lv,tt_cold_hv,tt_hot_hv,ss_hot_hv,ff_cold_lv,ff_hot_hv
+START_TEN     := $(shell sed -n '/^name = "circ_high_en"/,/^at = /s/^at = .*t_en = \[\(.*\)\]}/\1/p' signoff/tumrin.toml | tr -d ' ')
+start: netlists layout merged
+	rm -rf build/start
+	@mkdir -p build/start
+	@test -n "$(START_TEN)" || { echo "make: no EN times found for circ_high_en in signoff/tumrin.toml"; exit 1; }
+	( signoff sim corners/start.toml circ --corner $(START_CORNERS) --at flo=3e8 --at ratio=0.85 --at code=0 \
+	    --at t_en=$(START_TEN) --samples 0 -j 6 --out build/start/run > build/start/run.log 2>&1; \
+	    echo $$? > build/start/status )
+	$(PYTHON) doc/start.py build/start doc/start_corners.md
 
 test:
 	$(PYTHON) -m pytest -q tests
