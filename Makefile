@@ -111,12 +111,15 @@ start: netlists layout merged
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Everything from source, the tests, then every configuration whole, one
-# after another with JOBS simulations at a time, the whole circulator's
-# last. CI runs two at a time, as a 2-core machine would: on this 8-vCPU
-# machine one tx run took 109 to 114 s of CPU time alone, 116 to 152 s with
-# two at once and 173 to 186 s with six (doc/history.rst, section 6). For a
-# quicker run by hand, make check JOBS=6.
+# Everything from source, the tests, then every configuration whole: the
+# whole circulator's in one lane, and the others one after another in a
+# second, each with JOBS simulations at a time. On a 2-core machine the
+# lanes share the cores and take the time of one; on a larger one the block
+# configurations finish inside the circulator's run. JOBS is 2, as a 2-core
+# machine would run it: on this 8-vCPU machine one tx run took 109 to 114 s
+# of CPU time alone, 116 to 152 s with two at once and 173 to 186 s with
+# six (doc/history.rst, section 6). For a quicker run by hand, make check
+# JOBS=6. The logs are printed in order once both lanes end.
 JOBS ?= 2
 check:
 	rm -rf build
@@ -125,13 +128,19 @@ check:
 	$(MAKE) merged
 	$(MAKE) test
 	@mkdir -p build/logs
-	@failed=0; \
+	@( for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	done ) & \
+	name=$$(basename $(CONFIG) .toml); \
+	signoff run -j $(JOBS) $(CONFIG) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	wait; \
+	failed=0; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; status=$$?; \
 	    cat build/logs/$$name.log; \
-	    [ $$status = 0 ] || failed=1; \
+	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "make: signoff run $$config ended with status $$(cat build/logs/$$name.status 2>/dev/null || echo none)"; failed=1; }; \
 	done; \
 	exit $$failed
 

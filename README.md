@@ -198,7 +198,7 @@ off.
 | `make layout` | draws each block from its script in `layout/`, then the top cell, into `build/layout/`, and prints the core's wiring estimate and the gate runs' drawn lengths |
 | `make merged` | extracts the core and the whole IP and merges each transistor's fingers, for the whole-circuit rows |
 | `make test` | runs the measurement, model, merge and symbol tests |
-| `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in `signoff/`, `signoff/tumrin.toml` last, one after another with two simulations at a time (`JOBS=6` for a quicker run by hand) |
+| `make check` | builds everything from source, runs the tests, then `signoff run` on every configuration in `signoff/`: `signoff/tumrin.toml` in one lane and the others one after another in a second, each with two simulations at a time (`JOBS=6` for a quicker run by hand), and prints the logs in order |
 | `make sweep` | runs `circ` at tt with code 0 over the band, four runs at a time, and writes `doc/band_sweep.csv` |
 | `make crossed` | runs each block's shortest bench once at six corners crossed inside the specification's ranges, outside CI, and writes `doc/crossed_corners.md` |
 | `make start` | runs `circ` at the band's high end with EN raised at row `circ_high_en`'s eight times, at every crossing of tt, ss and ff with 1.62 and 1.98 V and -40 and 85 C, outside CI, and writes `doc/start_corners.md` |
@@ -217,9 +217,11 @@ and `ft_harm`, each listed in `signoff/pending`.
 ## 5. Run Time
 
 CI is held under 180 CPU-minutes, so that it finishes within two hours on a
-machine with only 2 cores. `make check` runs the configurations one after
-another with two simulations at a time (`JOBS=2`), as a 2-core machine
-would. The totals of the CI runs, taken by `/usr/bin/time` around `.ci/run`
+machine with only 2 cores. `make check` runs `signoff/tumrin.toml` in one
+lane and the other configurations one after another in a second, each with
+two simulations at a time (`JOBS=2`). On a 2-core machine the lanes share
+the cores, and on a larger one the block configurations finish inside the
+whole circulator's run. The totals of the CI runs, taken by `/usr/bin/time` around `.ci/run`
 on a fresh clone with `../shared` beside it and an empty HOME, are listed
 below.
 
