@@ -198,12 +198,17 @@ sizing at the corner named, which are not kept in the project.
        is a cross-coupled inverter that always drives the outputs apart.
        The divider starts at every EN time at every crossing of process,
        supply and temperature (``make start``, Start-up at the band's high
-       end). Keeping the clocked keepers and adding a minimum unclocked
-       pair on the header and footer also started everywhere, but moved
-       ``rx_duty_amp`` from 49.43 to 49.41 %, and the same pair on the
-       rails, drawn after the Q latch, stopped toggling at 700 MHz at
-       ss_hot and missed ``circ_high`` at ss_cold (-8.7 dB). Both were left
-       out.
+       end). That alone lightened the receiver's load and moved
+       ``rx_duty_mm`` from 50.753 to 50.779 % at its worst sample (50.765
+       to 50.793 % with 5 ps steps), more than a tenth of its miss, so the
+       input stacks' clock devices were widened by the gate area that the
+       keepers gave up (nfet 1.2 to 1.62 um, pfet 4 to 4.84 um), which
+       gives 50.770 %. Keeping the clocked keepers and adding a minimum
+       unclocked pair on the header and footer also started everywhere,
+       but moved ``rx_duty_amp`` from 49.43 to 49.41 %, and the same pair
+       on the rails, drawn after the Q latch, stopped toggling at 700 MHz
+       at ss_hot and missed ``circ_high`` at ss_cold (-8.7 dB). Both were
+       left out.
 
 2. Testbenches and Measurement
 ==============================

@@ -166,18 +166,18 @@ set LEAF(invs) {
 set LEAF(latch) {
     n m8  0.42 0.15 Q    QB   vn
     n m4  1.2  0.15 vn   DB   na
-    n m3  1.2  0.15 na   G    Q
+    n m3  1.62 0.15 na   G    Q
     n m19 0.5  0.15 Q    CLR  VSS
     n m18 4    0.15 VSS  CLRB vn
     n m12 1.2  0.15 vn   D    nc
-    n m11 1.2  0.15 nc   G    QB
+    n m11 1.62 0.15 nc   G    QB
     n m16 0.42 0.15 QB   Q    vn
     p m5  0.84 0.15 Q    QB   vp
     p m1  4    0.15 vp   DB   pa
-    p m2  4    0.15 pa   GB   Q
+    p m2  4.84 0.15 pa   GB   Q
     p m17 10   0.15 vp   CLR  VDD
     p m20 1    0.15 VDD  CLRB QB
-    p m10 4    0.15 QB   GB   pc
+    p m10 4.84 0.15 QB   GB   pc
     p m9  4    0.15 pc   D    vp
     p m13 0.84 0.15 vp   Q    QB
 }

@@ -10,15 +10,15 @@ tumrin_div_latch.sch: differential static latch with clear
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 4: p/n ratio for 50 % duty} 40 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 4: matches M1} 340 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 1.2: toggles 700 MHz at ss_hot} 640 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=4.84 nf=1 mult=1 ad=1.404 as=1.404 pd=10.26 ps=10.26
+nrd=0.05992 nrs=0.05992 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 4.84: clock load the receiver is set for} 340 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.62 nf=1 mult=1 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
+nrd=0.179 nrs=0.179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 1.62: clock load kept, toggles 700 MHz} 640 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 1.2: matches M3} 940 -70 0 0 0.15 0.15 {}
+T {W 1.2: data input, toggles 700 MHz} 940 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 0.84: unclocked keeper, input stack wins} 40 130 0 0 0.15 0.15 {}
@@ -28,12 +28,12 @@ T {W 0.42: unclocked keeper, minimum width} 940 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W 4: mirror of M1} 40 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W 4: mirror of M2} 340 330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M11 L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 1.2: mirror of M3} 640 330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M10 L=0.15 W=4.84 nf=1 mult=1 ad=1.404 as=1.404 pd=10.26 ps=10.26
+nrd=0.05992 nrs=0.05992 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 4.84: mirror of M2} 340 330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M11 L=0.15 W=1.62 nf=1 mult=1 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
+nrd=0.179 nrs=0.179 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 1.62: mirror of M3} 640 330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M12 L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W 1.2: mirror of M4} 940 330 0 0 0.15 0.15 {}
