@@ -302,12 +302,21 @@ clock path as schematics, the receiver rows on the schematic, and
      - 0.088 dB
      - ss_cold_rclow
 
+EN is asynchronous to the clock, so the whole IP was also started at the
+band's high end (f_LO 300 MHz from a 600 MHz clock, ratio 0.85, code 0)
+with EN raised at eight times across one clock period, at every crossing
+of tt, ss and ff transistors with 1.62 and 1.98 V and -40 and 85 C, and at
+tt. It circulated at all 104 points, with a least margin of 2.25 dB at
+ss_hot (``make start`` on 2934ae3, extracted, outside CI; Start-up at the
+band's high end). Row ``circ_high_en`` holds the eight EN times at ss_hot in
+CI.
+
 5. Electrical Characteristics
 =============================
 
 The figures below are from the sign-off runs ``signoff run
 signoff/tumrin.toml`` and ``signoff run signoff/crossed.toml`` made by
-``.ci/run`` on a fresh clone of edf6f5c. Every whole-circuit figure (marked
+``.ci/run`` on a fresh clone of 2934ae3. Every whole-circuit figure (marked
 extracted) simulates the merged extraction of the whole IP, the clock path
 drawn beside the core, with each transistor's fingers merged. The block
 benches of the receiver, divider, guard and phase generator simulate the
@@ -335,13 +344,13 @@ the drawn IP, whose figures are those of this section.
    * - Loss, P1 to P3
      - f_RF = f_LO = 200 MHz
      - at most 4.5 dB
-     - 3.87 to 4.35 dB
+     - 3.80 to 4.34 dB
      - extracted
      - ``loss13``
    * - Loss, P3 to P2
      - f_RF = f_LO = 200 MHz
      - at most 4.5 dB
-     - 4.00 to 4.39 dB
+     - 4.07 to 4.40 dB
      - extracted
      - ``loss32``
    * - Loss, P1 to P3
@@ -359,49 +368,49 @@ the drawn IP, whose figures are those of this section.
    * - Isolation, P1 to P2
      - f_RF = f_LO = 200 MHz, code 0
      - at least 15 dB
-     - 7.86 to 8.38 dB, not met (section 13)
+     - 7.96 to 8.30 dB, not met (section 13)
      - extracted
      - ``iso12``
    * - Isolation, P1 to P2, worst of 12 mismatch samples
      - f_RF = f_LO = 200 MHz, tt
      - at least 12 dB
-     - 8.11 to 8.19 dB on the 185 ns timeline of the sampled runs, not met (section 13)
+     - 8.06 to 8.18 dB at 11 samples on the 185 ns timeline of the sampled runs, and no value at sample 2, whose gain had not settled within 0.05 dB, not met (section 13)
      - extracted
      - ``iso12_mm``
    * - Match, P3
      - f_RF = f_LO = 200 MHz, tt
      - at most -10 dB
-     - -11.15 dB
+     - -11.16 dB
      - extracted
      - ``match3``
    * - Wake-up, EN to gain within 0.5 dB
      - f_RF = f_LO = 200 MHz
      - at most 150 ns
-     - 11.6 to 16.9 ns
+     - 16.3 to 16.9 ns
      - extracted
      - ``wakeup``
    * - Supply power
      - f_LO 200 MHz, tt
      - at most 10 mW
-     - 7.13 mW
+     - 7.12 mW
      - extracted
      - ``power``
    * - Model loss P1 to P3 against the transistors
      - f_RF = f_LO = 200 MHz
      - at most 0.5 dB
-     - 0.008 to 0.076 dB at tt, ss_hot and ff_cold; ss_cold gave no value in the CI run, and 0.089 dB in a hand run with the gate deck's record to 50 ns
+     - 0.021 to 0.103 dB
      - model and extracted
      - ``model_loss``
    * - Band of 20 dB isolation (stretch)
      - f_LO 200 MHz, code 0
      - at least 10 %
-     - 13.3 to 16.3 %
+     - 13.2 to 16.3 %
      - model
      - ``iso_band``
    * - P1dB, P1 to P3 (stretch)
      - f_RF = f_LO = 200 MHz, tt
      - at least 0 dBm
-     - 0.77 dBm
+     - 0.49 dBm
      - extracted
      - ``p1db``
    * - Circulation margin
@@ -413,73 +422,79 @@ the drawn IP, whose figures are those of this section.
    * - Circulation margin
      - f_RF = 0.8 f_LO, f_LO 200 MHz
      - at least 0 dB
-     - 2.37 to 2.53 dB
+     - 2.37 to 2.52 dB
      - extracted
      - ``circ``
    * - Circulation margin, low band end
      - f_LO 125 MHz, ratio 0.7, code 0
      - at least 0 dB
-     - 0.95 to 2.39 dB
+     - 0.98 to 2.39 dB
      - extracted
      - ``circ_low``
    * - Circulation margin, high band end
      - f_LO 300 MHz, ratio 0.85, code 0
      - at least 0 dB
-     - 2.25 to 2.54 dB
+     - 2.26 to 2.54 dB
      - extracted
      - ``circ_high``
+   * - Circulation margin, high band end, EN at eight times in a clock period
+     - f_LO 300 MHz, ratio 0.85, code 0, ss_hot
+     - at least 0 dB
+     - 2.25 to 2.26 dB
+     - extracted
+     - ``circ_high_en``
    * - Isolation, P1 to P2, worst of 12 mismatch samples
      - f_RF = 0.8 f_LO, 200 MHz, tt
      - at least 12 dB
-     - 27.7 to 28.2 dB
+     - 27.6 to 28.5 dB
      - extracted
      - ``iso12_op_mm``
    * - Gap between adjacent switch gates at 50 %
      - f_LO 200 MHz
      - at most 60 ps
-     - 51.4 to 85.9 ps, not met (Attempts, section 5)
+     - 50.6 to 85.6 ps, not met (Attempts, section 5)
      - extracted
      - ``drv_gap``
    * - Clearance between adjacent gates below 0.55 V
      - f_LO 200 MHz
      - at least 0 ps
-     - 21.3 to 43.5 ps
+     - 20.3 to 42.3 ps
      - extracted
      - ``drv_clear``
    * - Clearance, worst of 12 mismatch samples
      - f_LO 200 MHz, ff_cold
      - at least 0 ps
-     - 17.5 to 26.2 ps on the 45 ns timeline of the sampled runs
+     - 17.1 to 23.8 ps on the 45 ns timeline of the sampled runs
      - extracted
      - ``drv_clear_mm``
    * - Clearance, worst of 12 mismatch samples
      - f_LO 200 MHz, ss_cold_rclow (section 4)
      - at least 0 ps
-     - 16.2 to 32.5 ps on the 45 ns timeline of the sampled runs
+     - 16.1 to 29.1 ps on the 45 ns timeline of the sampled runs
      - extracted
      - ``drv_clear_mm_rclow``
    * - Switch gate edge, 10 to 90 %
      - f_LO 200 MHz
      - at most 80 ps
-     - 47.7 to 74.2 ps
+     - 47.3 to 74.2 ps
      - extracted
      - ``drv_edge``
    * - Spread of the eight gates' rises about their quarters
      - f_LO 200 MHz
      - at most 15 ps
-     - 7.0 to 28.7 ps, not met (Attempts, section 5)
+     - 6.3 to 20.8 ps, not met (Attempts, section 5)
      - extracted
      - ``gate_skew``
    * - Clock duty at the divider
      - 400 MHz, 0.2 V peak a side
      - 49.5 to 50.5 %
-     - 49.60 to 50.05 %
+     - 49.77 to 50.06 %
      - extracted
      - ``rx_duty``
    * - Clock duty, worst of 12 mismatch samples
      - 400 MHz, 0.2 V peak, tt
      - 49.5 to 50.5 %
-     - 49.68 to 50.75 %, not met (pending)
+     - 49.69 to 50.77 %, not met (pending)
      - extracted
      - ``rx_duty_mm``
    * - Receiver start-up
@@ -497,7 +512,7 @@ the drawn IP, whose figures are those of this section.
    * - Divider I/Q error
      - f_LO 200 MHz
      - at most 1 deg
-     - 0.03 to 0.40 deg
+     - 0.01 to 0.10 deg
      - extracted
      - ``div_iq``
    * - Switch gates with EN low
@@ -515,19 +530,19 @@ the drawn IP, whose figures are those of this section.
    * - Clock feedthrough, highest port's sum of f_LO harmonics
      - f_LO 200 MHz, tone off
      - at most -31 dBm
-     - -19.2 to -18.1 dBm, not met (section 9)
+     - -19.9 to -18.3 dBm, not met (section 9)
      - extracted
      - ``ft_port``
    * - Clock feedthrough, highest single harmonic
      - f_LO 200 MHz, tone off
      - at most -37 dBm
-     - -25.1 to -24.1 dBm, not met (section 9)
+     - -25.9 to -24.3 dBm, not met (section 9)
      - extracted
      - ``ft_harm``
    * - Switch gate above VDD or below VSS
      - f_LO 200 MHz, idle ports
      - at most 20 mV
-     - 64.4 to 87.0 mV, not met (section 10)
+     - 58.3 to 87.0 mV, not met (section 10)
      - extracted
      - ``gate_overshoot``
    * - Clock-loss guard trip
@@ -545,19 +560,19 @@ the drawn IP, whose figures are those of this section.
    * - Lowest ENS, worst of 12 mismatch samples
      - 170 MHz, 0.2 V peak, ss_cold
      - at least 1.2 V
-     - 1.602 to 1.604 V
+     - 1.601 to 1.603 V
      - extracted
      - ``guard_hold_mm``
    * - Highest switch gate with the clock stopped
      - EN high, from 50 ns after the last edge
      - at most 0.1 V
-     - 0.07 to 0.19 mV, and 1.67 V at ss_cold, not met (pending)
+     - 0.07 to 0.19 mV, and 1.69 V at ss_cold, not met (pending)
      - extracted
      - ``ckstop_gates``
    * - Restart after a 200 ns clock stop
      - f_RF = 0.8 f_LO, f_LO 200 MHz
      - at most 150 ns
-     - 31.2 to 45.3 ns
+     - 31.2 to 43.8 ns
      - extracted
      - ``ckstop_restart``
 
@@ -575,29 +590,29 @@ The circulation figures behind the margins at f_RF = 0.8 f_LO (rows
      - Match P3 (dB)
      - Margin (dB)
    * - tt
-     - 1.89
-     - 1.96
-     - 28.6
-     - -13.98
-     - 2.54
-   * - ss_hot
      - 1.95
-     - 2.01
-     - 24.1
-     - -14.31
-     - 2.49
-   * - ss_cold
-     - 1.91
      - 2.00
-     - 24.0
-     - -14.31
+     - 27.9
+     - -14.06
      - 2.50
+   * - ss_hot
+     - 2.08
+     - 2.13
+     - 23.6
+     - -14.65
+     - 2.37
+   * - ss_cold
+     - 2.01
+     - 2.05
+     - 23.8
+     - -14.45
+     - 2.45
    * - ff_cold
-     - 1.84
-     - 1.91
-     - 28.7
-     - -13.48
-     - 2.59
+     - 1.89
+     - 1.98
+     - 27.5
+     - -13.38
+     - 2.52
 
 The model is held to the transistors at each corner by the bench ``model``.
 Its block benches measure the switches' Ron, threshold and off capacitance,
@@ -620,35 +635,35 @@ run).
      - 20 dB isolation band, model (%)
      - Model's code at the low and high band ends
    * - tt
-     - 3.993
-     - 3.955
-     - 0.038
-     - 8.12
-     - 8.10
+     - 4.082
+     - 4.046
+     - 0.036
+     - 8.13
+     - 8.13
      - 14.8
      - 0 and 0
    * - ss_hot
-     - 4.188
-     - 4.077
-     - 0.111
-     - 8.24
-     - 8.22
+     - 4.316
+     - 4.337
+     - 0.021
+     - 8.26
+     - 8.30
      - 13.3
      - 0 and 0
    * - ss_cold
-     - 4.100
-     - 4.062
-     - 0.038
-     - 8.12
-     - 8.11
+     - 4.241
+     - 4.314
+     - 0.073
+     - 8.15
+     - 8.17
      - 13.2
      - 0 and 0
    * - ff_cold
-     - 3.841
-     - 3.797
-     - 0.043
-     - 8.01
-     - 7.98
+     - 3.901
+     - 3.798
+     - 0.103
+     - 8.00
+     - 7.96
      - 16.3
      - 0 and 0
 
@@ -1318,14 +1333,14 @@ The whole IP is drawn in Magic and measures 443.5 by 359.2 um
 central P3 node, each with its 4 x 4 MIM array, its two switches and their
 last driver stages, and the tuning bank with its bias devices at the
 centre, in 392.5 by 359.2 um. The receiver (70 by 36 um), the divider with
-its guard (106 by 36 um) and the phase generator (68 by 36 um) stand in a
+its guard (95 by 36 um) and the phase generator (68 by 36 um) stand in a
 strip along the core's west edge, and the eight driver chains (102.5 by
 36 um) in the core's west pocket between its two west quadrants. Every
 gate run from a chain to its core input is drawn 395.4 um long. The top
 cell and each block have no DRC error in the PDK's KLayout deck or in
 Magic's full rules, and match their schematics in LVS (``signoff run`` of
 ``signoff/top.toml``, ``signoff/core.toml`` and the four block
-configurations, edf6f5c). Extraction is capacitance only, and the core's
+configurations, 2934ae3). Extraction is capacitance only, and the core's
 drawn wiring is estimated at 0.39 ohm a path from its squares.
 
 .. image:: tumrin_layout.png
@@ -1388,7 +1403,8 @@ reasons.
      - operation up to 1.1 GHz
      - divide-by-two of two static master-slave latches from a clock at
        2 f_LO of at most 600 MHz, shown to toggle at 700 MHz at ss_hot
-       (row ``div_toggle``)
+       (row ``div_toggle``) and to start at 600 MHz whenever EN rises
+       (row ``circ_high_en``, section 4)
      - A 1.8 V divider in this kit tops out near a 600 MHz input, which
        sets the top of the band, and the 700 MHz row keeps a margin above
        it at the slow hot corner.

@@ -536,8 +536,9 @@ release that will.
        as with the clock path as schematics, Release History, section 7),
        then made room in ``circ``, ``tx`` at f_LO 200 MHz and ``ant`` for
        its five configurations and the drawn blocks.
-     - The CI run of edf6f5c by ``/usr/bin/time``: 227.1 CPU-minutes against 180, on a host that ran the unchanged core bench at 41 to 53 s a run against 25 to 36 s before (listed in ``signoff/pending``), with each
-       bench's CPU time in the README. Release 2.0 is to measure its own
+     - The CI run of 2934ae3 by ``/usr/bin/time``: 76.9 CPU-minutes, on a
+       host that ran each bench 3 to 4 times faster than that of edf6f5c
+       (227.1 CPU-minutes), with each bench's CPU time in the README. Release 2.0 is to measure its own
        additions.
    * - P7
      - high
@@ -569,8 +570,9 @@ release that will.
        match its schematic, and the whole-circuit rows simulate that
        extraction. A sixth fault, ``top_ph_swap``, swaps the PH1 and PH2
        runs in the top cell alone and is caught by LVS.
-     - The six faults of the CI run of edf6f5c (five in
-       ``signoff/tumrin.toml``, one in ``signoff/top.toml``).
+     - The six faults of the CI run of 2934ae3 (four in
+       ``signoff/tumrin.toml``, one each in ``signoff/core.toml`` and
+       ``signoff/top.toml``).
 
 
 7. Findings on the Drawn IP

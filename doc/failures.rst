@@ -463,8 +463,11 @@ otherwise.
        600 MHz at ss_cold (limit 49.5 %), on the drawn receiver and
        divider in the CI run of edf6f5c, where the receiver drawn alone met
        them with the divider as schematic.
-     - The drawn divider's clock inputs load the receiver's outputs. Not
-       mended in this release, and listed in ``signoff/pending``.
+     - The drawn divider's clock inputs load the receiver's outputs. The
+       divider's latches since lost their keepers' clock devices and carry
+       the same clock load on their input stacks (section 1), which gives
+       49.60 and 49.47 % there (``rxduty`` on 2934ae3). ``rx_duty_amp`` is
+       met, and ``rx_duty_rate`` stays listed in ``signoff/pending``.
    * - Guard
      - ``ckstop_gates`` 1.67 V at ss_cold in the CI run of edf6f5c: 50 ns
        after the last clock edge the gates were not yet cleared.

@@ -328,3 +328,58 @@ caught. It took 227.1 CPU-minutes (13,492 s user, 132 s system) and 1 h
 58 min 9 s wall, on a host that ran the core's unchanged bench at 41 to
 53 s a run against 25 to 36 s in the run of f9ad02a. The README lists each
 bench's CPU time in that run.
+
+8. Start-up at the Band's High End
+==================================
+
+EN is asynchronous to the clock, but every whole-IP bench raised it at
+20 ns against a clock started at 1 ns. At ss_hot with the 600 MHz clock of
+the band's high end, EN raised at seven other times across one clock
+period stopped the divider after one I edge. Row ``circ_high_en`` runs
+``circ`` at f_LO 300 MHz, ratio 0.85 and code 0 at ss_hot, with EN at
+20 ns plus 0 to 7 eighths of the 1.667 ns clock period. On f09a765, which
+added it, the 20 ns point circulated with 2.25 dB of margin and the other
+seven gave -24.64 dB (``signoff sim signoff/tumrin.toml circ --corner
+ss_hot``). The cause and the repair are in Design Failures, section 1.
+
+Each candidate was first run on the whole IP's merged extraction for 60 ns
+with EN at the eight times, at ss_hot and then at every crossing of tt, ss
+and ff with 1.62 and 1.98 V and -40 and 85 C and at tt (104 points),
+reading whether I still toggled over the last 15 ns. These hand runs are
+not kept. The old divider stopped at ss_hot alone, at all eight EN times.
+Input stacks 2.5 times wider stopped there too. Keepers without clock
+devices (4861f25) toggled at all 104 points and at 170 and 700 MHz at
+ss_hot, and met ``circ_high_en`` with 2.211 to 2.221 dB. A sign-off run of
+that drawing by hand met ``rx_duty_amp`` and ``rx_duty_rate`` but moved
+``rx_duty_mm`` from 50.753 to 50.779 %. With the latches' clock devices
+widened to keep the receiver's load (2934ae3) the divider toggled at all
+104 points again, and ``rxduty`` gave ``rx_duty_mm`` 50.770 % at tt, and
+``rx_duty_amp`` 49.60 % and ``rx_duty_rate`` 49.47 % at ss_cold.
+
+``make start`` on 2934ae3 (its documents being edited, so the table names
+the tree dirty) ran ``circ`` at the 104 points through ``signoff sim`` on
+the whole IP's merged extraction. The IP circulated at every one, with
+margins of 2.250 to 2.542 dB, the least at ss_hot (Start-up at the band's
+high end).
+
+The steady window of the ``drv`` measure was moved at the same time
+(128d56b), because with the divider variants that were left out it cut a
+gate's pulse at ss_cold_rclow and under the fault ``drv_bank_b_phase``
+(Design Failures, section 2). On the records of the hand sign-off run of
+4861f25 its figures moved by 0.8 ps or less.
+
+The CI run of 2934ae3 (``.ci/run`` on a fresh clone with ``../shared``
+beside it and an empty HOME, timed by ``/usr/bin/time``, with
+``make check`` running the whole circulator's configuration in one lane
+and the seven others in a second) ended with exit 0 in 34 min 0 s. 235
+tests passed, the seven other configurations ended SIGNOFF PASS and
+``signoff/tumrin.toml`` SIGNOFF OPEN on the rows of ``signoff/pending``
+alone, and all six faults were caught. ``circ_high_en`` was met with 2.25
+to 2.26 dB, ``circ_high`` with 2.26 to 2.54 dB and ``div_toggle`` at
+700 MHz. ``rx_duty_amp`` was met (49.60 % at ss_cold), ``gate_skew`` fell
+to 20.8 ps and ``div_iq`` to 0.10 deg. ``iso12_mm``, which is out of reach,
+gave no value at sample 2, whose gain in window A moved 0.052 dB from one
+common period earlier where the measure allows 0.05 dB. It took 76.9
+CPU-minutes (4,542 s user, 73 s system). The host ran each bench 3 to 4
+times faster than in the run of edf6f5c, and ``make start`` ran beside it
+at the lowest priority for its first 22 minutes.

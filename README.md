@@ -46,7 +46,7 @@ PDK's device generators.
 |---|---|---|---|---|
 | `tumrin` (top) | `spice/tumrin.spice` | `layout/tumrin.tcl` | 443.5 x 359.2 | |
 | `tumrin_rx` | `spice/tumrin_rx.spice` | `layout/tumrin_rx.tcl` | 70 x 36 | `tumrin_rx_bias`, `_inv`, `_latch`, `_buf` |
-| `tumrin_div` | `spice/tumrin_div.spice` | `layout/tumrin_div.tcl` | 106 x 36 | `tumrin_div_latch`, `_dffr`, `_inv`, `_invs`, `_guard` |
+| `tumrin_div` | `spice/tumrin_div.spice` | `layout/tumrin_div.tcl` | 95 x 36 | `tumrin_div_latch`, `_dffr`, `_inv`, `_invs`, `_guard` |
 | `tumrin_phgen` | `spice/tumrin_phgen.spice` | `layout/tumrin_phgen.tcl` | 68 x 36 | `tumrin_ph_dec`, `_buf`, `_en` |
 | `tumrin_drv` | `spice/tumrin_drv.spice` | `layout/tumrin_drv.tcl` | 102.5 x 36 | `tumrin_drv_inv1`, `_inv2`, `_inv3` |
 | `tumrin_core`, `tumrin_tune` | `spice/tumrin_core.spice`, `spice/tumrin_tune.spice` | `layout/tumrin_core.tcl` | 392.5 x 359.2 | devices only |
@@ -116,7 +116,7 @@ clock feedthrough and what changed from the 65 nm reference.
 
 The table below is `spec/table.md` of the sign-off run
 `signoff run signoff/tumrin.toml` made by `.ci/run` on a fresh clone of
-edf6f5c. Every whole-circuit row simulates the merged extraction of the
+2934ae3. Every whole-circuit row simulates the merged extraction of the
 whole IP, the clock path drawn beside the core, with each transistor's
 fingers merged, and the table calls those rows met or missed without a
 note. The receiver, divider and guard rows (`rxstart`, `rxduty`, `div`,
@@ -128,58 +128,64 @@ parameters that block benches measure on the extracted core at the same
 corner, with the transistors. Each row ran at every corner that it names:
 tt, ss_hot, ss_cold and ff_cold. Sampled rows ran 12 fixed-seed mismatch
 samples at the corner that they name. The worst value is shown, with where
-it occurred.
+it occurred. `iso12_mm` shows no value, because one of its 12 samples gave
+none (`signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Port 1 to 3 loss, f_LO 200 MHz, tone at f_LO, nominal code | at most 4.5 | 4.3492 | dB | ss_cold flo=200000000.0 ratio=1.0 | 3.8695 | 4.3492 | met |
-| Port 3 to 2 loss, f_LO 200 MHz, tone at f_LO, nominal code | at most 4.5 | 4.3931 | dB | ss_hot flo=200000000.0 ratio=1.0 | 4.0026 | 4.3931 | met |
-| Port 1 to 3 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.2082 | dB | tt flo=100000000.0 ratio=1.0 | 4.2082 | 4.2082 | met |
-| Port 3 to 2 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.2924 | dB | tt flo=100000000.0 ratio=1.0 | 4.2924 | 4.2924 | met |
-| Port 1 to 2 isolation, f_LO 200 MHz, tone at f_LO, one fixed (nominal) code | at least 15 | 7.8584 | dB | ff_cold flo=200000000.0 ratio=1.0 | 7.8584 | 8.3796 | missed |
-| Port 1 to 2 isolation at the worst of 12 fixed-seed mismatch samples, no trim, nominal code, typical | at least 12 | 8.112 | dB | tt flo=200000000.0 ratio=1.0 sample 12 | 8.112 | 8.1906 | missed |
-| Port 3 match (reflection), f_LO 200 MHz, tone at f_LO, nominal code | at most -10 | -11.146 | dB | tt flo=200000000.0 ratio=1.0 | -11.146 | -11.146 | met |
-| Wake-up: from enable to port 1 to 3 gain within 0.5 dB of steady state | at most 150 | 16.875 | ns | tt flo=200000000.0 ratio=1.0 | 11.562 | 16.875 | met |
-| Supply power with clock reception, division, phase generation and drivers, f_LO 200 MHz | at most 10 | 7.1277 | mW | tt flo=200000000.0 ratio=1.0 | 7.1277 | 7.1277 | met |
-| Model port 1 to 3 loss against the transistors at the same corner, f_LO 200 MHz, tone at f_LO | at most 0.5 |  | dB |  |  |  | not measured |
-| Widest band with port 1 to 2 isolation of at least 20 dB, f_LO 200 MHz (model) | at least 10 |  | % |  |  |  | not measured (stretch) |
-| Port 1 to 3 input 1 dB compression point, f_LO 200 MHz, tone at f_LO, typical | at least 0 | 0.77417 | dBm | tt flo=200000000.0 ratio=1.0 | 0.77417 | 0.77417 | met (stretch) |
-| Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, nominal code: least margin to the loss, isolation and match limits, typical | at least 0 | 2.4964 | dB | tt flo=200000000.0 ratio=0.8 | 2.4964 | 2.4964 | met |
-| Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, one fixed code: least margin to the loss, isolation and match limits, every corner | at least 0 | 2.3734 | dB | ss_hot flo=200000000.0 ratio=0.8 | 2.3734 | 2.5308 | met |
-| Receiver start-up: from a 10 ns supply ramp with every node at 0 V to a divider clock at the input period with 45 to 55 % duty, input 0.2 V peak a side | at most 1000 | 61.169 | ns | ss_hot | 38.093 | 61.169 | met |
+| Port 1 to 3 loss, f_LO 200 MHz, tone at f_LO, nominal code | at most 4.5 | 4.3375 | dB | ss_hot flo=200000000.0 ratio=1.0 | 3.7981 | 4.3375 | met |
+| Port 3 to 2 loss, f_LO 200 MHz, tone at f_LO, nominal code | at most 4.5 | 4.4002 | dB | ss_hot flo=200000000.0 ratio=1.0 | 4.0667 | 4.4002 | met |
+| Port 1 to 3 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.2068 | dB | tt flo=100000000.0 ratio=1.0 | 4.2068 | 4.2068 | met |
+| Port 3 to 2 loss, f_LO 100 MHz, tone at f_LO, nominal code | at most 4.5 | 4.2927 | dB | tt flo=100000000.0 ratio=1.0 | 4.2927 | 4.2927 | met |
+| Port 1 to 2 isolation, f_LO 200 MHz, tone at f_LO, one fixed (nominal) code | at least 15 | 7.9601 | dB | ff_cold flo=200000000.0 ratio=1.0 | 7.9601 | 8.3044 | missed |
+| Port 1 to 2 isolation at the worst of 12 fixed-seed mismatch samples, no trim, nominal code, typical | at least 12 |  | dB |  |  |  | not measured |
+| Port 3 match (reflection), f_LO 200 MHz, tone at f_LO, nominal code | at most -10 | -11.158 | dB | tt flo=200000000.0 ratio=1.0 | -11.158 | -11.158 | met |
+| Wake-up: from enable to port 1 to 3 gain within 0.5 dB of steady state | at most 150 | 16.875 | ns | ss_cold flo=200000000.0 ratio=1.0 | 16.25 | 16.875 | met |
+| Supply power with clock reception, division, phase generation and drivers, f_LO 200 MHz | at most 10 | 7.1178 | mW | tt flo=200000000.0 ratio=1.0 | 7.1178 | 7.1178 | met |
+| Model port 1 to 3 loss against the transistors at the same corner, f_LO 200 MHz, tone at f_LO | at most 0.5 | 0.10288 | dB | ff_cold | 0.021073 | 0.10288 | met |
+| Widest band with port 1 to 2 isolation of at least 20 dB, f_LO 200 MHz (model) | at least 10 | 13.184 | % | ss_cold | 13.184 | 16.267 | met (stretch) |
+| Port 1 to 3 input 1 dB compression point, f_LO 200 MHz, tone at f_LO, typical | at least 0 | 0.49338 | dBm | tt flo=200000000.0 ratio=1.0 | 0.49338 | 0.49338 | met (stretch) |
+| Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, nominal code: least margin to the loss, isolation and match limits, typical | at least 0 | 2.4972 | dB | tt flo=200000000.0 ratio=0.8 | 2.4972 | 2.4972 | met |
+| Circulation at f_RF = 0.8 f_LO, f_LO 200 MHz, one fixed code: least margin to the loss, isolation and match limits, every corner | at least 0 | 2.3745 | dB | ss_hot flo=200000000.0 ratio=0.8 | 2.3745 | 2.5173 | met |
+| Receiver start-up: from a 10 ns supply ramp with every node at 0 V to a divider clock at the input period with 45 to 55 % duty, input 0.2 V peak a side | at most 1000 | 61.161 | ns | ss_hot | 38.088 | 61.161 | met |
 | Phase margin of the receiver's self-bias loops, the smaller of the common and the differential mode | at least 60 | 84.406 | deg | ss_cold | 84.406 | 95.9 | met on the schematic |
-| Clock duty at the divider's clock pins, input 0.2 V peak a side | at least 49.5, at most 50.5 | 49.596 | % | ss_cold fck=400000000.0 vck=0.2 | 49.596 | 50.055 | met |
-| I/Q error of the divider itself, f_LO 200 MHz | at most 1 | 0.40176 | deg | ss_hot flo=200000000.0 | 0.03024 | 0.40176 | met |
-| Widest gap at 50 % between adjacent switch gates, f_LO 200 MHz | at most 60 | 85.872 | ps | ss_hot flo=200000000.0 | 51.398 | 85.872 | missed |
-| Least time between adjacent switch gates both below 0.55 V (no overlap), f_LO 200 MHz | at least 0 | 21.336 | ps | ff_cold flo=200000000.0 | 21.336 | 43.501 | met |
-| Slowest 10 to 90 % edge at the switch gates, f_LO 200 MHz | at most 80 | 74.162 | ps | ss_hot flo=200000000.0 | 47.739 | 74.162 | met |
-| Spread of the eight switch gates' rises at 50 % about their own quarters, f_LO 200 MHz | at most 15 | 28.664 | ps | ss_cold flo=200000000.0 | 7.021 | 28.664 | missed |
-| Highest switch gate with EN low, at power-up and after the clock stops | at most 0.1 | 5.1972e-07 | V | ss_hot flo=200000000.0 | 9.0108e-11 | 5.1972e-07 | met |
+| Clock duty at the divider's clock pins, input 0.2 V peak a side | at least 49.5, at most 50.5 | 49.77 | % | ss_cold fck=400000000.0 vck=0.2 | 49.77 | 50.056 | met |
+| I/Q error of the divider itself, f_LO 200 MHz | at most 1 | 0.09936 | deg | ss_cold flo=200000000.0 | 0.01008 | 0.09936 | met |
+| Widest gap at 50 % between adjacent switch gates, f_LO 200 MHz | at most 60 | 85.548 | ps | ss_cold flo=200000000.0 | 50.556 | 85.548 | missed |
+| Least time between adjacent switch gates both below 0.55 V (no overlap), f_LO 200 MHz | at least 0 | 20.264 | ps | ff_cold flo=200000000.0 | 20.264 | 42.313 | met |
+| Slowest 10 to 90 % edge at the switch gates, f_LO 200 MHz | at most 80 | 74.203 | ps | ss_hot flo=200000000.0 | 47.263 | 74.203 | met |
+| Spread of the eight switch gates' rises at 50 % about their own quarters, f_LO 200 MHz | at most 15 | 20.818 | ps | ss_cold flo=200000000.0 | 6.3183 | 20.818 | missed |
+| Highest switch gate with EN low, at power-up and after the clock stops | at most 0.1 | 5.1972e-07 | V | ss_hot flo=200000000.0 | 9.0111e-11 | 5.1972e-07 | met |
 | Receiver clock edges in 1 us of static clock input | at most 0 | 0 |  | tt flo=200000000.0 | 0 | 0 | met |
-| Port 1 to 2 isolation at f_RF = 0.8 f_LO, worst of 12 fixed-seed mismatch samples, nominal code, typical | at least 12 | 27.667 | dB | tt flo=200000000.0 ratio=0.8 sample 4 | 27.667 | 28.212 | met |
-| Clock feedthrough into 50 ohm, sum of the f_LO harmonics up to 4 GHz at the worst port, f_LO 200 MHz, tone off | at most -31 | -18.071 | dBm | ss_cold flo=200000000.0 ratio=1.0 | -19.228 | -18.071 | missed |
-| Clock feedthrough into 50 ohm, worst single f_LO harmonic up to 4 GHz at any port, f_LO 200 MHz, tone off | at most -37 | -24.077 | dBm | ss_cold flo=200000000.0 ratio=1.0 | -25.119 | -24.077 | missed |
-| Farthest any switch gate goes above VDD or below VSS from EN on, ports idle, f_LO 200 MHz | at most 20 | 87.007 | mV | ss_cold flo=200000000.0 | 64.371 | 87.007 | missed |
-| Highest synchroniser output ENS from 5 ns after EN falls with the clock stopped | at most 0.1 | 2.1524e-05 | V | ss_cold flo=200000000.0 | 4.5066e-07 | 2.1524e-05 | met |
-| Clock duty at the divider's clock pins in steady state, input 0.2 V peak a side, worst of 12 fixed-seed mismatch samples | at least 49.5, at most 50.5 | 50.753 | % | tt fck=400000000.0 vck=0.2 sample 8 | 49.679 | 50.753 | missed |
+| Port 1 to 2 isolation at f_RF = 0.8 f_LO, worst of 12 fixed-seed mismatch samples, nominal code, typical | at least 12 | 27.601 | dB | tt flo=200000000.0 ratio=0.8 sample 9 | 27.601 | 28.451 | met |
+| Clock feedthrough into 50 ohm, sum of the f_LO harmonics up to 4 GHz at the worst port, f_LO 200 MHz, tone off | at most -31 | -18.316 | dBm | ss_cold flo=200000000.0 ratio=1.0 | -19.913 | -18.316 | missed |
+| Clock feedthrough into 50 ohm, worst single f_LO harmonic up to 4 GHz at any port, f_LO 200 MHz, tone off | at most -37 | -24.326 | dBm | ss_cold flo=200000000.0 ratio=1.0 | -25.89 | -24.326 | missed |
+| Farthest any switch gate goes above VDD or below VSS from EN on, ports idle, f_LO 200 MHz | at most 20 | 86.994 | mV | ss_cold flo=200000000.0 | 58.293 | 86.994 | missed |
+| Highest synchroniser output ENS from 5 ns after EN falls with the clock stopped | at most 0.1 | 2.1484e-05 | V | ss_cold flo=200000000.0 | 4.4485e-07 | 2.1484e-05 | met |
+| Clock duty at the divider's clock pins in steady state, input 0.2 V peak a side, worst of 12 fixed-seed mismatch samples | at least 49.5, at most 50.5 | 50.77 | % | tt fck=400000000.0 vck=0.2 sample 8 | 49.692 | 50.77 | missed |
 | Receiver free-running margin 1 - R_f (gm_x - g_o) / (1 + C_L/C_t), worst of 12 fixed-seed mismatch samples. At least 0 means that the cross-coupled pair cannot free-run | at least 0 | 1.2351 |  | ss_cold sample 9 | 1.2351 | 1.5802 | met on the schematic |
-| Least time between adjacent switch gates both below 0.55 V, worst of 12 fixed-seed mismatch samples, f_LO 200 MHz | at least 0 | 17.512 | ps | ff_cold flo=200000000.0 sample 11 | 17.512 | 26.216 | met |
-| Clock duty at the divider's clock pins, input 0.6 V peak a side at 400 MHz | at least 49.5, at most 50.5 | 49.431 | % | ss_cold fck=400000000.0 vck=0.6 | 49.431 | 50.014 | missed |
-| Clock duty at the divider's clock pins, input 0.2 V peak a side at 170 and 600 MHz | at least 49.5, at most 50.5 | 49.216 | % | ss_cold fck=600000000.0 vck=0.2 | 49.216 | 50.096 | missed |
+| Least time between adjacent switch gates both below 0.55 V, worst of 12 fixed-seed mismatch samples, f_LO 200 MHz | at least 0 | 17.108 | ps | ff_cold flo=200000000.0 sample 6 | 17.108 | 23.779 | met |
+| Clock duty at the divider's clock pins, input 0.6 V peak a side at 400 MHz | at least 49.5, at most 50.5 | 49.603 | % | ss_cold fck=400000000.0 vck=0.6 | 49.603 | 50.023 | met |
+| Clock duty at the divider's clock pins, input 0.2 V peak a side at 170 and 600 MHz | at least 49.5, at most 50.5 | 49.466 | % | ss_cold fck=600000000.0 vck=0.2 | 49.466 | 50.121 | missed |
 | Ratio of the I period to the CK period with a 700 MHz input of 0.4 V peak a side, 2 while the divider toggles | at least 1.99, at most 2.01 | 2 |  | ss_hot fck=700000000.0 vck=0.4 | 2 | 2 | met |
-| Circulation at the band's low end: f_LO 125 MHz, ratio 0.7, f_RF 87.5 MHz, code 0. Least margin to the loss, isolation and match limits, every corner | at least 0 | 0.95109 | dB | ff_cold code=0 flo=125000000.0 ratio=0.7 | 0.95109 | 2.39 | met |
-| Circulation at the band's high end: f_LO 300 MHz (600 MHz clock), ratio 0.85, f_RF 255 MHz, code 0. Least margin to the loss, isolation and match limits, every corner | at least 0 | 2.2469 | dB | ss_hot code=0 flo=300000000.0 ratio=0.85 | 2.2469 | 2.5392 | met |
-| Tuning code of best margin in the model at f_LO 125 MHz, ratio 0.7, the code that circ_low runs | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Tuning code of best margin in the model at f_LO 300 MHz, ratio 0.85, the code that circ_high runs | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Circulation at the band's low end: f_LO 125 MHz, ratio 0.7, f_RF 87.5 MHz, code 0. Least margin to the loss, isolation and match limits, every corner | at least 0 | 0.97618 | dB | ff_cold code=0 flo=125000000.0 ratio=0.7 | 0.97618 | 2.3895 | met |
+| Circulation at the band's high end: f_LO 300 MHz (600 MHz clock), ratio 0.85, f_RF 255 MHz, code 0. Least margin to the loss, isolation and match limits, every corner | at least 0 | 2.2605 | dB | ss_hot code=0 flo=300000000.0 ratio=0.85 t_en=2e-08 | 2.2605 | 2.5417 | met |
+| Circulation at the band's high end (f_LO 300 MHz, ratio 0.85, code 0) with EN raised at eight times across one clock period, 20 ns plus 0 to 7 eighths of 1.667 ns. Least margin to the loss, isolation and match limits | at least 0 | 2.25 | dB | ss_hot code=0 flo=300000000.0 ratio=0.85 t_en=2.0416667e-08 | 2.25 | 2.2606 | met |
+| Tuning code of best margin in the model at f_LO 125 MHz, ratio 0.7, the code that circ_low runs | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
+| Tuning code of best margin in the model at f_LO 300 MHz, ratio 0.85, the code that circ_high runs | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | Highest P1 level at f_RF = 0.8 f_LO, f_LO 200 MHz, up to which every core device stays within 2.0 V between terminals and 0.3 V of junction forward bias, off tuning bits stay off and port 1 to 2 isolation is 20 dB or more; the rated TX input | at least -12 | -12 | dBm | tt flo=200000000.0 ratio=0.8 | -12 | -12 | met |
-| Clock-loss guard: from the last CK edge to ENS below 0.1 V, the worse of a stop with CK high and with CK low, input 0.2 V peak a side at 170 MHz | at most 50 | 49.115 | ns | ss_cold fck=170000000.0 vck=0.2 | 26.581 | 49.115 | met |
-| Lowest ENS with the clock running at 170 MHz, 0.2 V peak a side (no trip of the clock-loss guard), every corner | at least 1.2 | 1.6027 | V | ss_cold fck=170000000.0 vck=0.2 | 1.6027 | 1.9655 | met |
-| Lowest ENS with the clock running at 170 MHz, 0.2 V peak a side, worst of 12 fixed-seed mismatch samples (no trip of the clock-loss guard) | at least 1.2 | 1.6017 | V | ss_cold fck=170000000.0 vck=0.2 sample 10 | 1.6017 | 1.6036 | met |
-| Highest switch gate from 50 ns after the last clock edge until the clock returns, EN high, clock stopped for 200 ns, P1 tone at 0.8 f_LO, f_LO 200 MHz | at most 0.1 | 1.6655 | V | ss_cold flo=200000000.0 ratio=0.8 | 7.0189e-05 | 1.6655 | missed |
-| Restart after a 200 ns clock stop: from the first returning clock edge to port 1 to 3 gain within 0.5 dB of steady state, f_LO 200 MHz, tone at 0.8 f_LO | at most 150 | 45.312 | ns | ss_cold flo=200000000.0 ratio=0.8 | 31.25 | 45.312 | met |
+| Clock-loss guard: from the last CK edge to ENS below 0.1 V, the worse of a stop with CK high and with CK low, input 0.2 V peak a side at 170 MHz | at most 50 | 49.105 | ns | ss_cold fck=170000000.0 vck=0.2 | 26.566 | 49.105 | met |
+| Lowest ENS with the clock running at 170 MHz, 0.2 V peak a side (no trip of the clock-loss guard), every corner | at least 1.2 | 1.602 | V | ss_cold fck=170000000.0 vck=0.2 | 1.602 | 1.9651 | met |
+| Lowest ENS with the clock running at 170 MHz, 0.2 V peak a side, worst of 12 fixed-seed mismatch samples (no trip of the clock-loss guard) | at least 1.2 | 1.6012 | V | ss_cold fck=170000000.0 vck=0.2 sample 10 | 1.6012 | 1.6028 | met |
+| Highest switch gate from 50 ns after the last clock edge until the clock returns, EN high, clock stopped for 200 ns, P1 tone at 0.8 f_LO, f_LO 200 MHz | at most 0.1 | 1.6851 | V | ss_cold flo=200000000.0 ratio=0.8 | 7.0189e-05 | 1.6851 | missed |
+| Restart after a 200 ns clock stop: from the first returning clock edge to port 1 to 3 gain within 0.5 dB of steady state, f_LO 200 MHz, tone at 0.8 f_LO | at most 150 | 43.75 | ns | ss_cold flo=200000000.0 ratio=0.8 | 31.25 | 43.75 | met |
 
-The band sweep of `make sweep` and the crossed corners of `make crossed`
-were made on the sources of release 1.0 and not again
+`make start` on 2934ae3 started the whole IP at the band's high end with
+EN at `circ_high_en`'s eight times, at every crossing of tt, ss and ff with
+1.62 and 1.98 V and -40 and 85 C and at tt, with at least 2.25 dB of
+margin ([Start-up at the band's high end](doc/start_corners.md)). The band
+sweep of `make sweep` and the crossed corners of `make crossed` were made
+on the sources of release 1.0 and not again
 ([Release History](doc/history.rst), sections 3 and 4).
 
 ![S-parameters at f_LO 200 MHz, tt](doc/sparams_tt.png)
@@ -225,63 +231,58 @@ whole circulator's run. The totals of the CI runs, taken by `/usr/bin/time` arou
 on a fresh clone with `../shared` beside it and an empty HOME, are listed
 below.
 
-| What | edf6f5c (release 1.2) | f9ad02a (release 1.1) |
-|---|---|---|
-| CPU, builds, tests and every configuration | 227.1 CPU-minutes (13,492 s user, 132 s system) | 179.9 CPU-minutes (10,698 s user, 97 s system) |
-| Wall | 1 h 58 min 9 s | 1 h 32 min 6 s |
+| What | 2934ae3 | edf6f5c (release 1.2) | f9ad02a (release 1.1) |
+|---|---|---|---|
+| CPU, builds, tests and every configuration | 76.9 CPU-minutes (4,542 s user, 73 s system) | 227.1 CPU-minutes (13,492 s user, 132 s system) | 179.9 CPU-minutes (10,698 s user, 97 s system) |
+| Wall | 34 min 0 s, two lanes | 1 h 58 min 9 s | 1 h 32 min 6 s |
 
-The run of edf6f5c did not meet the budget: it took 227.1 CPU-minutes
-against 180, and it ended with exit 2, because `signoff/tumrin.toml` ended
-SIGNOFF FAIL on three rows that the drawn IP misses (`rx_duty_amp`,
-`rx_duty_rate` and `ckstop_gates`) and on three model rows that gave no
-value at ss_cold (`model_loss`, `code_low` and `code_high`), none of them
-yet listed in `signoff/pending`. The first three are listed since. The model
-bench's gate deck ended before the drawn IP's gates had switched for a
-whole period at ss_cold, so its record now runs to 50 ns in place of 40 ns,
-and hand runs of `model` at the four corners on that deck met all four of
-its rows (`model_loss` 0.010 to 0.089 dB), outside CI. Every other configuration ended SIGNOFF PASS,
-234 tests passed and all six faults were caught. The machine ran slow
-during it: the core's own bench, whose deck and netlist did not change,
-took 41 to 53 s a run against 25 to 36 s in the run of f9ad02a, and `idle`
-107 to 142 s against 50 to 60 s, so the same sources may well come in
-nearer the budget on a quieter host, but no run shows that. The CI time is
-listed in `signoff/pending`.
+The run of 2934ae3 ended with exit 0: 235 tests passed, the seven other
+configurations ended SIGNOFF PASS, and `signoff/tumrin.toml`
+SIGNOFF OPEN on the rows listed in `signoff/pending` alone, with all six
+faults caught. `make start` ran beside it, at the lowest priority, for its
+first 22 minutes. The host ran every bench 3 to 4 times faster than in the
+run of edf6f5c (the core's own bench, whose deck and netlist did not
+change, took 16 to 21 s a run against 41 to 53 s, and `tx` 26 s against
+97 s), so most of the fall from 227.1 CPU-minutes is the host's. The seven
+`circ_high_en` runs of its own added 4.1 CPU-minutes (34 to 36 s each). The budget is met in this
+run, and a host as slow as that of edf6f5c would take it past 180 again.
 
-The CPU time of each bench in the CI run of edf6f5c is listed below, read
-from `ps` every 2 s while each ngspice run went on, so a run is known to
-within 2 s. The model bench prints the CPU time of its decks and of its
-own Python. One ngspice run uses one thread.
+The CPU time of each bench in the CI run of 2934ae3 is listed below, read
+from `/proc` every 2 s while each ngspice run went on, so a run is known
+to within 2 s, and a run of under 2 s can be missed (`rxloop`). The model
+bench's row counts the ngspice runs of its decks at one corner as one run,
+without its own Python. One ngspice run uses one thread.
 
 | Configuration | Bench | Runs | Each run | All runs |
 |---|---|---|---|---|
-| `tumrin` | `circ` | 12 | 176 s (101 to 345 s) | 35.1 min |
-| `tumrin` | `tx` | 17 | 97 s (67 to 180 s) | 27.4 min |
-| `tumrin` | `rxduty` | 29 | 56 s (43 to 77 s) | 27.3 min |
-| `tumrin` | `drv` | 16 | 60 s (41 to 80 s) | 16.1 min |
-| `tumrin` | `circshort` | 12 | 75 s (58 to 88 s) | 15.1 min |
-| `tumrin` | `model` | 3 | 210 s (151 to 306 s) | 10.5 min |
-| `tumrin` | `ant` | 5 | 104 s (75 to 203 s) | 8.7 min |
-| `tumrin` | `guard` | 16 | 31 s (24 to 35 s) | 8.2 min |
-| `tumrin` | `idle` | 4 | 120 s (107 to 142 s) | 8.0 min |
-| `tumrin` | `ckstop` | 4 | 115 s (96 to 150 s) | 7.7 min |
-| `tumrin` | `rxstart` | 4 | 80 s (67 to 91 s) | 5.3 min |
-| `crossed` | `drv` | 12 | 24 s (21 to 28 s) | 4.8 min |
-| `tumrin` | `txstep` | 1 | 271 s | 4.5 min |
-| `tumrin` | `div` | 4 | 66 s (60 to 72 s) | 4.4 min |
-| `tumrin` | `p1db` | 1 | 242 s | 4.0 min |
-| `core` | `core` | 4 | 47 s (41 to 53 s) | 3.1 min |
-| `top` | `circshort` | 1 | 149 s | 2.5 min |
-| `tumrin` | `drv` (fault `drv_bank_b_phase`) | 4 | 36 s (30 to 44 s) | 2.4 min |
-| `tumrin` | `div` (fault `div_q_wrong_latch`) | 4 | 35 s (29 to 39 s) | 2.3 min |
-| `rx` | `rxduty` | 4 | 34 s (32 to 38 s) | 2.3 min |
-| `phgen` | `div` | 4 | 34 s (31 to 38 s) | 2.3 min |
-| `div` | `div` | 4 | 33 s (30 to 39 s) | 2.2 min |
-| `tumrin` | `drv` (fault `drv_a3_small_middle`) | 4 | 33 s (27 to 43 s) | 2.2 min |
-| `tumrin` | `guard` (fault `guard_unhooked`) | 4 | 24 s (21 to 27 s) | 1.6 min |
-| `drv` | `drvskew` | 4 | 8 s (7 to 9 s) | 0.6 min |
-| `tumrin` | `rxloop` | 15 | 0 s (0 to 6 s) | 0.1 min |
+| `tumrin` | `circ` | 19 | 40 s (22 to 75 s) | 12.6 min |
+| `tumrin` | `rxduty` | 29 | 17 s (13 to 22 s) | 8.2 min |
+| `tumrin` | `tx` | 17 | 26 s (21 to 55 s) | 7.4 min |
+| `tumrin` | `circshort` | 12 | 22 s (20 to 24 s) | 4.4 min |
+| `tumrin` | `drv` | 16 | 15 s (12 to 18 s) | 3.9 min |
+| `tumrin` | `model` | 4 | 47 s (36 to 69 s) | 3.1 min |
+| `tumrin` | `guard` | 16 | 12 s (11 to 12 s) | 3.1 min |
+| `tumrin` | `ckstop` | 4 | 37 s (28 to 59 s) | 2.4 min |
+| `tumrin` | `ant` | 5 | 29 s (16 to 52 s) | 2.4 min |
+| `crossed` | `drv` | 12 | 11 s (10 to 12 s) | 2.1 min |
+| `tumrin` | `rxstart` | 4 | 30 s (26 to 34 s) | 2.0 min |
+| `tumrin` | `idle` | 4 | 30 s (27 to 34 s) | 2.0 min |
+| `tumrin` | `div` | 4 | 20 s (16 to 23 s) | 1.3 min |
+| `tumrin` | `txstep` | 1 | 78 s | 1.3 min |
+| `core` | `core` | 4 | 18 s (16 to 21 s) | 1.2 min |
+| `tumrin` | `p1db` | 1 | 70 s | 1.2 min |
+| `tumrin` | `drv` (fault `drv_bank_b_phase`) | 4 | 16 s (14 to 17 s) | 1.1 min |
+| `rx` | `rxduty` | 4 | 16 s (14 to 17 s) | 1.1 min |
+| `div` | `div` | 4 | 15 s (14 to 16 s) | 1.0 min |
+| `phgen` | `div` | 4 | 15 s (14 to 16 s) | 1.0 min |
+| `tumrin` | `div` (fault `div_q_wrong_latch`) | 4 | 15 s (14 to 15 s) | 1.0 min |
+| `tumrin` | `drv` (fault `drv_a3_small_middle`) | 4 | 15 s (14 to 15 s) | 1.0 min |
+| `tumrin` | `guard` (fault `guard_unhooked`) | 4 | 12 s (11 to 14 s) | 0.8 min |
+| `top` | `circshort` | 1 | 38 s | 0.6 min |
+| `drv` | `drvskew` | 4 | 4 s (3 to 5 s) | 0.3 min |
+| `tumrin` | `rxloop` | 7 | 1 s (0 to 3 s) | 0.1 min |
 
-These add up to 208.5 CPU-minutes; the rest went to the netlists, the
+These add up to 66.5 CPU-minutes; the rest went to the netlists, the
 layouts and their extractions, the tests, DRC, LVS and the measurement
 scripts.
 
