@@ -88,6 +88,17 @@ the models' valid range. The core's devices are held to 2.0 V between any
 two terminals and 0.3 V of junction forward bias, just above the 1.95 V top
 of the 1.8 V devices' modelled range in the SkyWater SKY130 device
 documentation.
+The clock path's devices are not held to these limits, and no bench in CI
+reads them. A hand run of the ``div`` bench at ff_cold (1.98 V) with every
+node saved, on the deck of the CI run of 0a42e77 (extracted divider, guard,
+phase generator and drivers, a rail-to-rail clock with 100 ps edges from
+50 ohm, f_LO 200 and 300 MHz, not kept) read the divider's, guard's and
+phase generator's devices, not the drivers'. It found up to 2.20 V between two
+terminals of a synchroniser device, 2.22 V in the phase generator and
+2.13 V in a divider latch, and at most 0.24 V of junction forward bias: the
+clock's edges couple through the gates into internal nodes above VDD and
+below VSS. These lie above the 1.95 V of the modelled range and are listed
+in ``signoff/pending`` (part ``clock_path_voltages``).
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +331,10 @@ signoff/tumrin.toml`` and ``signoff run signoff/crossed.toml`` made by
 extracted) simulates the merged extraction of the whole IP, the clock path
 drawn beside the core, with each transistor's fingers merged. The block
 benches of the receiver, divider, guard and phase generator simulate the
-extractions of the drawn blocks they hold, and are marked extracted too.
+extractions of the drawn blocks they hold, and are marked extracted too;
+the wires between those blocks are estimates there (6 fF on each of CK and
+CKB where the top cell draws about 110 fF, and 15 fF a phase), listed in
+``signoff/pending`` (part ``block_bench_wires``).
 The receiver's loop figures are from its leaf schematics (marked
 schematic), and figures marked model are from the harmonic
 transfer-matrix model fed with parameters that block benches measured on
@@ -1234,8 +1248,9 @@ after EN rises, so the first phase is whole. The guard takes 24.6 uW at
 tt, within its 0.05 mW budget: 21.2 uW on its own supply and 3.4 uW more
 in the receiver for the reset load (a copy of the ``guard`` bench with the
 guard on a supply of its own and the clock at 400 MHz, run by hand and not
-kept). No bench reads the guard's device voltages. Every guard node lies
-between VSS and VDD by its topology. The figures are listed below (sign-off
+kept). No bench in CI reads the guard's device voltages. In the hand run
+of section 3 at ff_cold its node ``rbn`` reached 2.14 V, 0.16 V above VDD,
+from the clock edges' coupling. The figures are listed below (sign-off
 run).
 
 .. list-table::
